@@ -1,0 +1,19 @@
+* first stage of the double-tail sense amplifier
+.subckt first_stage vdd vss xp xn ck di_p di_n
+
+* input pair, 2.4 um2 each: 3.6 mV sigma, and enough gm times t_int that a trim unit is about 1.7 mV
+xm_inp di_p xp tail vss sg13_lv_nmos w=12u l=0.2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xm_inn di_n xn tail vss sg13_lv_nmos w=12u l=0.2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+
+* clocked tail, sets an integration time of about 100 ps at tt
+xm_tail tail ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* precharge, restores di within the low half of ck
+xm_prep di_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_pren di_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire estimates
+c_wire_dip di_p vss 2f
+c_wire_din di_n vss 2f
+c_wire_tail tail vss 1f
+.ends first_stage
