@@ -106,8 +106,8 @@ module slicer_cal (
   assign drive_next = cal && !deciding      ? {en_p, en_n}
                     : cal && bit_index != 0 ? (keep ? drive(signed_code(kept | bit_mask | bit_mask >> 1))
                                                     : drive(signed_code(kept | bit_mask >> 1)))
-                    : force_enable          ? drive(limited(force_code))
                     : cal                   ? (keep ? drive(final_keep) : drive(final_reject))
+                    : done && force_enable  ? drive(limited(force_code))
                     :                         drive(code);
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -175,7 +175,8 @@ module slicer_cal_test;
       end else begin
         check(code_trace[index] == expected, {at, ": held code"});
         check(flag_trace[index] === (expected == 31 || expected == -31), {at, ": flag"});
-        wanted = force_seen[index] ? limited(signed_value(force_code)) : expected;
+        // force acts from the first clk edge after done
+        wanted = force_seen[index] && index > DONE_RISE ? limited(signed_value(force_code)) : expected;
         check(array_trace[index] == wanted, {at, ": arrays after the search"});
       end
       if (index > 0 && index < CAL_FALL) begin
