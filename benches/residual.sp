@@ -36,7 +36,8 @@ foreach pin code0 code1 code2 code3 code4 code5
 end
 
 * search finished before the ramp
-meas tran done_time when v(done)=0.6 rise=1
+let half = supply/2
+meas tran done_time when v(done)=$&half rise=1
 if done_time gt 90n
   echo "error: the search ended after the ramp began"
   quit 1

@@ -67,7 +67,8 @@ let first_edge = 0.125n
 let first_boundary = 0.4775n
 let bit_errors = 0
 let bits_checked = 0
-meas tran done_time when v(done)=0.6 rise=1
+let half = supply/2
+meas tran done_time when v(done)=$&half rise=1
 if done_time gt 0
   let edge = ceil((done_time - first_edge)/period)
   let last = floor((243n - 20p - first_edge)/period) - 1

@@ -1,0 +1,103 @@
+* clock-to-q 5 mV beyond the threshold at codes -31, 0 and +31, both polarities
+.include ../spice/slicer.spice
+.include supply_clock.spice
+.param vd=0 overdrive=0 pos=0 neg=0
+
+* inputs from 50 ohm, each decision preceded by the opposite one
+vinp inp_source 0 pulse({vcm + (vd - overdrive)/2} {vcm + (vd + overdrive)/2} 0.7n 60p 60p 1.19n 2.5n)
+vinn inn_source 0 pulse({vcm - (vd - overdrive)/2} {vcm - (vd + overdrive)/2} 0.7n 60p 60p 1.19n 2.5n)
+rinp inp_source inp 50
+rinn inn_source inn 50
+vcm_pin vcm 0 {vcm}
+
+* code set by sources
+vcal cal 0 0
+vp0 en_p0 0 {pos*vdd}
+vp1 en_p1 0 {pos*vdd}
+vp2 en_p2 0 {pos*vdd}
+vp3 en_p3 0 {pos*vdd}
+vp4 en_p4 0 {pos*vdd}
+vn0 en_n0 0 {neg*vdd}
+vn1 en_n1 0 {neg*vdd}
+vn2 en_n2 0 {neg*vdd}
+vn3 en_n3 0 {neg*vdd}
+vn4 en_n4 0 {neg*vdd}
+
+xdut vdd 0 inp inn vcm clk cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xload q_load q vdd 0 sg13g2_buf_1
+
+.control
+let codes = vector(3)
+let codes[0] = -31
+let codes[1] = 0
+let codes[2] = 31
+let rise_delays = vector(3)
+let fall_delays = vector(3)
+let ck_rise_times = vector(3)
+let index = 0
+while index < 3
+  let code = codes[index]
+  let pos_on = code gt 0
+  let neg_on = code lt 0
+  alterparam pos = $&pos_on
+  alterparam neg = $&neg_on
+
+  * threshold by bisection, one decision per run on the second clock edge
+  alterparam overdrive = 0
+  let low = -0.1
+  let high = 0.1
+  let step = 0
+  while step < 11
+    let middle = (low + high)/2
+    alterparam vd = $&middle
+    reset
+    tran 10p 2.45n
+    meas tran qfinal find v(q) at=2.44n
+    meas tran supply find v(vdd) at=2.44n
+    if qfinal gt supply/2
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let threshold = (low + high)/2
+
+  * alternate decisions 5 mV beyond it, one at 3.875 ns and zero at 5.125 ns
+  alterparam vd = $&threshold
+  alterparam overdrive = 5m
+  reset
+  tran 2p 6n
+  meas tran supply find v(vdd) at=5.9n
+  let half = supply/2
+  meas tran rise_delay trig v(clk) val=$&half rise=1 td=3.7n targ v(q) val=$&half rise=1 td=3.7n
+  meas tran fall_delay trig v(clk) val=$&half rise=1 td=4.95n targ v(q) val=$&half fall=1 td=4.95n
+  meas tran ck_low when v(xdut.ck)=$&supply*0.1 rise=1 td=3.7n
+  meas tran ck_high when v(xdut.ck)=$&supply*0.9 rise=1 td=3.7n
+  let rise_delays[index] = 1e12*rise_delay
+  let fall_delays[index] = 1e12*fall_delay
+  let ck_rise_times[index] = 1e12*(ck_high - ck_low)
+  let index = index + 1
+end
+
+* worst delay, and worst change from code 0 at the same polarity
+let clk_to_q_ps = vecmax(rise_delays)
+if vecmax(fall_delays) gt clk_to_q_ps
+  let clk_to_q_ps = vecmax(fall_delays)
+end
+let penalties = vector(4)
+let penalties[0] = rise_delays[0] - rise_delays[1]
+let penalties[1] = rise_delays[2] - rise_delays[1]
+let penalties[2] = fall_delays[0] - fall_delays[1]
+let penalties[3] = fall_delays[2] - fall_delays[1]
+let code_penalty_ps = vecmax(penalties)
+let rise_neg_ps = rise_delays[0]
+let rise_zero_ps = rise_delays[1]
+let rise_pos_ps = rise_delays[2]
+let fall_neg_ps = fall_delays[0]
+let fall_zero_ps = fall_delays[1]
+let fall_pos_ps = fall_delays[2]
+let ck_rise_zero_ps = ck_rise_times[1]
+print clk_to_q_ps code_penalty_ps rise_neg_ps rise_zero_ps rise_pos_ps fall_neg_ps fall_zero_ps fall_pos_ps ck_rise_zero_ps
+.endc
+.end
