@@ -1,3 +1,10 @@
+SIGNOFF ?= signoff
+CONFIG = signoff/slicer.toml
+CORNER ?= tt
+BENCHES = slice residual trim delay power drift kickback noise
+
+all: logic
+
 logic: build/logic/slicer_cal_cosim.so
 
 # vlnggen names the library after its first source that ends in .v
@@ -12,7 +19,20 @@ logic-test:
 	iverilog -g2012 -o build/logic-test/slicer_cal_test tests/logic/slicer_cal_test.sv rtl/slicer_cal.sv
 	vvp -N build/logic-test/slicer_cal_test
 
+pattern:
+	python3 tools/prbs7.py 400 benches/prbs7_pattern.spice
+
+# one bench at one corner, e.g. make delay CORNER=ss_cold
+$(BENCHES): logic
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+trim-corners:
+	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
+
+test: logic
+	$(SIGNOFF) run $(CONFIG)
+
 clean:
 	rm -rf build
 
-.PHONY: logic logic-test clean
+.PHONY: all logic logic-test pattern $(BENCHES) trim-corners test clean

@@ -97,7 +97,9 @@ let rise_pos_ps = rise_delays[2]
 let fall_neg_ps = fall_delays[0]
 let fall_zero_ps = fall_delays[1]
 let fall_pos_ps = fall_delays[2]
+let ck_rise_neg_ps = ck_rise_times[0]
 let ck_rise_zero_ps = ck_rise_times[1]
-print clk_to_q_ps code_penalty_ps rise_neg_ps rise_zero_ps rise_pos_ps fall_neg_ps fall_zero_ps fall_pos_ps ck_rise_zero_ps
+let ck_rise_pos_ps = ck_rise_times[2]
+print clk_to_q_ps code_penalty_ps rise_neg_ps rise_zero_ps rise_pos_ps fall_neg_ps fall_zero_ps fall_pos_ps ck_rise_neg_ps ck_rise_zero_ps ck_rise_pos_ps
 .endc
 .end

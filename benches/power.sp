@@ -55,15 +55,27 @@ while index < 3
   let powers[index] = -1e6*supply*charge/(stop - start)
   * q must follow the data at every code, or the power is not that of slicing
   let half = supply/2
-  meas tran rises count v(q) val=$&half rise=1 from=$&start to=$&stop
-  let toggles[index] = rises
+  let changes = 0
+  let previous = 0
+  let cycle = 0
+  while cycle < 32
+    let sample_time = start + (cycle + 1)*1.25n
+    meas tran level find v(q) at=$&sample_time
+    let decision = level gt half
+    if cycle gt 0
+      let changes = changes + (decision ne previous)
+    end
+    let previous = decision
+    let cycle = cycle + 1
+  end
+  let toggles[index] = changes
   let index = index + 1
 end
 let power_uw = vecmax(powers)
 let power_neg_uw = powers[0]
 let power_zero_uw = powers[1]
 let power_pos_uw = powers[2]
-let q_rises_min = vecmin(toggles)
-print power_uw power_neg_uw power_zero_uw power_pos_uw q_rises_min
+let q_changes_min = vecmin(toggles)
+print power_uw power_neg_uw power_zero_uw power_pos_uw q_changes_min
 .endc
 .end

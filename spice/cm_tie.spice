@@ -1,25 +1,39 @@
 * input switches, data in normal mode and vcm on both sampler inputs during calibration
+* both modes present the same impedance to xp, xn, so the kickback and the trim step match
 .subckt cm_tie vdd vss inp inn vcm cal xp xn
 
-* cal inverter
-xm_pc cal_n cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_nc cal_n cal vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* cal inverter, sized for the gate load of the switches
+xm_pc cal_n cal vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+xm_nc cal_n cal vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * series gates, on with cal low
 * at 1.08 V the nmos half barely conducts at 0.85 V, so the pmos half carries the signal
-xm_sp_p xp cal inp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm_sp_n xp cal_n inp vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xm_sn_p xn cal inn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm_sn_n xn cal_n inn vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* wide and long, their resistance mismatch is not common to both modes
+xm_sp_p mid_p cal inp vdd sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_sp_n mid_p cal_n inp vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xm_sn_p mid_n cal inn vdd sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_sn_n mid_n cal_n inn vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* shunt gates to vcm, on with cal high
-xm_hp_p xp cal_n vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_hp_n xp cal vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_hn_p xn cal_n vcm vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_hn_n xn cal vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* shunt gates to vcm, on with cal high, copies of the series gates
+xm_hp_p mid_p cal_n tie_p vdd sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_hp_n mid_p cal tie_p vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xm_hn_p mid_n cal_n tie_n vdd sg13_lv_pmos w=32u l=0.2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_hn_n mid_n cal tie_n vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* stand-ins for the 50 ohm data sources
+xr_hp tie_p vcm vss rsil w=1u l=6u
+xr_hn tie_n vcm vss rsil w=1u l=6u
+
+* common input resistors, about 650 ohm, shared by both modes so their mismatch calibrates out
+xr_xp mid_p xp vss rppd w=1u l=2.3u
+xr_xn mid_n xn vss rppd w=1u l=2.3u
 
 * wire estimates
-c_wire_caln cal_n vss 1f
+c_wire_caln cal_n vss 2f
+c_wire_midp mid_p vss 3f
+c_wire_midn mid_n vss 3f
+c_wire_tiep tie_p vss 1f
+c_wire_tien tie_n vss 1f
 c_wire_xp xp vss 2f
 c_wire_xn xn vss 2f
 .ends cm_tie

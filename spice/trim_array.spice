@@ -36,42 +36,42 @@ xm_d4_nc stack_4 ckd vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456
 * half unit, a short device of about half the unit's charge
 xm_uh di gate_h vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* unit devices, 0.15u x 0.2u each, repeated so that every unit draws its own mismatch
-xm_u0_0 di gate_0 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* unit devices, 0.15u x 0.17u each, repeated so that every unit draws its own mismatch
+xm_u0_0 di gate_0 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xm_u1_0 di gate_1 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u1_1 di gate_1 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u1_0 di gate_1 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u1_1 di gate_1 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xm_u2_0 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u2_1 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u2_2 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u2_3 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u2_0 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u2_1 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u2_2 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u2_3 di gate_2 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xm_u3_0 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_1 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_2 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_3 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_4 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_5 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_6 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u3_7 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_0 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_1 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_2 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_3 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_4 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_5 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_6 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u3_7 di gate_3 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xm_u4_0 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_1 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_2 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_3 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_4 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_5 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_6 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_7 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_8 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_9 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_10 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_11 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_12 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_13 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_14 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_u4_15 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_0 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_1 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_2 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_3 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_4 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_5 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_6 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_7 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_8 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_9 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_10 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_11 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_12 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_13 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_14 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_u4_15 di gate_4 vdd vdd sg13_lv_pmos w=0.15u l=0.17u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire estimates
 c_wire_gate_h gate_h vss 0.2f

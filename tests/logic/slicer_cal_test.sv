@@ -330,7 +330,7 @@ module slicer_cal_test;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
-      $stop(0);
+      $fatal(1, "%0d logic cases failed", failed);
     $finish(0);
   end
 

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The review of the plan found the faults below before any circuit existed. Each fault is
+answered by a change in the design and by a bench, a row or a run that shows the change
+working. The status is that of the first landing, in which every analog block is a
+first-cut schematic and no block is drawn. Figures name the run that made them, and all
+of them come from schematics with estimated wire loads.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Fault and change
+     - Test or run
+     - Status
+   * - R1
+     - A trim bit switched by ck injects only while ck lies between the two device
+       thresholds, a window that nearly closes at ss_cold and doubles at ff_hot. Each bit
+       gate is now driven by a NAND of its enable and ckd, so the injection lasts one gate
+       delay, which tracks the PMOS current.
+     - trim bench at tt, ss_cold and ff_hot (rows trim_range_pos, trim_range_neg,
+       trim_lsb), and a trim run at sf and fs outside CI.
+     - @R1@
+   * - R2
+     - A trim set at 27 C moves with the window over temperature. The gate-delay window,
+       a budget of 10 % step change over temperature and small codes keep the shift
+       within the limit.
+     - drift row (10 samples at tt), and the trim bench at -40 C and 105 C.
+     - @R2@
+   * - R3
+     - If only enabled bits loaded the clock, the ck edge would slow with the code. The
+       NAND drivers load ckd alike at every code.
+     - delay_code_penalty row, with the ck rise time printed at codes -31, 0 and +31.
+     - @R3@
+   * - R4
+     - At code 31 the untrimmed side integrates more slowly, and the slow corner adds
+       delay. The penalty is budgeted as t_int x/(2 - x) and the delay as 430 ps at
+       ss_cold.
+     - delay and delay_code_penalty rows at ss_cold.
+     - @R4@
+   * - R5
+     - The search keeps the largest code whose threshold is below zero, so its result
+       lies up to one step low. The half-unit bit of the n-side array is enabled by cal
+       alone, which centres the result once cal falls.
+     - residual_offset row, and a logic bench case that the half bit follows cal.
+     - @R5@
+   * - R6
+     - Small unit devices leave the 7 to 8 and 15 to 16 carries off by up to one step.
+       Unit devices are sized for about 3 % charge sigma.
+     - residual_offset row, and a 63-code sweep under mismatch as a make target.
+     - @R6@
+   * - R7
+     - Force acting during the search made every decision alike and held +31. Force
+       now acts only after done, the arrays take the trial code while cal is high, and
+       the code pins show the held result.
+     - logic cases of force at reset, in mid-search and after done.
+     - @R7@
+   * - R8
+     - cal fell inside an evaluation at the edge that raised done. cal now falls one
+       logic cycle before done, and the slice bench counts from the first ck edge after
+       done.
+     - slice bench, and a logic check of the order of cal and done.
+     - @R8@
+   * - R9
+     - At the pins the kickback during the search is only what leaks through the off
+       series gates, so a row on the pins could not fail. The row's figure is the peak
+       of v(xp) - v(xn) during the search, with the pins' peak during data beside it.
+     - kickback bench.
+     - @R9@
+   * - R10
+     - The rows add up to about 22 us of simulated time. The search takes two decisions
+       per logic cycle, and planted circuit faults aim at the short benches.
+     - CPU seconds per simulated ns and the CI wall time.
+     - @R10@
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Fault
+     - Test or run
+     - Status
+   * - 1
+     - The clock-to-Q and power rows are bound to extracted transistors, and the clock
+       buffer, regeneration and SR latch carry most of both. Drawn only with the core,
+       their wiring could slow the delay past 500 ps while the bench still reports the
+       schematic figure. second_stage, sr_latch and clock_buffer must be drawn with the
+       core, and every row marked for extracted transistors run on their extracted
+       netlists.
+     - delay and power rows on the extracted netlists of first_stage, trim_array,
+       second_stage, sr_latch and clock_buffer.
+     - Not built yet. No block is drawn in this landing, and the case is on the pending
+       list under the drawn core.
