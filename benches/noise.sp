@@ -45,19 +45,22 @@ if window le 0
 end
 set window_value = $&window
 
-* the window averages white noise over its length, weighted by sinc squared in frequency
+* the window averages the output noise over its length, weighted by sinc squared in frequency
+* the sum is referred to the input by the gain at 100 MHz, because the input switches filter
+* the signal at tens of GHz, where the pair's own noise would otherwise be referred up
 noise v(noise_dip, noise_din) vnoise_in dec 20 10k 200g
 setplot noise1
 let window = $window_value
 let f = frequency
 let points = length(f)
-let weighted = inoise_spectrum^2*(sin(pi*f*window)/(pi*f*window))^2
+* 20 points a decade from 10 kHz put 100 MHz at index 80 and 1 GHz at index 100
+let gain = onoise_spectrum[80]/inoise_spectrum[80]
+let weighted = onoise_spectrum^2*(sin(pi*f*window)/(pi*f*window))^2
 let df = f[1,points-1] - f[0,points-2]
 let area = (weighted[1,points-1] + weighted[0,points-2])*df/2
 let total = mean(area)*length(area)
-let input_rms_mv = 1000*sqrt(total)
+let input_rms_mv = 1000*sqrt(total)/gain
 let window_ps = 1e12*window
-* 20 points a decade from 10 kHz put 1 GHz at index 100
 let density_nv = 1e9*inoise_spectrum[100]
 print input_rms_mv window_ps density_nv
 .endc
