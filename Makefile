@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG = signoff/slicer.toml
 CORNER ?= tt
+SAMPLES ?= 4
 BENCHES = slice residual trim delay power drift kickback noise
 
 all: logic
@@ -19,12 +20,24 @@ logic-test:
 	iverilog -g2012 -o build/logic-test/slicer_cal_test tests/logic/slicer_cal_test.sv rtl/slicer_cal.sv
 	vvp -N build/logic-test/slicer_cal_test
 
+tool-test:
+	python3 -m unittest discover -s tests/tools
+
 pattern:
 	python3 tools/prbs7.py 400 benches/prbs7_pattern.spice
 
 # one bench at one corner, e.g. make delay CORNER=ss_cold
 $(BENCHES): logic
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# 63-code sweep of the trim under mismatch, with its plot
+sweep:
+	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNER) --samples $(SAMPLES)
+	mkdir -p build/sweep
+	python3 tools/plot_sweep.py build/sweep/trim_sweep_$(CORNER).svg \
+		--title "Threshold against trim code, $(CORNER), $(SAMPLES) mismatch samples, schematic" \
+		build/signoff/slicer.sim.sweep/spec/sweep/*/run.log
+	magick build/sweep/trim_sweep_$(CORNER).svg doc/trim_sweep_$(CORNER).png
 
 trim-corners:
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
@@ -35,4 +48,4 @@ test: logic
 clean:
 	rm -rf build
 
-.PHONY: all logic logic-test pattern $(BENCHES) trim-corners test clean
+.PHONY: all logic logic-test tool-test pattern $(BENCHES) sweep trim-corners test clean

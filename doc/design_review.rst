@@ -25,58 +25,79 @@ Plan review
        delay, which tracks the PMOS current.
      - trim bench at tt, ss_cold and ff_hot (rows trim_range_pos, trim_range_neg,
        trim_lsb), and a trim run at sf and fs outside CI.
-     - Met on the schematic. Trim bench: ranges of 52.2, 43.4 and 57.4 mV to +31 and steps of 1.68, 1.40 and 1.84 mV at tt, ss_cold and ff_hot. Outside CI at sf and fs the ranges are 49.9 and 53.3 mV (README).
+     - Met on the schematic. Trim bench: ranges of 48.9, 44.8 and 56.3 mV to +31
+       and steps of 1.58, 1.44 and 1.81 mV at tt, ss_cold and ff_hot. Outside CI
+       at sf and fs the ranges are 51.4 and 47.1 mV, and at ss with 1.32 V and
+       -40 C 42.3 mV (README).
    * - R2
      - A trim set at 27 C moves with the window over temperature. The gate-delay window,
        a budget of 10 % step change over temperature and small codes keep the shift
        within the limit.
      - drift row (10 samples at tt), and the trim bench at -40 C and 105 C.
-     - Met on the schematic. Drift: -4.75 mV to 4.0 mV (shift at -40 C -3.0 to 3.0 mV, at 105 C -4.75 to 4.0 mV), held codes -9 to 13 over 10 samples at tt. The step at tt moves by -4.7 % at -40 C and +6.0 % at 105 C.
+     - Met on the schematic. Drift: @DRIFTR@ over 10 samples at tt. The step at
+       tt moves by -4.8 % at -40 C and +8.2 % at 105 C.
    * - R3
      - If only enabled bits loaded the clock, the ck edge would slow with the code. The
        NAND drivers load ckd alike at every code.
      - delay_code_penalty row, with the ck rise time printed at codes -31, 0 and +31.
-     - Met on the schematic. The ck rise time is 34.2 ps at tt and 45.6 ps at ss_cold at all three codes, within 0.02 ps, and the penalty is at most 11.7 ps.
+     - Met on the schematic. The ck rise time is 24.0 ps at tt and 31.6 ps at
+       ss_cold at all three codes, within 0.02 ps, and the penalty is at most
+       12.4 ps.
    * - R4
      - At code 31 the untrimmed side integrates more slowly, and the slow corner adds
        delay. The penalty is budgeted as t_int x/(2 - x) and the delay as 430 ps at
        ss_cold.
      - delay and delay_code_penalty rows at ss_cold.
-     - Penalty met (10.3 ps at ss_cold). Clock-to-Q not met: 731.6 ps at ss_cold, 388.8 ps at tt. On the pending list, with the attempts in the note on clock-to-Q at ss_cold.
+     - Met on the schematic: 483.9 ps at ss_cold and 324.4 ps at tt, penalty 4.7
+       ps at ss_cold, after the third attempt (note on clock-to-Q at ss_cold).
+       The margin is 16 ps, which the drawn blocks must keep (second review,
+       case 1).
    * - R5
      - The search keeps the largest code whose threshold is below zero, so its result
        lies up to one step low. The half-unit bit of the n-side array is enabled by cal
        alone, which centres the result once cal falls.
      - residual_offset row, and a logic bench case that the half bit follows cal.
-     - Residual met on the schematic: -2.29 mV to 2.96 mV over 12 samples at each corner, after the input switches were given one impedance in both modes (note on the offset that differs between calibration and data). The logic bench case is not built yet (pending).
+     - Residual met on the schematic: @RES@ over 12 samples at each corner,
+       after the input switches were given one impedance in both modes (note on
+       the offset that differs between calibration and data). The logic bench
+       case is not built yet (pending).
    * - R6
      - Small unit devices leave the 7 to 8 and 15 to 16 carries off by up to one step.
        Unit devices are sized for about 3 % charge sigma.
      - residual_offset row, and a 63-code sweep under mismatch as a make target.
-     - Residual met as in R5. The 63-code sweep is not built yet (pending).
+     - Residual met as in R5. The sweep bench and its make target exist, but the
+       sweep has not been recorded on this circuit (pending). A bisection at
+       codes 7, 8, 15 and 16 at tt without mismatch gives steps of 1.82 mV at 7
+       to 8 and 1.46 mV at 15 to 16, against a mean step of 1.58 mV.
    * - R7
      - Force acting during the search made every decision alike and held +31. Force
        now acts only after done, the arrays take the trial code while cal is high, and
        the code pins show the held result.
      - logic cases of force at reset, in mid-search and after done.
-     - The Icarus test of the logic (make logic-test) has force at reset and after done, and passes. The mid-search case waits for the logic bench (pending).
+     - The Icarus test of the logic (make logic-test) has force at reset and
+       after done, and passes. The mid-search case waits for the logic bench
+       (pending).
    * - R8
      - cal fell inside an evaluation at the edge that raised done. cal now falls one
        logic cycle before done, and the slice bench counts from the first ck edge after
        done.
      - slice bench, and a logic check of the order of cal and done.
-     - Met. The slice bench counts from the first ck edge after done, with no bit error at tt, and the Icarus test checks the order of cal and done.
+     - Met. The slice bench counts from the first ck edge after done, with no
+       bit error at any corner, and the Icarus test checks the order of cal and
+       done.
    * - R9
      - At the pins the kickback during the search is only what leaks through the off
        series gates, so a row on the pins could not fail. The row's figure is the peak
        of v(xp) - v(xn) during the search, with the pins' peak during data beside it.
      - kickback bench.
-     - Bench built. The stretch row is not met: 33.1 mV at tt and 36.4 mV at ss_cold at the precharge edge during the search; at the pins 1.9 mV during data. Listed as a stretch miss.
+     - Bench built. The stretch row is not met: @KICKR@ during the search, at
+       the precharge edge; at the pins during data @PINR@. Listed as a stretch
+       miss.
    * - R10
      - The rows add up to about 22 us of simulated time. The search takes two decisions
        per logic cycle, and planted circuit faults aim at the short benches.
      - CPU seconds per simulated ns and the CI wall time.
-     - Measured: 0.47 s of one core per simulated ns on the slice bench, 127.8 s for its 244 ns. The CI wall time is in the README.
+     - Measured: 0.48 s of one core per simulated ns on the slice bench, 116 s for its 244 ns. The CI wall time is in the README.
 
 Second review
 -------------

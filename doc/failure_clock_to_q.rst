@@ -46,6 +46,65 @@ Attempts
      - not kept, the design keeps the NAND latch with input inverters
 
 The step depends on when the second stage decides, so every faster second stage or
-clock buffer tried here moved the trim out of its limits. The delay row stays open, and
-the next attempt must change the first stage, the trim array and the second stage
-together.
+clock buffer tried above moved the trim out of its limits.
+
+Fix
+---
+
+The third attempt changed the first stage, the second stage, the latch, the clock
+buffer and the trim array together, judged on the delay bench at ss_cold and the trim
+bench at all three corners:
+
+- The transfer pair of the second stage went from 1 um to 4 um. Its gate load slows
+  the fall of di, which leaves more differential at di when the outputs are released,
+  and the gain from di as it releases is larger. Regeneration at ss_cold became much
+  faster. The wider pair also made the step more alike over the corners.
+- The PMOS pair of the second stage went to 7 um and its tail to 9 um, with the NMOS
+  pair at 0.6 um.
+- The tail of the first stage went from 2 um to 1.5 um, for a longer integration.
+- The clock buffer was scaled up by 1.5 to 2, which cut clk to ck from 110 ps to 81 ps
+  at ss_cold, with ckd falling about 17 ps after ck.
+- The latch's input inverters are 0.3 um PMOS and 1.2 um NMOS. In each NAND the late
+  input drives the device next to the output, and the stack is 1.5 um.
+- The trim array's drivers were rebuilt (note on the trim carry from 15 to 16), and
+  its units lengthened to 0.28 um, which set the step back inside its limits.
+
+The attempts of this step, in the order tried, with the fall delay at ss_cold from a
+breakdown deck of the core (within about 8 ps of the delay bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Delay at ss_cold
+     - Trim or power
+   * - second stage tail 6 um, PMOS pair 4 um
+     - 665 ps
+     -
+   * - as above with the transfer pair at 2 um
+     - 591 ps
+     -
+   * - as above with the transfer pair at 3 um
+     - 574 ps
+     - range 35.9 mV at ss_cold, not met
+   * - as above with the clock buffer scaled
+     - 543 ps
+     - range 43.0 mV at ss_cold, step 1.37 mV at ff_hot
+   * - as above with the latch of the fix
+     - 533 ps
+     -
+   * - tail 8 um, PMOS pair 6 um, first stage tail 1.5 um
+     - 497 ps
+     -
+   * - tail 10 um, PMOS pair 8 um, transfer pair 4 um
+     - 477 ps
+     - range 34.1 mV at ss_cold with 0.17 um units, 43.6 mV with 0.28 um units, power
+       427 uW
+   * - tail 9 um, PMOS pair 7 um (kept)
+     - 480 ps
+     - power 419 uW with the former trim array
+
+With the trim array of the note on the trim carry from 15 to 16 and 0.28 um units, the
+delay bench gives 483.94 ps at ss_cold, 324.43 ps at tt and 253.14 ps at ff_hot, with a
+code penalty of at most 12.43 ps, and the power bench gives 435.1 uW at tt. The margin
+at ss_cold is 16 ps on the schematic.

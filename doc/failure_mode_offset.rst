@@ -35,6 +35,7 @@ their resistance is a small share of the path. The mode difference for sample 9 
 sample 2 at codes -5, 0 and +5 fell below 0.1 mV in a bisection deck of the core.
 
 The smaller kick raised the trim step by about 16 %, which took the step at ff_hot to
-2.09 mV. The unit trim device was shortened from 0.2 um to 0.17 um, which brought the
-step back (see the trim figures in the README). The cal pin now drives about 150 fF of
-gate, which the calibration logic's output cell must be sized for.
+2.09 mV. The unit trim device was shortened from 0.2 um to 0.17 um at the time, and the
+trim array was later rebuilt (note on the trim carry from 15 to 16). The cal pin now
+drives about 150 fF of gate, which the calibration logic's output cell must be sized
+for.

@@ -1,12 +1,12 @@
 * first stage of the double-tail sense amplifier
 .subckt first_stage vdd vss xp xn ck di_p di_n
 
-* input pair, 2.4 um2 each: 3.6 mV sigma, and enough gm times t_int that a trim unit is about 1.7 mV
+* input pair, 2.4 um2 each: 3.6 mV sigma, and enough gm times t_int for a trim step near 1.5 mV at tt
 xm_inp di_p xp tail vss sg13_lv_nmos w=12u l=0.2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xm_inn di_n xn tail vss sg13_lv_nmos w=12u l=0.2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
-* clocked tail, sets an integration time of about 100 ps at tt
-xm_tail tail ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* clocked tail, narrow for more differential at di before regeneration
+xm_tail tail ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 
 * precharge, restores di within the low half of ck
 xm_prep di_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,127 @@
+* trim sweep: threshold at every code from -31 to +31, code set by sources
+.include ../spice/slicer.spice
+.include supply_clock.spice
+.param vd=0 p0=0 p1=0 p2=0 p3=0 p4=0 n0=0 n1=0 n2=0 n3=0 n4=0
+
+* inputs from 50 ohm
+vinp inp_source 0 {vcm + vd/2}
+vinn inn_source 0 {vcm - vd/2}
+rinp inp_source inp 50
+rinn inn_source inn 50
+vcm_pin vcm 0 {vcm}
+
+* code set by sources
+vcal cal 0 0
+vp0 en_p0 0 {p0*vdd}
+vp1 en_p1 0 {p1*vdd}
+vp2 en_p2 0 {p2*vdd}
+vp3 en_p3 0 {p3*vdd}
+vp4 en_p4 0 {p4*vdd}
+vn0 en_n0 0 {n0*vdd}
+vn1 en_n1 0 {n1*vdd}
+vn2 en_n2 0 {n2*vdd}
+vn3 en_n3 0 {n3*vdd}
+vn4 en_n4 0 {n4*vdd}
+
+xdut vdd 0 inp inn vcm clk cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xload q_load q vdd 0 sg13g2_buf_1
+
+.control
+save q vdd
+let thresholds = vector(63)
+let code = -31
+let index = 0
+while code le 31
+  let magnitude = abs(code)
+  let positive = code gt 0
+  let negative = code lt 0
+  let bit0 = magnitude % 2
+  let bit1 = floor(magnitude/2) % 2
+  let bit2 = floor(magnitude/4) % 2
+  let bit3 = floor(magnitude/8) % 2
+  let bit4 = floor(magnitude/16) % 2
+  let value = bit0*positive
+  alterparam p0 = $&value
+  let value = bit1*positive
+  alterparam p1 = $&value
+  let value = bit2*positive
+  alterparam p2 = $&value
+  let value = bit3*positive
+  alterparam p3 = $&value
+  let value = bit4*positive
+  alterparam p4 = $&value
+  let value = bit0*negative
+  alterparam n0 = $&value
+  let value = bit1*negative
+  alterparam n1 = $&value
+  let value = bit2*negative
+  alterparam n2 = $&value
+  let value = bit3*negative
+  alterparam n3 = $&value
+  let value = bit4*negative
+  alterparam n4 = $&value
+
+  * the first code is bracketed wide, each later one from the threshold before it
+  if index eq 0
+    let low = -0.12
+    let high = 0.12
+    let steps = 12
+  else
+    let low = thresholds[index - 1]/1000 - 2m
+    let high = thresholds[index - 1]/1000 + 6m
+    let steps = 8
+  end
+  let bracket_low = low
+  let bracket_high = high
+  let step = 0
+  while step < steps
+    let middle = (low + high)/2
+    alterparam vd = $&middle
+    reset
+    tran 10p 2.45n
+    meas tran qfinal find v(q) at=2.44n
+    meas tran supply find v(vdd) at=2.44n
+    if qfinal gt supply/2
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  * a threshold at the edge of its bracket means the bracket missed it
+  if (high - bracket_low) lt 0.1m
+    echo "error: threshold below the bracket at code $&code"
+    quit 1
+  end
+  if (bracket_high - low) lt 0.1m
+    echo "error: threshold above the bracket at code $&code"
+    quit 1
+  end
+  let thresholds[index] = 1000*(low + high)/2
+  let code = code + 1
+  let index = index + 1
+end
+
+* steps between neighbouring codes, against the mean step
+let lsb_mv = (thresholds[62] - thresholds[0])/62
+let steps_mv = thresholds[1,62] - thresholds[0,61]
+let step_error_lsb = steps_mv/lsb_mv - 1
+let step_error_max_lsb = vecmax(abs(step_error_lsb))
+let step_min_mv = vecmin(steps_mv)
+let step_max_mv = vecmax(steps_mv)
+* carries at 7 to 8 and 15 to 16 on both sides
+let carry_pos_7_mv = thresholds[39] - thresholds[38]
+let carry_pos_15_mv = thresholds[47] - thresholds[46]
+let carry_neg_7_mv = thresholds[24] - thresholds[23]
+let carry_neg_15_mv = thresholds[16] - thresholds[15]
+let threshold_zero_mv = thresholds[31]
+let index = 0
+while index lt 63
+  let code = index - 31
+  let value = thresholds[index]
+  echo "code $&code threshold_mv $&value"
+  let index = index + 1
+end
+print lsb_mv step_error_max_lsb step_min_mv step_max_mv carry_pos_7_mv carry_pos_15_mv carry_neg_7_mv carry_neg_15_mv threshold_zero_mv
+.endc
+.end

@@ -59,39 +59,47 @@ samples.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| Bit errors after calibration | 0 | 0 at every sample, held codes -4 to 6 | tt, 3 samples | `slice --corner tt` |
-| Bit errors after calibration, every corner | 0 | 0 at every sample, held codes -3 to 8 at ss_cold and -7 to 10 at ff_hot | ss_cold and ff_hot, 3 samples each | `slice --corner ss_cold,ff_hot` |
-| Bits compared after calibration | at least 127 | 127 at every sample | as above | `slice` |
-| Residual offset after calibration | ±3 mV | -1.54 to 1.83 mV at tt, -2.29 to 2.96 mV at ss_cold, -1.42 to 1.08 mV at ff_hot | 12 samples at each corner | `residual --corner tt,ss_cold,ff_hot` |
-| Trim range, code 0 to +31 | at least 40 mV | 52.2 mV at tt, 43.4 mV at ss_cold, 57.4 mV at ff_hot | three corners | `trim --corner tt,ss_cold,ff_hot` |
-| Trim range, code 0 to -31 | at least 40 mV | 52.0 mV at tt, 43.4 mV at ss_cold, 56.6 mV at ff_hot | three corners | as above |
-| Mean trim step | at most 2 mV | 1.68 mV at tt, 1.40 mV at ss_cold, 1.84 mV at ff_hot | three corners | as above |
-| Clock-to-Q at 5 mV overdrive | at most 500 ps | 388.8 ps at tt, **731.6 ps at ss_cold (not met)**, 280.2 ps at ff_hot | three corners | `delay --corner tt,ss_cold,ff_hot` |
-| Delay penalty at code ±31 | at most 30 ps | 4.3 ps at tt, 10.3 ps at ss_cold, 11.7 ps at ff_hot | three corners | as above |
-| Power, worst of codes -31, 0, +31 | at most 500 uW | 312.8 uW | tt | `power --corner tt` |
-| Offset shift at -40 C and 105 C after a trim at 27 C | ±5 mV | -4.75 mV to 4.0 mV (shift at -40 C -3.0 to 3.0 mV, at 105 C -4.75 to 4.0 mV), held codes -9 to 13 | tt, 10 samples | `drift --corner tt` |
+| Bit errors after calibration | 0 | @SLICE_TT@ | tt, 3 samples | `slice --corner tt,ss_cold,ff_hot` |
+| Bit errors after calibration, every corner | 0 | @SLICE_CORNERS@ | ss_cold and ff_hot, 3 samples each | as above |
+| Bits compared after calibration | at least 127 | @BITS@ | as above | as above |
+| Residual offset after calibration | ±3 mV | @RESIDUAL@ | 12 samples at each corner | `residual --corner tt,ss_cold,ff_hot` |
+| Trim range, code 0 to +31 | at least 40 mV | 48.9 mV at tt, 44.8 mV at ss_cold, 56.3 mV at ff_hot | three corners | `trim --corner tt,ss_cold,ff_hot` |
+| Trim range, code 0 to -31 | at least 40 mV | 49.0 mV at tt, 44.7 mV at ss_cold, 56.2 mV at ff_hot | three corners | as above |
+| Mean trim step | at most 2 mV | 1.58 mV at tt, 1.44 mV at ss_cold, 1.81 mV at ff_hot | three corners | as above |
+| Clock-to-Q at 5 mV overdrive | at most 500 ps | 324.4 ps at tt, 483.9 ps at ss_cold, 253.1 ps at ff_hot | three corners | `delay --corner tt,ss_cold,ff_hot` |
+| Delay penalty at code ±31 | at most 30 ps | 11.6 ps at tt, 4.7 ps at ss_cold, 12.4 ps at ff_hot | three corners | as above |
+| Power, worst of codes -31, 0, +31 | at most 500 uW | 435.1 uW | tt | `power --corner tt` |
+| Offset shift at -40 C and 105 C after a trim at 27 C | ±5 mV | @DRIFT@ | tt, 10 samples | `drift --corner tt` |
 | Model against transistors | ±1 code | not built yet | | |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | **33.1 mV at tt, 36.4 mV at ss_cold, 32.5 mV at ff_hot (not met)**; at the pins during data 1.9 mV to 2.0 mV | three corners | `kickback --corner tt,ss_cold,ff_hot` |
-| Input-referred noise, estimate from .noise (stretch) | at most 1 mV rms | 0.47 mV at tt, 0.38 mV at ss_cold, 0.54 mV at ff_hot | three corners | `noise --corner tt,ss_cold,ff_hot` |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | @KICK@ | three corners | `kickback --corner tt,ss_cold,ff_hot` |
+| Input-referred noise, estimate from .noise (stretch) | at most 1 mV rms | @NOISE@ | three corners | `noise --corner tt,ss_cold,ff_hot` |
 
 The trim step and range at the two extreme corners were printed with
 `signoff sim signoff/slicer.toml trim --corner ss_cold,ff_hot`:
 
 | Corner | Range to +31 | Range to -31 | Mean step |
 |---|---|---|---|
-| ss_cold | 43.4 mV | 43.4 mV | 1.40 mV |
-| ff_hot | 57.4 mV | 56.6 mV | 1.84 mV |
+| ss_cold | 44.8 mV | 44.7 mV | 1.44 mV |
+| ff_hot | 56.3 mV | 56.2 mV | 1.81 mV |
 
 Outside CI the trim bench was also run once at the crossings of the ranges. At tt with
 -40 C and 105 C (`signoff sim signoff/slicer.toml trim --corner tt --at temp=-40,105`)
-the step is 1.60 mV and 1.78 mV, within 4.7 % and 6.0 % of its 1.68 mV at 27 C. At ff
-with 1.08 V and 105 C (`--corner ff_hot --at vdd=1.08`) the ranges are 55.3 mV and
-54.6 mV with a step of 1.77 mV, and at ss with 1.32 V and -40 C (`--corner ss_cold --at
-vdd=1.32`) 46.3 mV and 46.2 mV with a step of 1.49 mV. The sf and fs corners are not
-corners of the sign-off configuration, so the generated tt deck of the trim bench was
-run by plain ngspice with the kit's mos_sf and mos_fs sections at 1.2 V and 27 C: the
-ranges are 49.9 mV and 49.6 mV at sf and 53.3 mV and 52.8 mV at fs, steps of 1.61 mV and
-1.71 mV.
+the step is 1.50 mV and 1.71 mV, within 4.8 % and 8.2 % of its 1.58 mV at 27 C. At ff
+with 1.08 V and 105 C (`--corner ff_hot --at vdd=1.08`) the ranges are 55.2 mV and
+55.3 mV with a step of 1.78 mV, and at ss with 1.32 V and -40 C (`--corner ss_cold --at
+vdd=1.32`) 42.3 mV and 42.4 mV with a step of 1.37 mV. The sf and fs corners are not
+corners of the sign-off configuration, so the deck that signoff wrote for the trim bench
+at ss_cold was run by plain ngspice with the kit's mos_sf and mos_fs sections, typical
+passives, 1.2 V and 27 C: the ranges are 51.4 mV and 51.5 mV at sf and 47.1 mV and
+47.2 mV at fs, steps of 1.66 mV and 1.52 mV. The delay bench has not been run at these
+crossings.
+
+`make sweep` runs the sweep bench, the threshold at every code from -31 to +31, over
+mismatch samples, and plots it. On the first trim array at tt without mismatch it showed
+the threshold falling by 0.08 mV from code 15 to 16, which led to the present drivers.
+On the present circuit only codes 7, 8, 15 and 16 have been bisected at tt without
+mismatch, which gives steps of 1.82 mV and 1.46 mV at the two carries against a mean
+step of 1.58 mV. The sweep under mismatch is not recorded yet.
 
 Rows that are not met, and every part that is not built yet, are listed with their
 reasons in `signoff/pending`.
@@ -121,14 +129,14 @@ the pending list.
 
 ## Speed
 
-The slice bench, the longest whole-circuit transient at 244 ns, took 127.8 s of one
-core (127.2 s user and 0.7 s system), about 12 s of it in the kit's model library
-calls, so the simulation runs at about 0.47 s of one core per simulated ns. This was
-timed with `/usr/bin/time` on `ngspice -b` of the deck that signoff wrote for tt sample 1,
-while other runs shared the machine's 8 cores. Every whole-circuit transient stays under
-2.5 minutes of one core (slice 244 ns, residual 212 ns, kickback 136 ns). The drift deck
-runs three transients of 212 ns in one ngspice run, about 300 s of one core in all, and
-so exceeds 2.5 minutes for the run though not for any transient; its 10 samples took
-603 s of wall time.
+The slice bench, the longest whole-circuit transient at 244 ns, took 348.6 s of user
+time for its three samples at tt, run alone with `time signoff sim signoff/slicer.toml
+slice --corner tt` on the 8 cores: 116 s of one core for each run, or 0.48 s of one core
+per simulated ns. Every whole-circuit transient stays under 2.5 minutes of one core
+(slice 244 ns, residual 212 ns, kickback 136 ns). The drift deck runs three transients
+of 212 ns in one ngspice run, about 305 s of one core in all by the same rate, so the
+run exceeds 2.5 minutes by about a factor of two though no transient does. The three
+transients must share one run, because the held code of the first is forced in the
+other two.
 
 @CITIME@
