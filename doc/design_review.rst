@@ -34,7 +34,7 @@ Plan review
        a budget of 10 % step change over temperature and small codes keep the shift
        within the limit.
      - drift row (10 samples at tt), and the trim bench at -40 C and 105 C.
-     - Met on the schematic. Drift: @DRIFTR@ over 10 samples at tt. The step at
+     - Met on the schematic. Drift: -2.5 mV to 2.0 mV over 10 samples at tt. The step at
        tt moves by -4.8 % at -40 C and +8.2 % at 105 C.
    * - R3
      - If only enabled bits loaded the clock, the ck edge would slow with the code. The
@@ -57,7 +57,7 @@ Plan review
        lies up to one step low. The half-unit bit of the n-side array is enabled by cal
        alone, which centres the result once cal falls.
      - residual_offset row, and a logic bench case that the half bit follows cal.
-     - Residual met on the schematic: @RES@ over 12 samples at each corner,
+     - Residual met on the schematic: -1.54 mV to 1.08 mV over 12 samples at each corner,
        after the input switches were given one impedance in both modes (note on
        the offset that differs between calibration and data). The logic bench
        case is not built yet (pending).
@@ -90,8 +90,8 @@ Plan review
        series gates, so a row on the pins could not fail. The row's figure is the peak
        of v(xp) - v(xn) during the search, with the pins' peak during data beside it.
      - kickback bench.
-     - Bench built. The stretch row is not met: @KICKR@ during the search, at
-       the precharge edge; at the pins during data @PINR@. Listed as a stretch
+     - Bench built. The stretch row is not met: 20.2 mV at tt and 21.2 mV at ss_cold during the search, at
+       the precharge edge; at the pins during data 1.9 mV to 2.0 mV. Listed as a stretch
        miss.
    * - R10
      - The rows add up to about 22 us of simulated time. The search takes two decisions

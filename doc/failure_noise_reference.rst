@@ -18,4 +18,4 @@ Fix
 ---
 
 The bench now weights the output noise by the window and refers the sum to the input by
-the gain at 100 MHz, where the signal is. The estimate is 0.47 mV rms at tt.
+the gain at 100 MHz, where the signal is. The estimate was then 0.47 mV rms at tt.

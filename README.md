@@ -59,20 +59,20 @@ samples.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| Bit errors after calibration | 0 | @SLICE_TT@ | tt, 3 samples | `slice --corner tt,ss_cold,ff_hot` |
-| Bit errors after calibration, every corner | 0 | @SLICE_CORNERS@ | ss_cold and ff_hot, 3 samples each | as above |
-| Bits compared after calibration | at least 127 | @BITS@ | as above | as above |
-| Residual offset after calibration | ±3 mV | @RESIDUAL@ | 12 samples at each corner | `residual --corner tt,ss_cold,ff_hot` |
+| Bit errors after calibration | 0 | 0 at every sample, held codes -1 to 4 | tt, 3 samples | `slice --corner tt` |
+| Bit errors after calibration, every corner | 0 | 0 at every sample, held codes 1 to 3 at ss_cold and -2 to 4 at ff_hot | ss_cold and ff_hot, 3 samples each | `slice --corner ss_cold,ff_hot` |
+| Bits compared after calibration | at least 127 | 127 at every sample | three corners, 3 samples each | both slice runs |
+| Residual offset after calibration | ±3 mV | -0.92 to 0.83 mV at tt, -0.54 to 1.08 mV at ss_cold, -1.54 to 0.83 mV at ff_hot | 12 samples at each corner | `residual --corner tt,ss_cold,ff_hot` |
 | Trim range, code 0 to +31 | at least 40 mV | 48.9 mV at tt, 44.8 mV at ss_cold, 56.3 mV at ff_hot | three corners | `trim --corner tt,ss_cold,ff_hot` |
 | Trim range, code 0 to -31 | at least 40 mV | 49.0 mV at tt, 44.7 mV at ss_cold, 56.2 mV at ff_hot | three corners | as above |
 | Mean trim step | at most 2 mV | 1.58 mV at tt, 1.44 mV at ss_cold, 1.81 mV at ff_hot | three corners | as above |
 | Clock-to-Q at 5 mV overdrive | at most 500 ps | 324.4 ps at tt, 483.9 ps at ss_cold, 253.1 ps at ff_hot | three corners | `delay --corner tt,ss_cold,ff_hot` |
 | Delay penalty at code ±31 | at most 30 ps | 11.6 ps at tt, 4.7 ps at ss_cold, 12.4 ps at ff_hot | three corners | as above |
 | Power, worst of codes -31, 0, +31 | at most 500 uW | 435.1 uW | tt | `power --corner tt` |
-| Offset shift at -40 C and 105 C after a trim at 27 C | ±5 mV | @DRIFT@ | tt, 10 samples | `drift --corner tt` |
+| Offset shift at -40 C and 105 C after a trim at 27 C | ±5 mV | -2.5 to 2.0 mV (shift at -40 C -1.5 to 1.5 mV, at 105 C -2.5 to 2.0 mV), held codes -3 to 4 | tt, 10 samples | `drift --corner tt` |
 | Model against transistors | ±1 code | not built yet | | |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | @KICK@ | three corners | `kickback --corner tt,ss_cold,ff_hot` |
-| Input-referred noise, estimate from .noise (stretch) | at most 1 mV rms | @NOISE@ | three corners | `noise --corner tt,ss_cold,ff_hot` |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | **20.2 mV at tt, 21.2 mV at ss_cold, 17.8 mV at ff_hot (not met)**; at the pins during data 1.9 mV to 2.0 mV | three corners | `kickback --corner tt,ss_cold,ff_hot` |
+| Input-referred noise, estimate from .noise (stretch) | at most 1 mV rms | 0.43 mV at tt, 0.34 mV at ss_cold, 0.49 mV at ff_hot | three corners | `noise --corner tt,ss_cold,ff_hot` |
 
 The trim step and range at the two extreme corners were printed with
 `signoff sim signoff/slicer.toml trim --corner ss_cold,ff_hot`:
@@ -139,4 +139,4 @@ run exceeds 2.5 minutes by about a factor of two though no transient does. The t
 transients must share one run, because the held code of the first is forced in the
 other two.
 
-@CITIME@
+`.ci/run` prints the wall time of the whole run on its last line.
