@@ -97,7 +97,7 @@ Plan review
      - The rows add up to about 22 us of simulated time. The search takes two decisions
        per logic cycle, and planted circuit faults aim at the short benches.
      - CPU seconds per simulated ns and the CI wall time.
-     - Measured: 0.48 s of one core per simulated ns on the slice bench, 116 s for its 244 ns. The CI wall time is in the README.
+     - Measured: 0.48 s of one core per simulated ns on the slice bench, 116 s for its 244 ns. The whole CI run on a clean clone took 1246 s, under the 30-minute aim.
 
 Second review
 -------------

@@ -139,4 +139,8 @@ run exceeds 2.5 minutes by about a factor of two though no transient does. The t
 transients must share one run, because the held code of the first is forced in the
 other two.
 
-`.ci/run` prints the wall time of the whole run on its last line.
+`.ci/run` prints the wall time of the whole run on its last line. On a clean clone of
+the commit before this paragraph was added (only this paragraph and the design review's
+R10 row differ), with an empty HOME and the machine's 8 cores to itself, it took 1246 s
+(20.8 minutes) and ended SIGNOFF OPEN, with the same figures as the table above. The
+sign-off's spec check took 1205 s of that and its faults check 34 s.
