@@ -42,25 +42,12 @@ while index < 3
   alterparam pos = $&pos_on
   alterparam neg = $&neg_on
 
-  * threshold by bisection, one decision per run on the second clock edge
+  * threshold at this code
   alterparam overdrive = 0
   let low = -0.1
   let high = 0.1
-  let step = 0
-  while step < 11
-    let middle = (low + high)/2
-    alterparam vd = $&middle
-    reset
-    tran 10p 2.45n
-    meas tran qfinal find v(q) at=2.44n
-    meas tran supply find v(vdd) at=2.44n
-    if qfinal gt supply/2
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
+  let steps = 11
+.include bisection.control
   let threshold = (low + high)/2
 
   * alternate decisions 5 mV beyond it, one at 3.875 ns and zero at 5.125 ns

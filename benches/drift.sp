@@ -1,9 +1,10 @@
 * drift: offset after calibration at 27 C, then at -40 C and 105 C with the 27 C code forced
 .include slicer_testbench.spice
-.param ramp_start=-12m ramp_stop=12m force_on=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
+.param ramp_low=0 ramp_high=0 ramp_begin=1n ramp_end=2n
+.param force_on=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
 
-* ramp of 0.25 mV per clock period after the search
-vdata data 0 pwl(0 {ramp_start} 90n {ramp_start} 210n {ramp_stop})
+* ramp of 0.25 mV per clock period after the search, set from the control section
+vdata data 0 pwl(0 {ramp_low} {ramp_begin} {ramp_low} {ramp_end} {ramp_high})
 
 * override, applied by the logic once done is high
 vforce force 0 {force_on*vdd}
@@ -22,58 +23,37 @@ let temperatures[0] = 27
 let temperatures[1] = -40
 let temperatures[2] = 105
 let offsets = vector(3)
-let weights = vector(6)
-let weights[0] = 1
-let weights[1] = 2
-let weights[2] = 4
-let weights[3] = 8
-let weights[4] = 16
-let weights[5] = -32
-let period = 1.25n
-let first_edge = 0.125n
-let ramp_begin = 90n
-let ramp_end = 210n
 let ramp_low = -12m
 let ramp_high = 12m
-let step_value = (ramp_high - ramp_low)*period/(ramp_end - ramp_begin)
-let held_code = 0
+let ramp_begin = 90n
+let ramp_end = 210n
+alterparam ramp_low = $&ramp_low
+alterparam ramp_high = $&ramp_high
+alterparam ramp_begin = $&ramp_begin
+alterparam ramp_end = $&ramp_end
+let stop_time = ramp_end + 2n
+let read_time = stop_time - 1n
+let trimmed_code = 0
 let run = 0
 while run < 3
   * reset restores the deck's temperature, so the run's own is set after it
   reset
   let temperature = temperatures[run]
   option temp=$&temperature
-  tran 10p 212n
-  meas tran supply find v(vdd) at=211n
-  let half = supply/2
+  tran 10p $&stop_time
+.include held_code.control
 
   meas tran done_time when v(done)=$&half rise=1
-  if done_time gt 90n
+  if done_time gt ramp_begin
     echo "error: the search ended after the ramp began"
     quit 1
   end
 
-  * held code from the pins, and the code that the arrays take
-  let pins_code = 0
-  let index = 0
-  foreach pin code0 code1 code2 code3 code4 code5
-    meas tran level find v($pin) at=211n
-    let pins_code = pins_code + weights[index]*(level gt supply/2)
-    let index = index + 1
-  end
-  let applied_code = 0
-  let index = 0
-  foreach line 0 1 2 3 4
-    meas tran level_p find v(xdut.en_p$line) at=211n
-    meas tran level_n find v(xdut.en_n$line) at=211n
-    let applied_code = applied_code + weights[index]*((level_p gt supply/2) - (level_n gt supply/2))
-    let index = index + 1
-  end
-
+  * the pins show each run's own search, the arrays the code that they take
   if run eq 0
-    let held_code = pins_code
+    let trimmed_code = held_code
     * force the 27 C code in two's complement for the two later runs
-    let pattern = held_code
+    let pattern = trimmed_code
     if pattern lt 0
       let pattern = pattern + 64
     end
@@ -91,28 +71,26 @@ while run < 3
     alterparam bit5 = $&bit5
     alterparam force_on = 1
   end
-  if applied_code ne held_code
+  let applied_code = 0
+  let index = 0
+  foreach line 0 1 2 3 4
+    meas tran level_p find v(xdut.en_p$line) at=$&read_time
+    meas tran level_n find v(xdut.en_n$line) at=$&read_time
+    let applied_code = applied_code + weights[index]*((level_p gt half) - (level_n gt half))
+    let index = index + 1
+  end
+  if applied_code ne trimmed_code
     echo "error: the arrays do not take the 27 C code"
     quit 1
   end
 
-  * decisions on the ramp, each read just before the next edge
-  let edge = ceil((ramp_begin - 70p - first_edge)/period)
-  let first_value = ramp_low + (ramp_high - ramp_low)*(first_edge + edge*period + 70p - ramp_begin)/(ramp_end - ramp_begin)
-  let zeros = 0
-  while first_edge + edge*period + 70p le ramp_end
-    let sample_time = first_edge + (edge + 1)*period + 20p
-    meas tran level find v(q) at=$&sample_time
-    if level lt supply/2
-      let zeros = zeros + 1
-    end
-    let edge = edge + 1
-  end
-  let offsets[run] = 1000*(first_value + (zeros - 0.5)*step_value)
+.include ramp_offset.control
+  let offsets[run] = ramp_offset_mv
   let run = run + 1
 end
 
 * the larger shift, with its sign
+let held_code = trimmed_code
 let offset_mv = offsets[0]
 let shift_cold_mv = offsets[1] - offsets[0]
 let shift_hot_mv = offsets[2] - offsets[0]

@@ -2,9 +2,10 @@
 * pins inp, inn during PRBS7 data after it
 .include slicer_testbench.spice
 .include prbs7_pattern.spice
-.param amplitude=5m data_start=95n
+.param amplitude=5m data_start=0
 
 * data off during the search, so that v(xp) - v(xn) holds kickback alone; then PRBS7 at +-5 mV
+* data_start is set from the control section
 bdata data 0 v = {amplitude}*v(pattern)*u(time - {data_start})
 
 * no override
@@ -18,29 +19,18 @@ vforce_code5 force_code5 0 0
 
 .control
 save done code0 code1 code2 code3 code4 code5 vdd xdut.xcore.xp xdut.xcore.xn inp inn inp_source inn_source
-tran 10p 136n
+let data_start = 95n
+let data_stop = data_start + 32*1.25n
+alterparam data_start = $&data_start
+reset
+tran 10p $&data_stop
 
-* held code from the pins
-meas tran supply find v(vdd) at=134n
-let weights = vector(6)
-let weights[0] = 1
-let weights[1] = 2
-let weights[2] = 4
-let weights[3] = 8
-let weights[4] = 16
-let weights[5] = -32
-let held_code = 0
-let index = 0
-foreach pin code0 code1 code2 code3 code4 code5
-  meas tran level find v($pin) at=134n
-  let held_code = held_code + weights[index]*(level gt supply/2)
-  let index = index + 1
-end
+let read_time = data_stop - 1n
+.include held_code.control
 
 * the search from the release of rst_n at 4 ns to done
-let half = supply/2
 meas tran done_time when v(done)=$&half rise=1
-if done_time gt 95n
+if done_time gt data_start
   echo "error: the search ended after the data began"
   quit 1
 end
@@ -50,8 +40,7 @@ meas tran sampler_peak max sampler from=4n to=$&done_time
 * at the pins, the differential voltage across the two 50 ohm source resistors, which is
 * the disturbance that the slicer puts on the line, over 32 clock cycles of data
 let pins = abs(v(inp) - v(inn) - v(inp_source) + v(inn_source))
-let data_stop = 95n + 32*1.25n
-meas tran pins_peak max pins from=95n to=$&data_stop
+meas tran pins_peak max pins from=$&data_start to=$&data_stop
 
 let diff_peak_mv = 1000*sampler_peak
 let pin_peak_mv = 1000*pins_peak

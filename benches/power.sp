@@ -42,6 +42,7 @@ let index = 0
 * 32 cycles from the clock edge at 5.125 ns
 let start = 5.125n - 0.1n
 let stop = start + 32*1.25n
+let stop_time = stop + 1n
 while index < 3
   let code = codes[index]
   let pos_on = code gt 0
@@ -49,8 +50,8 @@ while index < 3
   alterparam pos = $&pos_on
   alterparam neg = $&neg_on
   reset
-  tran 10p 46n
-  meas tran supply find v(vdd) at=45n
+  tran 10p $&stop_time
+  meas tran supply find v(vdd) at=$&stop
   meas tran charge integ vsupply#branch from=$&start to=$&stop
   let powers[index] = -1e6*supply*charge/(stop - start)
   * q must follow the data at every code, or the power is not that of slicing
@@ -67,6 +68,10 @@ while index < 3
     end
     let previous = decision
     let cycle = cycle + 1
+  end
+  if changes lt 8
+    echo "error: q follows the data at code $&code in only $&changes of 31 cycles"
+    quit 1
   end
   let toggles[index] = changes
   let index = index + 1

@@ -17,26 +17,13 @@ vforce_code5 force_code5 0 0
 
 .control
 save q done code0 code1 code2 code3 code4 code5 flag vdd
-tran 10p 244n
+let stop_time = 244n
+tran 10p $&stop_time
 
-* held code from the pins
-meas tran supply find v(vdd) at=243n
-let weights = vector(6)
-let weights[0] = 1
-let weights[1] = 2
-let weights[2] = 4
-let weights[3] = 8
-let weights[4] = 16
-let weights[5] = -32
-let held_code = 0
-let index = 0
-foreach pin code0 code1 code2 code3 code4 code5
-  meas tran level find v($pin) at=243n
-  let held_code = held_code + weights[index]*(level gt supply/2)
-  let index = index + 1
-end
-meas tran level find v(flag) at=243n
-let out_of_range = level gt supply/2
+let read_time = stop_time - 1n
+.include held_code.control
+meas tran level find v(flag) at=$&read_time
+let out_of_range = level gt half
 
 * reference pattern, x^7 + x^6 + 1 from all ones
 let prbs = vector(127)
@@ -67,11 +54,10 @@ let first_edge = 0.125n
 let first_boundary = 0.4775n
 let bit_errors = 0
 let bits_checked = 0
-let half = supply/2
 meas tran done_time when v(done)=$&half rise=1
 if done_time gt 0
   let edge = ceil((done_time - first_edge)/period)
-  let last = floor((243n - 20p - first_edge)/period) - 1
+  let last = floor((read_time - 20p - first_edge)/period) - 1
   if last - edge gt 126
     let last = edge + 126
   end
@@ -80,7 +66,7 @@ if done_time gt 0
     meas tran level find v(q) at=$&sample_time
     let data_index = floor((first_edge + edge*period + 70p - first_boundary)/625p)
     let expected = prbs[data_index % 127]
-    if (level gt supply/2) ne expected
+    if (level gt half) ne expected
       let bit_errors = bit_errors + 1
     end
     let bits_checked = bits_checked + 1

@@ -73,21 +73,7 @@ while code le 31
   end
   let bracket_low = low
   let bracket_high = high
-  let step = 0
-  while step < steps
-    let middle = (low + high)/2
-    alterparam vd = $&middle
-    reset
-    tran 10p 2.45n
-    meas tran qfinal find v(q) at=2.44n
-    meas tran supply find v(vdd) at=2.44n
-    if qfinal gt supply/2
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
+.include bisection.control
   * a threshold at the edge of its bracket means the bracket missed it
   if (high - bracket_low) lt 0.1m
     echo "error: threshold below the bracket at code $&code"

@@ -27,7 +27,7 @@ xdut vdd 0 inp inn vcm clk cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 e
 xload q_load q vdd 0 sg13g2_buf_1
 
 .control
-* bisection on the differential input, one decision per run on the second clock edge
+* threshold at each code
 let codes = vector(3)
 let thresholds = vector(3)
 let codes[0] = -31
@@ -42,21 +42,8 @@ while index < 3
   alterparam neg = $&neg_on
   let low = -0.1
   let high = 0.1
-  let step = 0
-  while step < 11
-    let middle = (low + high)/2
-    alterparam vd = $&middle
-    reset
-    tran 10p 2.45n
-    meas tran qfinal find v(q) at=2.44n
-    meas tran supply find v(vdd) at=2.44n
-    if qfinal gt supply/2
-      let high = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
+  let steps = 11
+.include bisection.control
   let thresholds[index] = 1000*(low + high)/2
   let index = index + 1
 end

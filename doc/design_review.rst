@@ -4,8 +4,9 @@ Design review
 The review of the plan found the faults below before any circuit existed. Each fault is
 answered by a change in the design and by a bench, a row or a run that shows the change
 working. The status is that of the first landing, in which every analog block is a
-first-cut schematic and no block is drawn. Figures name the run that made them, and all
-of them come from schematics with estimated wire loads.
+first-cut schematic and no block is drawn. Figures name the bench that made them, run
+with ``signoff sim`` on the circuit of commit 2cd1202 with each row's mismatch samples,
+and all of them come from schematics with estimated wire loads.
 
 Plan review
 -----------

@@ -52,8 +52,8 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 ## Results
 
 All figures come from schematics ("schematic" below) and from the runs named beside
-them, made with `signoff sim signoff/slicer.toml BENCH --corner CORNERS` on this
-commit's circuit. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
+them, made with `signoff sim signoff/slicer.toml BENCH --corner CORNERS` on the circuit
+of commit 2cd1202 (nothing in spice/ has changed since). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
 (1.32 V, 105 C), with vcm at 0.85 V. Rows with samples use the row's fixed-seed mismatch
 samples.
 
