@@ -120,5 +120,18 @@ Second review
        netlists.
      - delay and power rows on the extracted netlists of first_stage, trim_array,
        second_stage, sr_latch and clock_buffer.
-     - Not built yet. No block is drawn in this landing, and the case is on the pending
-       list under the drawn core.
+     - Not built yet. No block is drawn in this landing. The case is on the pending
+       list as drawn_second_stage_latch_clock, with the rule in its reason. The
+       schematic delay at ss_cold is 483.9 ps, a margin of 16 ps.
+
+Design failures
+---------------
+
+Each design failure met in this landing has a note of its own with its cause and fix:
+the trim window at ss_cold, the comparison in a ngspice let statement, the transient
+step of the whole-circuit benches, force applied during the search, the fixed threshold
+on done, clock-to-Q at ss_cold, the offset that differs between calibration and data,
+the trim carry from 15 to 16, and noise referred to the input above the signal band.
+Their figures come from the benches they name, on the schematic as it stood when the
+failure was met. Not every one of those states was committed, so those figures are not
+reproduced by the present circuit.
