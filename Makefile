@@ -4,7 +4,7 @@ CORNER ?= tt
 SAMPLES ?= 4
 BENCHES = slice residual trim delay power drift kickback noise
 
-all: logic
+all: logic gds
 
 logic: build/logic/slicer_cal_cosim.so
 
@@ -14,6 +14,19 @@ build/logic/slicer_cal_cosim.so: rtl/slicer_cal_cosim.sv rtl/slicer_cal.sv
 	mkdir -p build/logic
 	cp rtl/slicer_cal_cosim.sv build/logic/slicer_cal_cosim.v
 	cd build/logic && ngspice vlnggen slicer_cal_cosim.v ../../rtl/slicer_cal.sv && test -f slicer_cal_cosim.so
+
+gds: build/gds/slicer_core.gds
+
+build/gds/slicer_core.gds: layout/slicer_core.py
+	mkdir -p build/gds
+	python3 layout/slicer_core.py $@
+
+# LU.b and the wide-metal spacing on the drawn core
+layout-rules: gds
+	python3 tools/layout_rules.py build/gds/slicer_core.gds
+
+layout-picture: gds
+	python3 tools/layout_picture.py build/gds/slicer_core.gds doc/slicer_core_layout.png
 
 logic-test:
 	mkdir -p build/logic-test
@@ -27,7 +40,7 @@ pattern:
 	python3 tools/prbs7.py 400 benches/prbs7_pattern.spice
 
 # one bench at one corner, e.g. make delay CORNER=ss_cold
-$(BENCHES): logic
+$(BENCHES): logic gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # 63-code sweep of the trim under mismatch, with its plot
@@ -42,10 +55,11 @@ sweep:
 trim-corners:
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
 
-test: logic
+test: logic gds
+	$(SIGNOFF) run signoff/slicer_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build
 
-.PHONY: all logic logic-test tool-test pattern $(BENCHES) sweep trim-corners test clean
+.PHONY: all logic gds layout-rules layout-picture logic-test tool-test pattern $(BENCHES) sweep trim-corners test clean

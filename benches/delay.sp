@@ -1,5 +1,5 @@
 * clock-to-q 5 mV beyond the threshold at codes -31, 0 and +31, both polarities
-.include ../spice/slicer.spice
+.include ../spice/slicer_core.spice
 .include supply_clock.spice
 .param vd=0 overdrive=0 pos=0 neg=0
 
@@ -23,7 +23,7 @@ vn2 en_n2 0 {neg*vdd}
 vn3 en_n3 0 {neg*vdd}
 vn4 en_n4 0 {neg*vdd}
 
-xdut vdd 0 inp inn vcm clk cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xdut vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
 
 .control

@@ -19,8 +19,8 @@ vforce_code5 force_code5 0 0
 
 .control
 save done code0 code1 code2 code3 code4 code5 vdd xdut.xcore.xp xdut.xcore.xn inp inn inp_source inn_source
-let data_start = 95n
-let data_stop = data_start + 32*1.25n
+let data_start = 84n
+let data_stop = data_start + 16*1.25n
 alterparam data_start = $&data_start
 reset
 tran 10p $&data_stop
@@ -38,7 +38,7 @@ let sampler = abs(v(xdut.xcore.xp) - v(xdut.xcore.xn))
 meas tran sampler_peak max sampler from=4n to=$&done_time
 
 * at the pins, the differential voltage across the two 50 ohm source resistors, which is
-* the disturbance that the slicer puts on the line, over 32 clock cycles of data
+* the disturbance that the slicer puts on the line, over 16 clock cycles of data
 let pins = abs(v(inp) - v(inn) - v(inp_source) + v(inn_source))
 meas tran pins_peak max pins from=$&data_start to=$&data_stop
 

@@ -1,4 +1,5 @@
 * whole slicer from power-on, differential data v(data) from 50 ohm on each input
+.include ../spice/slicer_core.spice
 .include ../spice/slicer.spice
 .include ../spice/slicer_cal_logic.spice
 

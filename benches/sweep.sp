@@ -1,5 +1,5 @@
 * trim sweep: threshold at every code from -31 to +31, code set by sources
-.include ../spice/slicer.spice
+.include ../spice/slicer_core.spice
 .include supply_clock.spice
 .param vd=0 p0=0 p1=0 p2=0 p3=0 p4=0 n0=0 n1=0 n2=0 n3=0 n4=0
 
@@ -23,7 +23,7 @@ vn2 en_n2 0 {n2*vdd}
 vn3 en_n3 0 {n3*vdd}
 vn4 en_n4 0 {n4*vdd}
 
-xdut vdd 0 inp inn vcm clk cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xdut vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
 
 .control
@@ -32,34 +32,7 @@ let thresholds = vector(63)
 let code = -31
 let index = 0
 while code le 31
-  let magnitude = abs(code)
-  let positive = code gt 0
-  let negative = code lt 0
-  let bit0 = magnitude % 2
-  let bit1 = floor(magnitude/2) % 2
-  let bit2 = floor(magnitude/4) % 2
-  let bit3 = floor(magnitude/8) % 2
-  let bit4 = floor(magnitude/16) % 2
-  let value = bit0*positive
-  alterparam p0 = $&value
-  let value = bit1*positive
-  alterparam p1 = $&value
-  let value = bit2*positive
-  alterparam p2 = $&value
-  let value = bit3*positive
-  alterparam p3 = $&value
-  let value = bit4*positive
-  alterparam p4 = $&value
-  let value = bit0*negative
-  alterparam n0 = $&value
-  let value = bit1*negative
-  alterparam n1 = $&value
-  let value = bit2*negative
-  alterparam n2 = $&value
-  let value = bit3*negative
-  alterparam n3 = $&value
-  let value = bit4*negative
-  alterparam n4 = $&value
+.include code_bits.control
 
   * the first code is bracketed wide, each later one from the threshold before it
   if index eq 0

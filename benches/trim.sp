@@ -1,7 +1,8 @@
-* trim range and step, threshold at codes -31, 0 and +31
-.include ../spice/slicer.spice
+* trim range and step: threshold at codes -31, 0 and +31, near code 0, at the carries
+* of 7 to 8 and 15 to 16, and with the half unit alone
+.include ../spice/slicer_core.spice
 .include supply_clock.spice
-.param vd=0 pos=0 neg=0
+.param vd=0 p0=0 p1=0 p2=0 p3=0 p4=0 n0=0 n1=0 n2=0 n3=0 n4=0 h=0 probe_p=0 probe_n=0
 
 * inputs from 50 ohm
 vinp inp_source 0 {vcm + vd/2}
@@ -10,49 +11,175 @@ rinp inp_source inp 50
 rinn inn_source inn 50
 vcm_pin vcm 0 {vcm}
 
-* code set by sources
+* code set by sources, the half unit of the n side on h
 vcal cal 0 0
-vp0 en_p0 0 {pos*vdd}
-vp1 en_p1 0 {pos*vdd}
-vp2 en_p2 0 {pos*vdd}
-vp3 en_p3 0 {pos*vdd}
-vp4 en_p4 0 {pos*vdd}
-vn0 en_n0 0 {neg*vdd}
-vn1 en_n1 0 {neg*vdd}
-vn2 en_n2 0 {neg*vdd}
-vn3 en_n3 0 {neg*vdd}
-vn4 en_n4 0 {neg*vdd}
+vhalf half 0 {h*vdd}
+vp0 en_p0 0 {p0*vdd}
+vp1 en_p1 0 {p1*vdd}
+vp2 en_p2 0 {p2*vdd}
+vp3 en_p3 0 {p3*vdd}
+vp4 en_p4 0 {p4*vdd}
+vn0 en_n0 0 {n0*vdd}
+vn1 en_n1 0 {n1*vdd}
+vn2 en_n2 0 {n2*vdd}
+vn3 en_n3 0 {n3*vdd}
+vn4 en_n4 0 {n4*vdd}
 
-xdut vdd 0 inp inn vcm clk cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xdut vdd 0 inp inn vcm clk cal half en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
 
+* small-signal probes of the integration nodes, idle in the transients
+iprobe_p 0 xdut.di_p dc 0 ac {probe_p}
+iprobe_n 0 xdut.di_n dc 0 ac {probe_n}
+
 .control
-* threshold at each code
-let codes = vector(3)
-let thresholds = vector(3)
-let codes[0] = -31
-let codes[1] = 0
-let codes[2] = 31
+* every vector is made before the first transient, because a vector made later lives in
+* that transient's plot and is gone after the next one
+let code = 0
+let side = 0
+let low = 0
+let high = 0
+let steps = 0
+let threshold = 0
+let width = 0
+let at_low_end = 0
+let at_high_end = 0
+let bracket_low = 0
+let bracket_high = 0
+let threshold_zero_mv = 0
+let threshold_half_mv = 0
+let codes = vector(6)
+let far = vector(6)
+let near = vector(6)
+let found = vector(6)
+let carries = vector(4)
+let below = vector(4)
+let upper = vector(4)
 let index = 0
-while index < 3
+let c_di_p_ff = 0
+let c_di_n_ff = 0
+.include code_bits.control
+
+* code 0, brackets of later codes follow from it, in mV, each wide enough for every corner
+let low = -10m
+let high = 10m
+let steps = 9
+.include threshold.control
+let threshold_zero_mv = threshold
+
+* the half unit alone
+alterparam h = 1
+let low = threshold_zero_mv/1000 - 5m
+let high = threshold_zero_mv/1000
+let steps = 8
+.include threshold.control
+let threshold_half_mv = threshold
+alterparam h = 0
+
+* the ends, the steps next to code 0 and the codes below the first carry
+let codes[0] = 31
+let codes[1] = -31
+let codes[2] = 1
+let codes[3] = -1
+let codes[4] = 7
+let codes[5] = -7
+let far[0] = 75m
+let far[1] = 75m
+let far[2] = 5m
+let far[3] = 5m
+let far[4] = 20m
+let far[5] = 20m
+let near[0] = 25m
+let near[1] = 25m
+let near[4] = 5m
+let near[5] = 5m
+let near[2] = 0
+let near[3] = 0
+let index = 0
+while index lt 6
   let code = codes[index]
-  let pos_on = code gt 0
-  let neg_on = code lt 0
-  alterparam pos = $&pos_on
-  alterparam neg = $&neg_on
-  let low = -0.1
-  let high = 0.1
-  let steps = 11
-.include bisection.control
-  let thresholds[index] = 1000*(low + high)/2
+.include code_bits.control
+  let side = (code gt 0) - (code lt 0)
+  let low = threshold_zero_mv/1000 + side*near[index]
+  let high = threshold_zero_mv/1000 + side*far[index]
+  if side lt 0
+    let low = threshold_zero_mv/1000 + side*far[index]
+    let high = threshold_zero_mv/1000 + side*near[index]
+  end
+  let steps = 8 + 2*(index lt 2)
+.include threshold.control
+  let found[index] = threshold
   let index = index + 1
 end
-let threshold_neg_mv = thresholds[0]
-let threshold_zero_mv = thresholds[1]
-let threshold_pos_mv = thresholds[2]
+
+* carries, each bracketed from the code below it
+let upper[0] = 8
+let upper[1] = -8
+let upper[2] = 16
+let upper[3] = -16
+let index = 0
+while index lt 4
+  let code = upper[index]
+  let side = (code gt 0) - (code lt 0)
+  if index lt 2
+    let below[index] = found[index + 4]
+  else
+    let code = upper[index] - side
+.include code_bits.control
+    let low = threshold_zero_mv/1000 + 15m
+    let high = threshold_zero_mv/1000 + 40m
+    if side lt 0
+      let low = threshold_zero_mv/1000 - 40m
+      let high = threshold_zero_mv/1000 - 15m
+    end
+    let steps = 9
+.include threshold.control
+    let below[index] = threshold
+    let code = upper[index]
+  end
+.include code_bits.control
+  let low = below[index]/1000
+  let high = below[index]/1000 + 5m
+  if side lt 0
+    let low = below[index]/1000 - 5m
+    let high = below[index]/1000
+  end
+  let steps = 7
+.include threshold.control
+  let carries[index] = side*(threshold - below[index])
+  let index = index + 1
+end
+
+let threshold_pos_mv = found[0]
+let threshold_neg_mv = found[1]
 let range_pos_mv = threshold_pos_mv - threshold_zero_mv
 let range_neg_mv = threshold_zero_mv - threshold_neg_mv
 let lsb_mv = (threshold_pos_mv - threshold_neg_mv)/62
-print threshold_neg_mv threshold_zero_mv threshold_pos_mv range_pos_mv range_neg_mv lsb_mv
+let step_pos_1_mv = found[2] - threshold_zero_mv
+let step_neg_1_mv = threshold_zero_mv - found[3]
+let half_step_mv = threshold_zero_mv - threshold_half_mv
+let half_ratio = half_step_mv/step_neg_1_mv
+let step_pos_8_mv = carries[0]
+let step_neg_8_mv = carries[1]
+let step_pos_16_mv = carries[2]
+let step_neg_16_mv = carries[3]
+let max_step_mv = max(max(max(step_pos_1_mv, step_neg_1_mv), max(step_pos_8_mv, step_neg_8_mv)), max(step_pos_16_mv, step_neg_16_mv))
+let min_step_mv = min(min(min(step_pos_1_mv, step_neg_1_mv), min(step_pos_8_mv, step_neg_8_mv)), min(step_pos_16_mv, step_neg_16_mv))
+print range_pos_mv range_neg_mv lsb_mv half_ratio max_step_mv min_step_mv threshold_neg_mv threshold_zero_mv threshold_pos_mv half_step_mv step_pos_1_mv step_neg_1_mv step_pos_8_mv step_neg_8_mv step_pos_16_mv step_neg_16_mv
+
+* capacitance of di_p and di_n at code 0, precharged, from the imaginary part of the
+* admittance at 100 MHz
+let code = 0
+.include code_bits.control
+alterparam probe_p = 1
+reset
+ac lin 1 100meg 100meg
+let c_di_p_ff = 1e15*imag(1/v(xdut.di_p))/(2*pi*100e6)
+alterparam probe_p = 0
+alterparam probe_n = 1
+reset
+ac lin 1 100meg 100meg
+let c_di_n_ff = 1e15*imag(1/v(xdut.di_n))/(2*pi*100e6)
+print c_di_p_ff c_di_n_ff
 .endc
 .end

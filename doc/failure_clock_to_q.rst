@@ -108,3 +108,36 @@ With the trim array of the note on the trim carry from 15 to 16 and 0.28 um unit
 delay bench gives 483.94 ps at ss_cold, 324.43 ps at tt and 253.14 ps at ff_hot, with a
 code penalty of at most 12.43 ps, and the power bench gives 435.1 uW at tt. The margin
 at ss_cold is 16 ps on the schematic.
+
+Margin for the drawn core
+-------------------------
+
+The drawn di, out, ck and ckb nets were expected to add more than the 16 ps left at
+ss_cold, so the latch was rebuilt before the core was drawn. Each output is now pulled
+up through its own set side and pulled down directly by the opposite output of the
+second stage, so a falling q is one gate after out_n instead of three. Weak keepers
+(0.3 um PMOS, 0.15 um NMOS) hold the state while both outputs of the second stage sit
+low in reset. The trim array and the second stage were not changed for this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - ss_cold
+     - tt
+     - ff_hot
+   * - NAND latch with input inverters (before)
+     - 483.9 ps
+     - 324.4 ps
+     - 253.1 ps
+   * - Direct pull-down with keepers (kept)
+     - 375.4 ps
+     - 253.6 ps
+     - 199.9 ps
+
+Figures from the delay bench on the schematic (``signoff sim signoff/slicer.toml delay
+--corner X``). The code penalty is at most 12.9 ps, the power at tt 430.7 uW, and the
+held q droops by at most 10 % while the same decision repeats (1.187 V at ff_hot). The
+margin at ss_cold is 124.6 ps on the schematic. A direct pull-down was tried once before
+with the former second stage (621 ps, table above); it pays off only now that the second
+stage regenerates fast enough for the latch to be the larger part of the delay.

@@ -18,9 +18,9 @@ xm_p4 ckd clk_pass vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=
 xm_n4 ckd clk_pass vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
 * wire estimates
-c_wire_ckn ck_n vss 1f
-c_wire_pass clk_pass vss 1f
+c_wire_ckn ck_n vss 2.6f
+c_wire_pass clk_pass vss 4.7f
 c_wire_ck ck vss 5f
 c_wire_ckb ckb vss 3f
-c_wire_ckd ckd vss 4f
+c_wire_ckd ckd vss 6f
 .ends clock_buffer

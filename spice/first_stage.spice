@@ -13,7 +13,7 @@ xm_prep di_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xm_pren di_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire estimates
-c_wire_dip di_p vss 2f
-c_wire_din di_n vss 2f
+c_wire_dip di_p vss 5f
+c_wire_din di_n vss 5f
 c_wire_tail tail vss 1f
 .ends first_stage

@@ -16,7 +16,7 @@ xm_tp out_p di_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.3
 xm_tn out_n di_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * wire estimates
-c_wire_outp out_p vss 1.5f
-c_wire_outn out_n vss 1.5f
+c_wire_outp out_p vss 7f
+c_wire_outn out_n vss 7f
 c_wire_top top vss 1f
 .ends second_stage

@@ -7,21 +7,22 @@ xm_nsp set_n out_p vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.
 xm_psn reset_n out_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_nsn reset_n out_n vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* nand on the q side, late input qb next to the output
-xm_pq1 q set_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_pq2 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_nq1 q qb stack_q vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm_nq2 stack_q set_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* each output is pulled up through its own set side and pulled down directly by the other
+* output of the second stage, so a falling q is one gate after out_n
+xm_pq q set_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_nq q out_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_pqb qb reset_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_nqb qb out_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* nand on the qb side, late input q next to the output
-xm_pqb1 qb reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_pqb2 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_nqb1 qb q stack_qb vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xm_nqb2 stack_qb reset_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* keepers, weak against the drivers
+xm_pkq q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_nkq q qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_pkqb qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_nkqb qb q vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire estimates
-c_wire_setn set_n vss 0.5f
-c_wire_resetn reset_n vss 0.5f
+c_wire_setn set_n vss 1f
+c_wire_resetn reset_n vss 1f
 c_wire_q q vss 1f
 c_wire_qb qb vss 1f
 .ends sr_latch

@@ -1,0 +1,52 @@
+* whole slicer from power-on, wired as the slicer subcircuit, with a bench-side selector on
+* the array enables and cal: held=0 passes the logic's outputs, held=1 sets the code p0..p4,
+* n0..n4 from parameters with cal low, so later transients start at the held code without
+* a second search
+.include ../spice/slicer_core.spice
+.include ../spice/slicer_cal_logic.spice
+.param held=0 p0=0 p1=0 p2=0 p3=0 p4=0 n0=0 n1=0 n2=0 n3=0 n4=0 vd=0
+
+* supply ramp and power-on reset; held transients start at full supply
+vsupply vdd 0 pwl(0 {held*vdd} 1n {vdd})
+vreset reset_source 0 pulse(0 {vdd} 4n 50p 50p 1u 2u)
+rreset reset_source rst_n 50
+
+* 800 MHz clock, 50 ps edges through 50 ohm, first edge at 0.125 ns
+vclock clock_source 0 pulse(0 {vdd} 0.1n 50p 50p 575p 1.25n)
+rclock clock_source clk 50
+
+* static differential input vd from 50 ohm on each side
+vinp inp_source 0 {vcm + vd/2}
+vinn inn_source 0 {vcm - vd/2}
+rinp inp_source inp 50
+rinn inn_source inn 50
+vcm_pin vcm 0 {vcm}
+
+* no override
+vforce force 0 0
+vforce_code0 force_code0 0 0
+vforce_code1 force_code1 0 0
+vforce_code2 force_code2 0 0
+vforce_code3 force_code3 0 0
+vforce_code4 force_code4 0 0
+vforce_code5 force_code5 0 0
+
+xlogic vdd 0 clk rst_n q force force_code0 force_code1 force_code2 force_code3 force_code4 force_code5
++ logic_p0 logic_p1 logic_p2 logic_p3 logic_p4 logic_n0 logic_n1 logic_n2 logic_n3 logic_n4 logic_cal
++ code0 code1 code2 code3 code4 code5 flag done slicer_cal_logic
+
+* selector
+bcal cal 0 v = {held} > 0.5 ? 0 : v(logic_cal)
+bp0 en_p0 0 v = {held} > 0.5 ? {p0*vdd} : v(logic_p0)
+bp1 en_p1 0 v = {held} > 0.5 ? {p1*vdd} : v(logic_p1)
+bp2 en_p2 0 v = {held} > 0.5 ? {p2*vdd} : v(logic_p2)
+bp3 en_p3 0 v = {held} > 0.5 ? {p3*vdd} : v(logic_p3)
+bp4 en_p4 0 v = {held} > 0.5 ? {p4*vdd} : v(logic_p4)
+bn0 en_n0 0 v = {held} > 0.5 ? {n0*vdd} : v(logic_n0)
+bn1 en_n1 0 v = {held} > 0.5 ? {n1*vdd} : v(logic_n1)
+bn2 en_n2 0 v = {held} > 0.5 ? {n2*vdd} : v(logic_n2)
+bn3 en_n3 0 v = {held} > 0.5 ? {n3*vdd} : v(logic_n3)
+bn4 en_n4 0 v = {held} > 0.5 ? {n4*vdd} : v(logic_n4)
+
+xcore vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xload q_load q vdd 0 sg13g2_buf_1
