@@ -52,6 +52,11 @@ sweep:
 		build/signoff/slicer.sim.sweep/spec/sweep/*/run.log
 	magick build/sweep/trim_sweep_$(CORNER).svg doc/trim_sweep_$(CORNER).png
 
+# crossings of the ranges, outside the sign-off
+crossings: logic gds
+	$(SIGNOFF) sim signoff/crossings.toml trim delay --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
+	$(SIGNOFF) sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot --samples 3 --out build/crossings/slice
+
 trim-corners:
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
 
@@ -62,4 +67,4 @@ test: logic gds
 clean:
 	rm -rf build
 
-.PHONY: all logic gds layout-rules layout-picture logic-test tool-test pattern $(BENCHES) sweep trim-corners test clean
+.PHONY: all logic gds layout-rules layout-picture crossings logic-test tool-test pattern $(BENCHES) sweep trim-corners test clean

@@ -35,6 +35,17 @@ let rise_delays = vector(3)
 let fall_delays = vector(3)
 let ck_rise_times = vector(3)
 let index = 0
+let code = 0
+let low = 0
+let high = 0
+let steps = 0
+let threshold = 0
+let width = 0
+let at_low_end = 0
+let at_high_end = 0
+let bracket_low = 0
+let bracket_high = 0
+let threshold_volts = 0
 while index < 3
   let code = codes[index]
   let pos_on = code gt 0
@@ -42,16 +53,24 @@ while index < 3
   alterparam pos = $&pos_on
   alterparam neg = $&neg_on
 
-  * threshold at this code
+  * threshold at this code, within brackets that hold every corner
   alterparam overdrive = 0
-  let low = -0.1
-  let high = 0.1
-  let steps = 11
-.include bisection.control
-  let threshold = (low + high)/2
+  let low = -10m
+  let high = 10m
+  if code gt 0
+    let low = 25m
+    let high = 95m
+  end
+  if code lt 0
+    let low = -95m
+    let high = -25m
+  end
+  let steps = 8
+.include threshold.control
+  let threshold_volts = threshold/1000
 
   * alternate decisions 5 mV beyond it, one at 3.875 ns and zero at 5.125 ns
-  alterparam vd = $&threshold
+  alterparam vd = $&threshold_volts
   alterparam overdrive = 5m
   reset
   tran 2p 6n

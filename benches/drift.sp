@@ -40,24 +40,24 @@ let code = held_code
 .include code_bits.control
 alterparam held = 1
 
-* 27 C at 0.125 mV resolution, the others within 12 mV of it at 0.19 mV
-let low = -16m
-let high = 16m
-let steps = 8
+* 27 C at 0.125 mV resolution, the others within 8 mV of it at 0.25 mV
+let low = -8m
+let high = 8m
+let steps = 7
 .include threshold.control
 let offset_mv = threshold
 
 set run_temperature = -40
-let low = offset_mv/1000 - 12m
-let high = offset_mv/1000 + 12m
-let steps = 7
+let low = offset_mv/1000 - 8m
+let high = offset_mv/1000 + 8m
+let steps = 6
 .include threshold.control
 let offset_cold_mv = threshold
 
 set run_temperature = 105
-let low = offset_mv/1000 - 12m
-let high = offset_mv/1000 + 12m
-let steps = 7
+let low = offset_mv/1000 - 8m
+let high = offset_mv/1000 + 8m
+let steps = 6
 .include threshold.control
 let offset_hot_mv = threshold
 

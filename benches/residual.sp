@@ -34,9 +34,9 @@ end
 let code = held_code
 .include code_bits.control
 alterparam held = 1
-let low = -16m
-let high = 16m
-let steps = 8
+let low = -8m
+let high = 8m
+let steps = 7
 .include threshold.control
 let offset_mv = threshold
 print offset_mv held_code

@@ -63,15 +63,15 @@ let c_di_n_ff = 0
 * code 0, brackets of later codes follow from it, in mV, each wide enough for every corner
 let low = -10m
 let high = 10m
-let steps = 9
+let steps = 8
 .include threshold.control
 let threshold_zero_mv = threshold
 
 * the half unit alone
 alterparam h = 1
-let low = threshold_zero_mv/1000 - 5m
+let low = threshold_zero_mv/1000 - 8m
 let high = threshold_zero_mv/1000
-let steps = 8
+let steps = 7
 .include threshold.control
 let threshold_half_mv = threshold
 alterparam h = 0
@@ -83,12 +83,12 @@ let codes[2] = 1
 let codes[3] = -1
 let codes[4] = 7
 let codes[5] = -7
-let far[0] = 75m
-let far[1] = 75m
-let far[2] = 5m
-let far[3] = 5m
-let far[4] = 20m
-let far[5] = 20m
+let far[0] = 95m
+let far[1] = 95m
+let far[2] = 10m
+let far[3] = 10m
+let far[4] = 30m
+let far[5] = 30m
 let near[0] = 25m
 let near[1] = 25m
 let near[4] = 5m
@@ -106,7 +106,7 @@ while index lt 6
     let low = threshold_zero_mv/1000 + side*far[index]
     let high = threshold_zero_mv/1000 + side*near[index]
   end
-  let steps = 8 + 2*(index lt 2)
+  let steps = 8 - (index gt 1)*(index lt 4)
 .include threshold.control
   let found[index] = threshold
   let index = index + 1
@@ -127,9 +127,9 @@ while index lt 4
     let code = upper[index] - side
 .include code_bits.control
     let low = threshold_zero_mv/1000 + 15m
-    let high = threshold_zero_mv/1000 + 40m
+    let high = threshold_zero_mv/1000 + 55m
     if side lt 0
-      let low = threshold_zero_mv/1000 - 40m
+      let low = threshold_zero_mv/1000 - 55m
       let high = threshold_zero_mv/1000 - 15m
     end
     let steps = 9
@@ -139,9 +139,9 @@ while index lt 4
   end
 .include code_bits.control
   let low = below[index]/1000
-  let high = below[index]/1000 + 5m
+  let high = below[index]/1000 + 8m
   if side lt 0
-    let low = below[index]/1000 - 5m
+    let low = below[index]/1000 - 8m
     let high = below[index]/1000
   end
   let steps = 7

@@ -14,13 +14,7 @@ xm_p3 ckb clk_pass vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9
 xm_n3 ckb clk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ckd, a copy of ckb for the trim drivers, so the window is one nand delay after ck rises
-xm_p4 ckd clk_pass vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
-xm_n4 ckd clk_pass vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
-
-* wire estimates
-c_wire_ckn ck_n vss 2.6f
-c_wire_pass clk_pass vss 4.7f
-c_wire_ck ck vss 5f
-c_wire_ckb ckb vss 3f
-c_wire_ckd ckd vss 6f
+* its edge sets the trim step, and this size holds the range with the drawn gate nets
+xm_p4 ckd clk_pass vdd vdd sg13_lv_pmos w=7.8u l=0.13u ng=4 as=2.067p ad=1.482p ps=13.53u pd=9.12u
+xm_n4 ckd clk_pass vss vss sg13_lv_nmos w=3.9u l=0.13u ng=2 as=1.326p ad=0.741p ps=8.98u pd=4.56u
 .ends clock_buffer

@@ -27,13 +27,4 @@ xr_hn tie_n vcm vss rsil w=1u l=6u
 * common input resistors, about 650 ohm, shared by both modes so their mismatch calibrates out
 xr_xp mid_p xp vss rppd w=1u l=2.3u
 xr_xn mid_n xn vss rppd w=1u l=2.3u
-
-* wire estimates
-c_wire_caln cal_n vss 18f
-c_wire_midp mid_p vss 17f
-c_wire_midn mid_n vss 17f
-c_wire_tiep tie_p vss 13f
-c_wire_tien tie_n vss 13f
-c_wire_xp xp vss 2f
-c_wire_xn xn vss 2f
 .ends cm_tie

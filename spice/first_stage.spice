@@ -11,9 +11,4 @@ xm_tail tail ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4
 * precharge, restores di within the low half of ck
 xm_prep di_p ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_pren di_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire estimates
-c_wire_dip di_p vss 5f
-c_wire_din di_n vss 5f
-c_wire_tail tail vss 1f
 .ends first_stage

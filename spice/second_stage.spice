@@ -11,12 +11,7 @@ xm_np out_p out_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xm_nn out_n out_p vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * transfer pair, holds both outputs low while di is high
-* wide for gain from di as it releases, which also slows di and widens the trim step at ss
-xm_tp out_p di_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm_tn out_n di_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-
-* wire estimates
-c_wire_outp out_p vss 7f
-c_wire_outn out_n vss 7f
-c_wire_top top vss 1f
+* sized for gain from di as it releases, and a wider pair slows di and widens the trim step at ss_cold
+xm_tp out_p di_p vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xm_tn out_n di_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 .ends second_stage

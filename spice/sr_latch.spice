@@ -19,10 +19,4 @@ xm_pkq q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 xm_nkq q qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_pkqb qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_nkqb qb q vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire estimates
-c_wire_setn set_n vss 1f
-c_wire_resetn reset_n vss 1f
-c_wire_q q vss 1f
-c_wire_qb qb vss 1f
 .ends sr_latch

@@ -8,12 +8,16 @@ FINGER_WIDTH = 0.15
 UNIT_LENGTH = "0.14u"
 DIFFUSION = 0.34
 
+# driver width per unit, against bit 0; the drawn gate net of a low bit carries more wire per
+# unit than that of a high bit, so the high bits get weaker drivers for the same edge per unit
+DRIVER_STRENGTH = {"h": 19 / 15, "0": 1.0, "1": 1.0, "2": 0.8, "3": 0.6, "4": 0.4}
+
 
 def device(name, drain, gate, source, body, kind, width, length="0.13u", copies=1):
     """A device as wide as `copies` devices of `width` um, with their junctions summed."""
     area = DIFFUSION * width * copies
     perimeter = 2 * (DIFFUSION + width) * copies
-    return (f"{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={width * copies:g}u l={length} "
+    return (f"{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={round(width * copies, 4):g}u l={length} "
             f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u")
 
 
@@ -29,13 +33,12 @@ def driver(label, enable, scale):
     """NAND of enable and ckd for a bit of `scale` units, as `scale` unit drivers merged."""
     gate = f"gate_{label}"
     stack = f"stack_{label}"
+    copies = scale * DRIVER_STRENGTH[label]
     return [
-        device(f"xm_d{label}_pe", gate, enable, "vdd", "vdd", "pmos", 0.15, copies=scale),
-        device(f"xm_d{label}_pc", gate, "ckd", "vdd", "vdd", "pmos", 0.45, copies=scale),
-        device(f"xm_d{label}_ne", gate, enable, stack, "vss", "nmos", 0.15, copies=scale),
-        device(f"xm_d{label}_nc", stack, "ckd", "vss", "vss", "nmos", 0.15, copies=scale),
-        f"c_wire_gate_{label} {gate} vss {0.4 * scale:g}f",
-        f"c_wire_stack_{label} {stack} vss {0.1 * scale:g}f",
+        device(f"xm_d{label}_pe", gate, enable, "vdd", "vdd", "pmos", 0.15, copies=copies),
+        device(f"xm_d{label}_pc", gate, "ckd", "vdd", "vdd", "pmos", 0.45, copies=copies),
+        device(f"xm_d{label}_ne", gate, enable, stack, "vss", "nmos", 0.15, copies=copies),
+        device(f"xm_d{label}_nc", stack, "ckd", "vss", "vss", "nmos", 0.15, copies=copies),
     ]
 
 
@@ -46,8 +49,8 @@ def netlist(length=UNIT_LENGTH):
         ".subckt trim_array vdd vss ckd di en0 en1 en2 en3 en4 half",
         "",
         "* bit drivers: nand of enable and ckd, scaled with the bit",
-        "* each driver device has the junctions of 2^k bit 0 devices, and each gate net 2^k",
-        "* times its wire load, so every unit gate sees the same edge",
+        "* each driver device has the junctions of 2^k bit 0 devices, and the drawn gate net",
+        "* of bit k runs over its own 2^k units only, so every unit gate sees the same edge",
         "* the pmos on ckd is three times wide because its rise closes the injection window",
         "",
         "* half unit, one finger of a unit on di and the other on vdd, so that its gate net",
