@@ -47,10 +47,10 @@ $(BENCHES): logic gds
 sweep:
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNER) --samples $(SAMPLES)
 	mkdir -p build/sweep
-	python3 tools/plot_sweep.py build/sweep/trim_sweep_$(CORNER).svg \
-		--title "Threshold against trim code, $(CORNER), $(SAMPLES) mismatch samples, schematic" \
+	python3 tools/plot_sweep.py build/sweep/trim_sweep_$(CORNER).mvg \
+		--title "Threshold against trim code, $(CORNER), $(SAMPLES) mismatch samples, extracted core" \
 		build/signoff/slicer.sim.sweep/spec/sweep/*/run.log
-	magick build/sweep/trim_sweep_$(CORNER).svg doc/trim_sweep_$(CORNER).png
+	magick -font DejaVu-Sans mvg:build/sweep/trim_sweep_$(CORNER).mvg doc/trim_sweep_$(CORNER).png
 
 # crossings of the ranges, outside the sign-off
 crossings: logic gds

@@ -138,13 +138,10 @@ while index lt 4
     let code = upper[index]
   end
 .include code_bits.control
-  let low = below[index]/1000
-  let high = below[index]/1000 + 8m
-  if side lt 0
-    let low = below[index]/1000 - 8m
-    let high = below[index]/1000
-  end
-  let steps = 7
+  * both ways from the code below, so that a carry that steps back is measured too
+  let low = below[index]/1000 - 20m
+  let high = below[index]/1000 + 20m
+  let steps = 9
 .include threshold.control
   let carries[index] = side*(threshold - below[index])
   let index = index + 1

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The review of the plan found the faults below before any circuit existed. Each fault is
-answered by a change in the design and by a bench, a row or a run that shows the change
-working. The status is that of the first landing, in which every analog block is a
-first-cut schematic and no block is drawn. Figures name the bench that made them, run
-with ``signoff sim`` on the circuit of commit 2cd1202 with each row's mismatch samples,
-and all of them come from schematics with estimated wire loads.
+The review of the plan found faults R1 to R10 before any circuit existed, and the review
+of the schematic slicer and of the drawn-core plan found R11 to R17 and the second
+review's case 1. Each fault is answered by a change in the design and by a bench, a row or
+a run that shows the change working. The status of R1 to R10 is that of the first
+landing, run with ``signoff sim`` on the schematics of commit 2cd1202 with estimated wire
+loads. The status of R11 to R17 and of case 1 is that of the drawn core, whose figures
+are those of the README's table (extracted column) unless a run is named.
 
 Plan review
 -----------
@@ -100,6 +101,74 @@ Plan review
      - CPU seconds per simulated ns and the CI wall time.
      - Measured: 0.48 s of one core per simulated ns on the slice bench, 116 s for its 244 ns. The whole CI run on a clean clone took 1246 s, under the 30-minute aim.
 
+Review of the schematic slicer and of the drawn-core plan
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Fault and change
+     - Test or run
+     - Status
+   * - R11
+     - Clock-to-Q at ss_cold had 16 ps of margin before any wire was drawn. The expected
+       drawn loads went into the schematic first, and the latch now pulls q down
+       directly from the opposite output of the second stage.
+     - delay row in both configurations, on the extracted core.
+     - Met. 375.4 ps at ss_cold with the new latch on the schematic before the loads,
+       422.1 ps with the estimated loads (commit fa65e80), and the extracted core's
+       figure in the README. At the crossings the worst is 414.9 ps (ss with fast
+       passives).
+   * - R12
+     - About 17.8 us of simulated time. Residual and drift now take the held code from
+       sources after one search and bisect the offset (no ramp, no second search for
+       drift), and the trim, delay and kickback benches were shortened.
+     - .ci/run prints its wall and CPU time; the README's speed table.
+     - About 9.4 us of simulated time over all rows, samples, corners and faults. The
+       bisection benches give the same figures as the ramps within one step of their
+       resolution on the same samples (README). The extracted slice bench takes
+       1.13 s of one core per simulated ns with the machine loaded, above the 0.7 s of
+       the plan (README).
+   * - R13
+     - The trim step scales as 1/C_di. The arrays are folded beside the pair on one
+       short strap, and the trim bench prints the capacitance of di_p and di_n.
+     - trim rows on the extracted core, c_di_p_ff and c_di_n_ff printed.
+     - Trim rows met on the extracted core. C_di is 31.0 fF and 31.2 fF at tt against
+       26.5 fF on the schematic with estimated loads, 4.5 fF more than the 3 fF
+       allowed (pending as di_capacitance). The drivers and the ckd inverter were
+       resized for the drawn loads (note on the trim of the first drawn core).
+   * - R14
+     - Leaves checked alone could leave the joins unchecked. slicer_core is drawn
+       whole and listed with its layout, its leaves as subcells, extracted flat.
+     - slicer_core:drc and slicer_core:lvs.
+     - Met. DRC is clean and LVS matches the whole core (162 devices, 20 ports).
+   * - R15
+     - A fault on the schematic alone is not seen once the benches simulate the
+       layout. The circuit fault patches the layout script and the schematic, with
+       build = "make gds".
+     - faults check of both configurations.
+     - Built: trim_bit4_narrow (eight units of bit 4 with their gates on vdd) on
+       trim_range_pos, and trim_unit_drain_open (one unit's drain off di, layout
+       only) on lvs. Outcome in the README.
+   * - R16
+     - The half unit did not track the units. It is now one finger of a unit on di and
+       a second finger on vdd on the same gate.
+     - trim.half_ratio at every corner, a row of the project's own.
+     - Met on the schematic (0.53 to 0.56 with estimated loads). Not met on the
+       extracted core, 0.64 to 0.69 (pending as slicer:spec:half_ratio).
+   * - R17
+     - The trim is compressive near code 0. The trim bench prints the largest step near
+       code 0 and at the carries, and the 63-code sweep is recorded.
+     - trim.max_step_mv (stretch row of the project's own), the sweeps at tt and
+       ff_hot.
+     - Not met. The largest step is 2.5 mV at tt and 4.7 mV at ss_cold on the
+       extracted core (notes on trim compression and on the trim of the first drawn
+       core). At ss_cold it leaves one residual sample at 3.69 mV and 32 bit errors in
+       one slice sample (pending as slicer:spec:residual_offset and
+       slicer:spec:function).
+
 Second review
 -------------
 
@@ -120,18 +189,21 @@ Second review
        netlists.
      - delay and power rows on the extracted netlists of first_stage, trim_array,
        second_stage, sr_latch and clock_buffer.
-     - Not built yet. No block is drawn in this landing. The case is on the pending
-       list as drawn_second_stage_latch_clock, with the rule in its reason. The
-       schematic delay at ss_cold is 483.9 ps, a margin of 16 ps.
+     - Met. All six leaves are drawn in slicer_core and every row of both
+       configurations runs on its flat extraction. Power at tt is 400.9 uW
+       (``signoff sim signoff/slicer.toml power --corner tt``), and the delay is in
+       the README.
 
 Design failures
 ---------------
 
-Each design failure met in this landing has a note of its own with its cause and fix:
-the trim window at ss_cold, the comparison in a ngspice let statement, the transient
-step of the whole-circuit benches, force applied during the search, the fixed threshold
-on done, clock-to-Q at ss_cold, the offset that differs between calibration and data,
-the trim carry from 15 to 16, and noise referred to the input above the signal band.
-Their figures come from the benches they name, on the schematic as it stood when the
+Each design failure has a note of its own with its cause and fix: the trim window at
+ss_cold, the comparison in a ngspice let statement, the transient step of the
+whole-circuit benches, force applied during the search, the fixed threshold on done,
+clock-to-Q at ss_cold (with a section on the latch of the drawn core), the offset that
+differs between calibration and data, the trim carry from 15 to 16, noise referred to
+the input above the signal band, the half unit, trim compression, the trim of the first
+drawn core, vectors lost between transients and bisection on the first clock edge.
+Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.

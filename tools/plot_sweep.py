@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the thresholds of a trim sweep run as an SVG, from the logs of `make sweep`."""
+"""Plot the thresholds of a trim sweep run as ImageMagick vector graphics, from the logs of `make sweep`."""
 
 import argparse
 import re
@@ -21,7 +21,8 @@ def read_log(path):
     return [points[code] for code in range(-31, 32)]
 
 
-def svg(curves, title):
+def mvg(curves, title):
+    """The plot as ImageMagick vector graphics, whose own renderer draws every element of it."""
     width, height = 640, 420
     left, right, top, bottom = 70, 20, 40, 50
     low = min(min(values) for _, values in curves)
@@ -35,33 +36,37 @@ def svg(curves, title):
     def y(value):
         return top + (high - value) * (height - top - bottom) / (high - low)
 
-    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
-             f'font-family="DejaVu Sans, sans-serif" font-size="12">',
-             f'<rect width="{width}" height="{height}" fill="white"/>',
-             f'<text x="{width / 2}" y="22" text-anchor="middle" font-size="14">{title}</text>']
+    def text(xt, yt, words, anchor="start", colour="black"):
+        gravity = {"start": "", "middle": "text-anchor middle", "end": "text-anchor end"}[anchor]
+        return [f"push graphic-context", f"fill '{colour}'", "stroke none", gravity,
+                f"text {xt:.1f},{yt:.1f} '{words}'", "pop graphic-context"]
+
+    parts = [f"viewbox 0 0 {width} {height}", "fill white", f"rectangle 0,0 {width},{height}",
+             "font-size 12", "stroke-antialias 1"]
+    parts += text(width / 2, 22, title, "middle")
+    parts += ["fill none", "stroke #dddddd", "stroke-width 1"]
     for code in range(-30, 31, 10):
-        parts.append(f'<line x1="{x(code):.1f}" y1="{top}" x2="{x(code):.1f}" y2="{height - bottom}" stroke="#ddd"/>')
-        parts.append(f'<text x="{x(code):.1f}" y="{height - bottom + 16}" text-anchor="middle">{code}</text>')
+        parts.append(f"line {x(code):.1f},{top} {x(code):.1f},{height - bottom}")
     for value in range(low, high + 1, 10):
-        parts.append(f'<line x1="{left}" y1="{y(value):.1f}" x2="{width - right}" y2="{y(value):.1f}" stroke="#ddd"/>')
-        parts.append(f'<text x="{left - 6}" y="{y(value) + 4:.1f}" text-anchor="end">{value}</text>')
-    parts.append(f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" '
-                 f'fill="none" stroke="black"/>')
-    parts.append(f'<text x="{width / 2}" y="{height - 12}" text-anchor="middle">trim code</text>')
-    parts.append(f'<text x="18" y="{height / 2}" text-anchor="middle" '
-                 f'transform="rotate(-90 18 {height / 2})">threshold (mV)</text>')
+        parts.append(f"line {left},{y(value):.1f} {width - right},{y(value):.1f}")
+    parts += ["stroke black", f"rectangle {left},{top} {width - right},{height - bottom}"]
+    for code in range(-30, 31, 10):
+        parts += text(x(code), height - bottom + 16, str(code), "middle")
+    for value in range(low, high + 1, 10):
+        parts += text(left - 6, y(value) + 4, str(value), "end")
+    parts += text(width / 2, height - 12, "trim code", "middle")
+    parts += text(8, top - 8, "threshold (mV)")
     for index, (label, values) in enumerate(curves):
         colour = COLOURS[index % len(COLOURS)]
-        path = " ".join(f"{x(code):.1f},{y(value):.1f}" for code, value in zip(range(-31, 32), values))
-        parts.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="1.5"/>')
-        parts.append(f'<text x="{left + 10}" y="{top + 16 + 15 * index}" fill="{colour}">{label}</text>')
-    parts.append("</svg>")
-    return "\n".join(parts) + "\n"
+        points = " ".join(f"{x(code):.1f},{y(value):.1f}" for code, value in zip(range(-31, 32), values))
+        parts += ["fill none", f"stroke '{colour}'", "stroke-width 1.5", f"polyline {points}"]
+        parts += text(left + 10, top + 16 + 15 * index, label, colour=colour)
+    return "\n".join(part for part in parts if part) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", help="SVG file to write")
+    parser.add_argument("output", help="MVG file to write (magick mvg:FILE PICTURE.png renders it)")
     parser.add_argument("logs", nargs="+", help="run.log files of the sweep bench")
     parser.add_argument("--title", default="Threshold against trim code")
     arguments = parser.parse_args()
@@ -70,7 +75,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(arguments.output).write_text(svg(curves, arguments.title))
+    Path(arguments.output).write_text(mvg(curves, arguments.title))
     return 0
 
 

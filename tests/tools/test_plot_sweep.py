@@ -42,11 +42,11 @@ class ReadLog(unittest.TestCase):
 class Plot(unittest.TestCase):
     def test_curve_spans_the_axes(self):
         values = [1.5 * code for code in range(-31, 32)]
-        picture = plot_sweep.svg([("tt_sample_1", values)], "sweep")
-        self.assertIn("<polyline", picture)
-        self.assertIn("tt_sample_1", picture)
-        self.assertIn(">-50<", picture)
-        self.assertIn(">50<", picture)
+        picture = plot_sweep.mvg([("tt_sample_1", values)], "sweep")
+        self.assertIn("polyline 70.0,", picture)
+        self.assertIn("'tt_sample_1'", picture)
+        self.assertIn("'-50'", picture)
+        self.assertIn("'50'", picture)
 
 
 if __name__ == "__main__":
