@@ -74,7 +74,7 @@ every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which C
 The schematic column comes from the schematics with the drawn loads estimated as wire
 capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim
 bench of the present commit at tt, ss_cold and ff_hot on the same circuit). The
-extracted column comes from the clean clone's `.ci/run` of commit 471ced9, whose
+extracted column comes from the clean clone's `.ci/run` of commit 7ecf4fd, whose
 `signoff run` simulated the flat Magic extraction of `slicer_core` for every row. The
 sign-off's table labels the rows of `signoff/slicer.toml` "on the schematic" although
 its runs include `slicer_core, extracted by Magic` (the capacitance that the trim bench
@@ -147,7 +147,13 @@ Run once on the extracted core with `make crossings` (configuration
 
 Every crossing meets the range, step and delay rows. The half ratio misses its own row at
 every crossing, as at the three corners. These runs were made on commit c378613, whose
-core differs from the present one in nothing drawn or simulated. SLICE_CROSSINGS
+core differs from the present one in nothing drawn or simulated.
+
+The slice bench at ss with 1.32 V and -40 C gave no bit error in its three samples (held
+codes -3, 2 and 2), and at ff with 1.08 V and 105 C none in sample 1 (held code -2).
+Samples 2 and 3 of the latter were stopped unfinished, so that the sign-off could have
+the machine (`signoff sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot
+--samples 3`).
 
 ### Trim sweep
 
@@ -158,7 +164,11 @@ to 2.48 mV at ff_hot against a mean of 1.59 mV and 1.56 mV:
 
 ![sweep](doc/trim_sweep_schematic.png)
 
-SWEEP_EXTRACTED
+The sweep under mismatch on the extracted core (`make sweep`, four samples at tt) was
+started for this landing and stopped unfinished, so that the sign-off could have the
+machine. It is not recorded (pending as code_sweep). The carries of the extracted core
+without mismatch are positive at every corner and crossing: 0.78 mV to 1.59 mV from 7 to 8 and 0.66 mV to 1.97 mV from 15 to 16 at the crossings, and 0.82 mV to 1.45 mV
+and 0.74 mV to 1.84 mV at the three corners.
 
 ## Running
 
@@ -208,4 +218,8 @@ with other runs), 1.13 s of one core per simulated ns, against about 0.48 s on t
 schematic of the first landing. At that rate the whole run needs about 10,700 s of one
 core, which is about 90 minutes on 2 cores.
 
-CI_TIMES
+`.ci/run` prints the wall time and the CPU time (user and system of every process it
+waited for) on its last two lines. On the clean clone of commit 7ecf4fd, with an empty
+HOME and the machine's 8 cores shared with other runs for its first half, its sign-off
+spec check of `signoff/slicer.toml` took 1674 s and that of `signoff/slicer_core.toml`
+146 s. CI_RESULT
