@@ -222,4 +222,10 @@ core, which is about 90 minutes on 2 cores.
 waited for) on its last two lines. On the clean clone of commit 7ecf4fd, with an empty
 HOME and the machine's 8 cores shared with other runs for its first half, its sign-off
 spec check of `signoff/slicer.toml` took 1674 s and that of `signoff/slicer_core.toml`
-146 s. CI_RESULT
+146 s. `signoff/slicer_core.toml` ended SIGNOFF PASS. `signoff/slicer.toml` ended SIGNOFF
+FAIL: its spec check was OPEN (every failing row pending), but under the planted circuit
+fault the trim bench stopped with the threshold at code 16 more than 20 mV below that at
+code 15, which the bench's bracket does not reach, so the fault gave an error instead of
+a failing trim_range_pos (faults check, 774 s). The bracket of that carry has to be
+widened further; the bisection of the fault's +31 end at tt alone gives about 36 mV
+against 40 mV.
