@@ -219,7 +219,9 @@ schematic of the first landing. At that rate the whole run needs about 10,700 s 
 core, which is about 90 minutes on 2 cores.
 
 `.ci/run` prints the wall time and the CPU time (user and system of every process it
-waited for) on its last two lines. On the clean clone of commit 7ecf4fd, with an empty
+waited for) on its last two lines, also when a step fails. The recorded run of 7ecf4fd
+predates that: it stopped at the failing sign-off before printing them, so its whole CPU
+time was not measured (pending as ci_times). On the clean clone of commit 7ecf4fd, with an empty
 HOME and the machine's 8 cores shared with other runs for its first half, its sign-off
 spec check of `signoff/slicer.toml` took 1674 s and that of `signoff/slicer_core.toml`
 146 s. `signoff/slicer_core.toml` ended SIGNOFF PASS. `signoff/slicer.toml` ended SIGNOFF
