@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 CONFIG = signoff/slicer.toml
 CORNER ?= tt
 SAMPLES ?= 4
-BENCHES = slice residual trim delay power drift kickback noise
+BENCHES = slice residual trim steps delay power drift kickback noise
 
-all: logic gds
+all: logic gds model
 
 logic: build/logic/slicer_cal_cosim.so
 
@@ -14,6 +14,15 @@ build/logic/slicer_cal_cosim.so: rtl/slicer_cal_cosim.sv rtl/slicer_cal.sv
 	mkdir -p build/logic
 	cp rtl/slicer_cal_cosim.sv build/logic/slicer_cal_cosim.v
 	cd build/logic && ngspice vlnggen slicer_cal_cosim.v ../../rtl/slicer_cal.sv && test -f slicer_cal_cosim.so
+
+model: build/model/slicer_model_run
+
+build/model/slicer_model_run: model/slicer_model_run.sv model/slicer_model.sv rtl/slicer_cal.sv
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -Wno-fatal -Wno-lint -j 2 --Mdir build/model/obj -o slicer_model_run \
+		--top-module slicer_model_run $^ > build/model/build.log
+	cp build/model/obj/slicer_model_run $@
 
 gds: build/gds/slicer_core.gds
 
@@ -33,6 +42,23 @@ logic-test:
 	iverilog -g2012 -o build/logic-test/slicer_cal_test tests/logic/slicer_cal_test.sv rtl/slicer_cal.sv
 	vvp -N build/logic-test/slicer_cal_test
 
+# verilator rebuilds only what changed, so the recipe always calls it
+logic-bench:
+	mkdir -p build/logic-bench
+	verilator --binary --timing --no-sched-zero-delay -j 2 --top-module slicer_cal_bench -Mdir build/logic-bench/obj \
+		tests/logic/slicer_cal_bench.sv rtl/slicer_cal.sv model/slicer_model.sv \
+		> build/logic-bench/build.log 2>&1 || { tail -n 20 build/logic-bench/build.log; exit 1; }
+	build/logic-bench/obj/Vslicer_cal_bench +verilator+quiet
+
+logic-reset:
+	mkdir -p build/logic-bench
+	iverilog -g2012 -o build/logic-bench/slicer_cal_reset tests/logic/slicer_cal_reset.sv rtl/slicer_cal.sv model/slicer_model.sv
+	vvp -N build/logic-bench/slicer_cal_reset
+
+# stock OpenROAD flow of the calibration logic, products in build/flow
+flow:
+	python3 tools/flow.py
+
 tool-test:
 	python3 -m unittest discover -s tests/tools
 
@@ -40,7 +66,7 @@ pattern:
 	python3 tools/prbs7.py 400 benches/prbs7_pattern.spice
 
 # one bench at one corner, e.g. make delay CORNER=ss_cold
-$(BENCHES): logic gds
+$(BENCHES): logic gds model
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # 63-code sweep of the trim under mismatch, with its plot
@@ -54,17 +80,35 @@ sweep:
 
 # crossings of the ranges, outside the sign-off
 crossings: logic gds
-	$(SIGNOFF) sim signoff/crossings.toml trim delay --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
+	$(SIGNOFF) sim signoff/crossings.toml trim steps delay --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
 	$(SIGNOFF) sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot --samples 3 --out build/crossings/slice
+
+# calibration yield of the model at each corner, from the model bench's runs of the last sign-off
+MODEL_RUNS ?= $(firstword $(wildcard build/signoff/slicer/spec/model build/signoff/slicer.sim.model/spec/model) build/signoff/slicer/spec/model)
+DRAWS ?= 10000
+
+model-parameters:
+	python3 tools/model_parameters.py $(MODEL_RUNS) build/model/yield_parameters.csv
+
+yield: model-parameters
+	python3 tools/yield.py build/model/yield_parameters.csv --draws $(DRAWS)
+
+yield-plot:
+	python3 tools/plot_residual.py build/yield/residual.mvg build/yield/residual_*.csv
+	magick -font DejaVu-Sans mvg:build/yield/residual.mvg doc/yield_residual.png
+
+# search with the common mode split beyond the trim range, on the leaves' schematics
+out-of-range: logic
+	$(SIGNOFF) sim $(CONFIG) out_of_range --corner $(CORNER)
 
 trim-corners:
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
 
-test: logic gds
+test: logic gds model
 	$(SIGNOFF) run signoff/slicer_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build
 
-.PHONY: all logic gds layout-rules layout-picture crossings logic-test tool-test pattern $(BENCHES) sweep trim-corners test clean
+.PHONY: all logic model gds layout-rules layout-picture crossings out-of-range model-parameters yield yield-plot logic-test logic-bench logic-reset flow tool-test pattern $(BENCHES) sweep trim-corners test clean

@@ -1,5 +1,4 @@
-* trim range and step: threshold at codes -31, 0 and +31, near code 0, at the carries
-* of 7 to 8 and 15 to 16, and with the half unit alone
+* trim range and step: threshold at codes -31, 0 and +31, and the capacitance of di
 .include ../spice/slicer_core.spice
 .include supply_clock.spice
 .param vd=0 p0=0 p1=0 p2=0 p3=0 p4=0 n0=0 n1=0 n2=0 n3=0 n4=0 h=0 probe_p=0 probe_n=0
@@ -47,122 +46,38 @@ let at_high_end = 0
 let bracket_low = 0
 let bracket_high = 0
 let threshold_zero_mv = 0
-let threshold_half_mv = 0
-let codes = vector(6)
-let far = vector(6)
-let near = vector(6)
-let found = vector(6)
-let carries = vector(4)
-let below = vector(4)
-let upper = vector(4)
-let index = 0
+let threshold_pos_mv = 0
+let threshold_neg_mv = 0
 let c_di_p_ff = 0
 let c_di_n_ff = 0
 .include code_bits.control
 
-* code 0, brackets of later codes follow from it, in mV, each wide enough for every corner
+* code 0, then the ends from it, each bracket wide enough for every corner
 let low = -10m
 let high = 10m
 let steps = 8
 .include threshold.control
 let threshold_zero_mv = threshold
 
-* the half unit alone
-alterparam h = 1
-let low = threshold_zero_mv/1000 - 8m
-let high = threshold_zero_mv/1000
-let steps = 7
-.include threshold.control
-let threshold_half_mv = threshold
-alterparam h = 0
-
-* the ends, the steps next to code 0 and the codes below the first carry
-let codes[0] = 31
-let codes[1] = -31
-let codes[2] = 1
-let codes[3] = -1
-let codes[4] = 7
-let codes[5] = -7
-let far[0] = 95m
-let far[1] = 95m
-let far[2] = 10m
-let far[3] = 10m
-let far[4] = 30m
-let far[5] = 30m
-let near[0] = 25m
-let near[1] = 25m
-let near[4] = 5m
-let near[5] = 5m
-let near[2] = 0
-let near[3] = 0
-let index = 0
-while index lt 6
-  let code = codes[index]
+let code = 31
 .include code_bits.control
-  let side = (code gt 0) - (code lt 0)
-  let low = threshold_zero_mv/1000 + side*near[index]
-  let high = threshold_zero_mv/1000 + side*far[index]
-  if side lt 0
-    let low = threshold_zero_mv/1000 + side*far[index]
-    let high = threshold_zero_mv/1000 + side*near[index]
-  end
-  let steps = 8 - (index gt 1)*(index lt 4)
+let steps = 9
+let low = threshold_zero_mv/1000 + 10m
+let high = threshold_zero_mv/1000 + 150m
 .include threshold.control
-  let found[index] = threshold
-  let index = index + 1
-end
+let threshold_pos_mv = threshold
 
-* carries, each bracketed from the code below it
-let upper[0] = 8
-let upper[1] = -8
-let upper[2] = 16
-let upper[3] = -16
-let index = 0
-while index lt 4
-  let code = upper[index]
-  let side = (code gt 0) - (code lt 0)
-  if index lt 2
-    let below[index] = found[index + 4]
-  else
-    let code = upper[index] - side
+let code = -31
 .include code_bits.control
-    let low = threshold_zero_mv/1000 + 15m
-    let high = threshold_zero_mv/1000 + 55m
-    if side lt 0
-      let low = threshold_zero_mv/1000 - 55m
-      let high = threshold_zero_mv/1000 - 15m
-    end
-    let steps = 9
+let low = threshold_zero_mv/1000 - 150m
+let high = threshold_zero_mv/1000 - 10m
 .include threshold.control
-    let below[index] = threshold
-    let code = upper[index]
-  end
-.include code_bits.control
-  * both ways from the code below, so that a carry that steps back is measured too
-  let low = below[index]/1000 - 20m
-  let high = below[index]/1000 + 20m
-  let steps = 9
-.include threshold.control
-  let carries[index] = side*(threshold - below[index])
-  let index = index + 1
-end
+let threshold_neg_mv = threshold
 
-let threshold_pos_mv = found[0]
-let threshold_neg_mv = found[1]
 let range_pos_mv = threshold_pos_mv - threshold_zero_mv
 let range_neg_mv = threshold_zero_mv - threshold_neg_mv
 let lsb_mv = (threshold_pos_mv - threshold_neg_mv)/62
-let step_pos_1_mv = found[2] - threshold_zero_mv
-let step_neg_1_mv = threshold_zero_mv - found[3]
-let half_step_mv = threshold_zero_mv - threshold_half_mv
-let half_ratio = half_step_mv/step_neg_1_mv
-let step_pos_8_mv = carries[0]
-let step_neg_8_mv = carries[1]
-let step_pos_16_mv = carries[2]
-let step_neg_16_mv = carries[3]
-let max_step_mv = max(max(max(step_pos_1_mv, step_neg_1_mv), max(step_pos_8_mv, step_neg_8_mv)), max(step_pos_16_mv, step_neg_16_mv))
-let min_step_mv = min(min(min(step_pos_1_mv, step_neg_1_mv), min(step_pos_8_mv, step_neg_8_mv)), min(step_pos_16_mv, step_neg_16_mv))
-print range_pos_mv range_neg_mv lsb_mv half_ratio max_step_mv min_step_mv threshold_neg_mv threshold_zero_mv threshold_pos_mv half_step_mv step_pos_1_mv step_neg_1_mv step_pos_8_mv step_neg_8_mv step_pos_16_mv step_neg_16_mv
+print range_pos_mv range_neg_mv lsb_mv threshold_neg_mv threshold_zero_mv threshold_pos_mv
 
 * capacitance of di_p and di_n at code 0, precharged, from the imaginary part of the
 * admittance at 100 MHz

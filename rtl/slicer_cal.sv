@@ -12,22 +12,153 @@ module slicer_cal (
   output logic       done
 );
 
-  localparam logic [5:0] CODE_MIN = 6'b100001;
-  localparam logic [5:0] CODE_MAX = 6'b011111;
-
   logic       phase;
-  logic [1:0] decisions;
+  logic [4:0] cycle;
+  logic [4:0] at_least;
+  logic       first_decision;
+  logic       last_decision;
   logic       deciding;
-  logic [2:0] bit_index;
-  logic [2:0] cycle;
-  logic [2:0] votes;
+  logic       select_keep;
+  logic       select_reject;
+  logic       select_hold;
+  logic       finish_keep;
+  logic       finish_reject;
+  logic [5:0] bit_mask;
   logic [5:0] kept;
+  logic       searching;
+  logic       finished;
 
   logic       keep;
-  logic [5:0] bit_mask;
-  logic [5:0] final_keep;
-  logic [5:0] final_reject;
-  logic [9:0] drive_next;
+  logic [9:0] keep_drive;
+  logic [9:0] reject_drive;
+  logic [9:0] after_drive;
+  logic [5:0] keep_code;
+  logic [5:0] reject_code;
+  logic       keep_flag;
+  logic       reject_flag;
+
+  // logic cycles and decision count
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase          <= 1'b0;
+      cycle          <= 5'b00001;
+      at_least       <= 5'd0;
+      first_decision <= 1'b0;
+      last_decision  <= 1'b0;
+    end else begin
+      phase          <= ~phase;
+      if (phase)
+        cycle <= {cycle[3:0], cycle[4]};
+      at_least       <= first_decision ? {4'd0, q} : at_least | {at_least[3:0] & {4{q}}, q};
+      first_decision <= !phase && cycle[0];
+      last_decision  <= phase && searching && cycle[3];
+    end
+  end
+
+  // at_least[i] is high once i + 1 of the first seven decisions of the bit are ones, and q is the eighth
+  assign keep = q ? at_least[3] : at_least[4];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      deciding      <= 1'b0;
+      select_keep   <= 1'b0;
+      select_reject <= 1'b0;
+      select_hold   <= 1'b1;
+      finish_keep   <= 1'b0;
+      finish_reject <= 1'b0;
+    end else begin
+      deciding      <= last_decision;
+      select_keep   <= last_decision && keep;
+      select_reject <= last_decision && !keep;
+      select_hold   <= !last_decision && !finished && !(phase && !searching);
+      finish_keep   <= last_decision && bit_mask[0] && keep;
+      finish_reject <= last_decision && bit_mask[0] && !keep;
+    end
+  end
+
+  // search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bit_mask  <= 6'b100000;
+      kept      <= 6'd0;
+      searching <= 1'b1;
+      cal       <= 1'b1;
+      code      <= 6'd0;
+      flag      <= 1'b0;
+    end else begin
+      if (deciding)
+        bit_mask <= bit_mask >> 1;
+      kept      <= kept | {6{select_keep}} & bit_mask;
+      searching <= searching && !finish_keep && !finish_reject;
+      cal       <= cal && !finish_keep && !finish_reject;
+      // code and flag stay zero until the last decision loads them
+      code      <= code | {6{finish_keep}} & keep_code | {6{finish_reject}} & reject_code;
+      flag      <= flag || finish_keep && keep_flag || finish_reject && reject_flag;
+    end
+  end
+
+  // cal and done are the pin copies of searching and finished, which feed the rest of the logic. The inputs
+  // of each pair differ so that synthesis keeps both registers.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      finished <= 1'b0;
+      done     <= 1'b0;
+    end else if (phase) begin
+      finished <= finished || !searching;
+      done     <= done || !cal;
+    end
+  end
+
+  // array drive
+  slicer_cal_candidates candidates (
+    .kept         (kept),
+    .bit_mask     (bit_mask),
+    .code         (code),
+    .force_enable (force_enable),
+    .force_code   (force_code),
+    .keep_drive   (keep_drive),
+    .reject_drive (reject_drive),
+    .after_drive  (after_drive),
+    .keep_code    (keep_code),
+    .reject_code  (reject_code),
+    .keep_flag    (keep_flag),
+    .reject_flag  (reject_flag)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_p <= 5'd0;
+      en_n <= 5'd0;
+    end else begin
+      {en_p, en_n} <= {10{select_keep}} & keep_drive
+                    | {10{select_reject}} & reject_drive
+                    | {10{select_hold}} & {en_p, en_n}
+                    | {10{finished}} & after_drive;
+    end
+  end
+
+endmodule
+
+// synthesis keeps this module apart, so its slow cones, which the constraints time over more than one
+// clk cycle, are not merged into the one-cycle selects of the array, code and flag registers.
+(* keep_hierarchy *)
+module slicer_cal_candidates (
+  input  logic [5:0] kept,
+  input  logic [5:0] bit_mask,
+  input  logic [5:0] code,
+  input  logic       force_enable,
+  input  logic [5:0] force_code,
+  output logic [9:0] keep_drive,
+  output logic [9:0] reject_drive,
+  output logic [9:0] after_drive,
+  output logic [5:0] keep_code,
+  output logic [5:0] reject_code,
+  output logic       keep_flag,
+  output logic       reject_flag
+);
+
+  localparam logic [5:0] CODE_MIN = 6'b100001;
+  localparam logic [5:0] CODE_MAX = 6'b011111;
 
   function automatic logic [5:0] limited(input logic [5:0] value);
     return value == 6'b100000 ? CODE_MIN : value;
@@ -42,81 +173,15 @@ module slicer_cal (
     return value[5] ? {5'd0, 5'd1 + ~value[4:0]} : {value[4:0], 5'd0};
   endfunction
 
-  // clock enable and decision history
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase     <= 1'b0;
-      decisions <= 2'b00;
-      deciding  <= 1'b0;
-    end else begin
-      phase     <= ~phase;
-      decisions <= {decisions[0], q};
-      deciding  <= !phase && cal && cycle == 3'd4;
-    end
-  end
+  assign keep_code    = signed_code(kept | 6'd1);
+  assign reject_code  = limited(signed_code(kept));
+  assign keep_flag    = keep_code == CODE_MIN || keep_code == CODE_MAX;
+  assign reject_flag  = reject_code == CODE_MIN;
 
-  // five or more ones of eight votes, counting the pair read at this edge
-  assign keep = votes >= 3'd5
-             || (votes == 3'd4 && decisions != 2'b00)
-             || (votes == 3'd3 && decisions == 2'b11);
-
-  // search
-  assign bit_mask     = 6'd1 << bit_index;
-  assign final_keep   = signed_code(kept | 6'd1);
-  assign final_reject = limited(signed_code(kept));
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      bit_index <= 3'd5;
-      cycle     <= 3'd0;
-      votes     <= 3'd0;
-      kept      <= 6'd0;
-      cal       <= 1'b1;
-      code      <= 6'd0;
-      flag      <= 1'b0;
-      done      <= 1'b0;
-    end else if (phase) begin
-      if (!cal) begin
-        done <= 1'b1;
-      end else if (cycle == 3'd0) begin
-        // this logic cycle carries decisions made with the previous code
-        cycle <= 3'd1;
-      end else if (!deciding) begin
-        votes <= votes + {2'b00, decisions[1]} + {2'b00, decisions[0]};
-        cycle <= cycle + 3'd1;
-      end else begin
-        votes <= 3'd0;
-        cycle <= 3'd0;
-        if (keep)
-          kept <= kept | bit_mask;
-        if (bit_index != 3'd0) begin
-          bit_index <= bit_index - 3'd1;
-        end else begin
-          cal  <= 1'b0;
-          code <= keep ? final_keep : final_reject;
-          flag <= keep ? final_keep == CODE_MIN || final_keep == CODE_MAX
-                       : final_reject == CODE_MIN;
-        end
-      end
-    end
-  end
-
-  // array drive
-  // the vote arrives last, so both of its outcomes are prepared and it only selects
-  assign drive_next = cal && !deciding      ? {en_p, en_n}
-                    : cal && bit_index != 0 ? (keep ? drive(signed_code(kept | bit_mask | bit_mask >> 1))
-                                                    : drive(signed_code(kept | bit_mask >> 1)))
-                    : cal                   ? (keep ? drive(final_keep) : drive(final_reject))
-                    : done && force_enable  ? drive(limited(force_code))
-                    :                         drive(code);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      en_p <= 5'd0;
-      en_n <= 5'd0;
-    end else begin
-      {en_p, en_n} <= drive_next;
-    end
-  end
+  assign keep_drive   = bit_mask[0] ? drive(keep_code)
+                                    : drive(signed_code(kept | bit_mask | bit_mask >> 1));
+  assign reject_drive = bit_mask[0] ? drive(reject_code)
+                                    : drive(signed_code(kept | bit_mask >> 1));
+  assign after_drive  = force_enable ? drive(limited(force_code)) : drive(code);
 
 endmodule

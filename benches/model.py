@@ -1,0 +1,245 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import screen  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_BINARY = ROOT / "build" / "model" / "slicer_model_run"
+
+CLOCK_PERIOD = 1.25e-9
+FIRST_EDGE = 0.1e-9
+RAMP_DECISIONS = 49
+RAMP_LOW_MV = -24.0
+RAMP_STEP_MV = 1.0
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def section(text, start, end, source):
+    begin = text.find(start)
+    finish = text.find(end, begin + 1)
+    if begin < 0 or finish < 0:
+        fail(f"{source} has changed: '{start}' to '{end}' not found")
+    return text[begin:finish]
+
+
+def replace(text, old, new, source):
+    if old not in text:
+        fail(f"{source} has changed: '{old}' not found")
+    return text.replace(old, new)
+
+
+def testbench():
+    # the whole slicer of the residual bench, with the half unit and the input sources
+    # taken apart so that the half unit and a ramp or pulse can be set alone
+    source = "benches/held_testbench.spice"
+    text = (ROOT / source).read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
+    text = replace(text, ".param held=0", ".param h=0 overdrive=0 ramp_rate=0 held=0", source)
+    text = replace(text, "vinp inp_source 0 {vcm + vd/2}",
+                   "binp inp_level 0 v = {vcm} + ({vd} + {ramp_rate}*time)/2\n"
+                   "vinp_pulse inp_source inp_level pulse({-overdrive/2} {overdrive/2} 0.7n 60p 60p 1.19n 2.5n)",
+                   source)
+    text = replace(text, "vinn inn_source 0 {vcm - vd/2}",
+                   "binn inn_level 0 v = {vcm} - ({vd} + {ramp_rate}*time)/2\n"
+                   "vinn_pulse inn_source inn_level pulse({overdrive/2} {-overdrive/2} 0.7n 60p 60p 1.19n 2.5n)",
+                   source)
+    text = replace(text, "xcore vdd 0 inp inn vcm clk cal cal ",
+                   "bhalf half 0 v = {held} > 0.5 ? {h*vdd} : v(logic_cal)\n"
+                   "xcore vdd 0 inp inn vcm clk cal half ", source)
+    logic = (ROOT / "spice/slicer_cal_logic.spice").read_text().replace("$ROOT", str(ROOT))
+    return logic + "\n" + text
+
+
+def control():
+    ramp_times = [FIRST_EDGE + k * CLOCK_PERIOD for k in range(1, RAMP_DECISIONS + 1)]
+    ramp_rate = RAMP_STEP_MV * 1e-3 / CLOCK_PERIOD
+    ramp_start = RAMP_LOW_MV * 1e-3 - ramp_rate * ramp_times[0]
+    ramp_stop = ramp_times[-1] + 0.9e-9
+    lines = (ROOT / "benches/model.control").read_text()
+    lines = re.sub(r"^\.include (\S+)", rf".include {ROOT}/benches/\1", lines, flags=re.MULTILINE)
+    lines = lines.replace("RAMP_RATE", f"{ramp_rate:.6g}")
+    lines = lines.replace("RAMP_START", f"{ramp_start:.6g}")
+    lines = lines.replace("RAMP_STOP", f"{ramp_stop:.6g}")
+    lines = lines.replace("RAMP_DECISIONS", str(RAMP_DECISIONS))
+    lines = lines.replace("RAMP_FIRST", f"{ramp_times[0] + 0.89e-9:.6g}")
+    return lines, ramp_times, ramp_rate, ramp_start
+
+
+def run_ngspice(deck, name, directory):
+    path = directory / f"{name}.sp"
+    path.write_text(deck)
+    log_path = directory / f"{name}.log"
+    with open(log_path, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=output,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"ngspice failed on {path} (see {log_path})")
+    return log_path.read_text()
+
+
+def values(text, prefix):
+    found = {}
+    for match in re.finditer(rf"^{prefix} (\S+) (\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            fail(f"unreadable {prefix} line for {match.group(1)}: {match.group(2)}")
+    return found
+
+
+def need(found, names, source):
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        fail(f"{source} did not give {', '.join(missing)}")
+
+
+def trim_law(shift_3_mv, shift_31_mv):
+    # unit and knee of shift(n) = unit*n/(1 + n/knee) through codes 3 and 31
+    ratio = (3 * shift_31_mv) / (31 * shift_3_mv)
+    if abs(1 - ratio) < 1e-6:
+        return shift_3_mv / 3, 1e9
+    knee_units = (31 * ratio - 3) / (1 - ratio)
+    return shift_3_mv * (1 + 3 / knee_units) / 3, knee_units
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    directory = Path(environment("SIGNOFF_DIR"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    if not MODEL_BINARY.exists():
+        fail(f"{MODEL_BINARY} is missing; make model builds it")
+
+    # transistors: search, model parameters and screening ramp of one sample
+    commands, ramp_times, ramp_rate, ramp_start = control()
+    deck = "\n".join([
+        "* model parameters, transistor search and screening ramp of one sample",
+        f".include {header}",
+        f".include {netlist}",
+        testbench(),
+        commands,
+        ".end",
+    ])
+    log = run_ngspice(deck, "slicer", directory)
+    transient = values(log, "figure")
+    need(transient, ["held_code", "threshold_zero_mv", "threshold_pos_3_mv", "threshold_neg_3_mv",
+                     "threshold_pos_31_mv", "threshold_neg_31_mv", "threshold_half_mv",
+                     "delay_5mv_ps", "delay_20mv_ps", "window_ps"], "the transistor run")
+    decisions = values(log, "ramp")
+    if len(decisions) != RAMP_DECISIONS:
+        fail(f"the ramp gave {len(decisions)} decisions of {RAMP_DECISIONS}")
+
+    # noise of the first stage over the window of the extracted core
+    source = "benches/noise.sp"
+    noise_text = (ROOT / source).read_text()
+    circuit = section(noise_text, "* first stage in evaluation", ".control", source)
+    analysis = section(noise_text, "noise v(noise_dip, noise_din)", "print input_rms_mv", source)
+    analysis = replace(analysis, "let window = $window_value",
+                       f"let window = {transient['window_ps'] * 1e-12:.6g}", source)
+    noise_deck = "\n".join([
+        "* input-referred noise of the first stage, an estimate from .noise over the window",
+        f".include {header}",
+        f".include {netlist}",
+        circuit,
+        ".control",
+        "set num_threads=1",
+        analysis,
+        'echo "figure input_rms_mv $&input_rms_mv"',
+        ".endc",
+        ".end",
+    ])
+    noise = values(run_ngspice(noise_deck, "noise", directory), "figure")
+    need(noise, ["input_rms_mv"], "the noise run")
+
+    # model parameters
+    offset_mv = transient["threshold_zero_mv"]
+    shift_p_3_mv = transient["threshold_pos_3_mv"] - offset_mv
+    shift_n_3_mv = offset_mv - transient["threshold_neg_3_mv"]
+    range_p_mv = transient["threshold_pos_31_mv"] - offset_mv
+    range_n_mv = offset_mv - transient["threshold_neg_31_mv"]
+    half_mv = offset_mv - transient["threshold_half_mv"]
+    if min(shift_p_3_mv, shift_n_3_mv, range_p_mv, range_n_mv, half_mv) <= 0:
+        fail("a trim shift is not positive (see slicer.log)")
+    unit_p_mv, knee_p_units = trim_law(shift_p_3_mv, range_p_mv)
+    unit_n_mv, knee_n_units = trim_law(shift_n_3_mv, range_n_mv)
+    regeneration_ps = (transient["delay_5mv_ps"] - transient["delay_20mv_ps"]) / math.log(4)
+    parameters = {
+        "offset_mv": offset_mv,
+        "unit_p_mv": unit_p_mv,
+        "unit_n_mv": unit_n_mv,
+        "knee_p_units": knee_p_units,
+        "knee_n_units": knee_n_units,
+        "half_mv": half_mv,
+        "noise_mv": noise["input_rms_mv"],
+        "delay_5mv_ps": transient["delay_5mv_ps"],
+        "regeneration_ps": regeneration_ps,
+    }
+
+    # model
+    arguments = [f"+{name}={value:.6g}" for name, value in parameters.items()]
+    result = subprocess.run([str(MODEL_BINARY), *arguments, f"+noise_seed={seed}", "+verilator+quiet"],
+                            capture_output=True, text=True)
+    (directory / "model.log").write_text(result.stdout + result.stderr)
+    model = values(re.sub(r"^(model_\w+) = ", r"model \1 ", result.stdout, flags=re.MULTILINE), "model")
+    if result.returncode != 0 or "model_code" not in model:
+        fail(f"the model run failed (see {directory / 'model.log'})")
+
+    # screening at code 0, as a tester would
+    ramp_file = directory / "ramp.txt"
+    ramp_lines = ["* input_mv q, one decision a clock edge, code 0"]
+    for index, time in enumerate(ramp_times, start=1):
+        input_mv = 1000 * (ramp_start + ramp_rate * time)
+        ramp_lines.append(f"{input_mv:.4f} {int(decisions[str(index)])}")
+    ramp_file.write_text("\n".join(ramp_lines) + "\n")
+    try:
+        screen_offset_mv = screen.ramp_offset(screen.read_decisions(ramp_file))
+    except (OSError, ValueError) as error:
+        fail(f"screening: {error}")
+    screen_code = screen.held_code(screen_offset_mv, unit_p_mv, unit_n_mv, half_mv,
+                                   parameters["knee_p_units"], parameters["knee_n_units"])
+
+    held_code = int(round(transient["held_code"]))
+    model_code = int(round(model["model_code"]))
+    print("parameters measured on slicer_core extracted by Magic, noise from .noise of the "
+          "first_stage schematic over the extracted core's window")
+    print(f"code_difference = {model_code - held_code}")
+    print(f"screen_code_difference = {held_code - screen_code}")
+    print(f"held_code = {held_code}")
+    print(f"model_code = {model_code}")
+    print(f"screen_code = {screen_code}")
+    print(f"offset_mv = {offset_mv:.3f}")
+    print(f"screen_offset_mv = {screen_offset_mv:.3f}")
+    print(f"unit_p_mv = {unit_p_mv:.3f}")
+    print(f"unit_n_mv = {unit_n_mv:.3f}")
+    print(f"range_p_mv = {range_p_mv:.2f}")
+    print(f"range_n_mv = {range_n_mv:.2f}")
+    print(f"knee_p_units = {parameters['knee_p_units']:.4g}")
+    print(f"knee_n_units = {parameters['knee_n_units']:.4g}")
+    print(f"shift_p_3_mv = {shift_p_3_mv:.3f}")
+    print(f"shift_n_3_mv = {shift_n_3_mv:.3f}")
+    print(f"half_mv = {half_mv:.3f}")
+    print(f"noise_mv = {noise['input_rms_mv']:.3f}")
+    print(f"delay_5mv_ps = {transient['delay_5mv_ps']:.1f}")
+    print(f"delay_20mv_ps = {transient['delay_20mv_ps']:.1f}")
+    print(f"regeneration_ps = {regeneration_ps:.1f}")
+    print(f"window_ps = {transient['window_ps']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

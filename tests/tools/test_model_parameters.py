@@ -1,0 +1,109 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+import model_parameters  # noqa: E402
+
+LIMITS = """
+[[corner]]
+name = "tt"
+vdd = 1.2
+
+[[corner]]
+name = "ss_cold"
+vdd = 1.08
+"""
+
+
+def sample_log(offset, unit_p, unit_n=1.5):
+    return "\n".join([
+        "parameters measured on slicer_core extracted by Magic",
+        "code_difference = 0",
+        f"offset_mv = {offset}",
+        f"unit_p_mv = {unit_p}",
+        f"unit_n_mv = {unit_n}",
+        "knee_p_units = 80",
+        "knee_n_units = 60",
+        "half_mv = 1.2",
+        "noise_mv = 0.4",
+        "delay_5mv_ps = 260",
+        "regeneration_ps = 22",
+    ]) + "\n"
+
+
+class ModelParametersTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = Path(self.folder.name)
+        self.limits = self.root / "limits.toml"
+        self.limits.write_text(LIMITS)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, text):
+        run = self.root / "runs" / name
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(text)
+
+    def run_tool(self):
+        output = self.root / "parameters.csv"
+        result = subprocess.run([sys.executable, str(ROOT / "tools/model_parameters.py"),
+                                 str(self.root / "runs"), str(output), "--limits", str(self.limits)],
+                                capture_output=True, text=True)
+        return result, output
+
+    def test_means_and_sigmas(self):
+        self.write("tt_sample_1", sample_log(20.0, 2.0))
+        self.write("tt_sample_2", sample_log(-20.0, 1.0))
+        corners = model_parameters.read_runs(self.root / "runs")
+        values = model_parameters.corner_parameters(corners["tt"], 1.2)
+        self.assertAlmostEqual(values["unit_p_mv"], 1.5)
+        self.assertAlmostEqual(values["unit_n_mv"], 1.5)
+        self.assertAlmostEqual(values["offset_sigma_mv"], 20.0)
+        self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.042) / 800, places=6)
+
+    def test_pair_sigma_is_the_floor(self):
+        self.write("tt_sample_1", sample_log(0.5, 1.6))
+        self.write("tt_sample_2", sample_log(-0.5, 1.6))
+        values = model_parameters.corner_parameters(model_parameters.read_runs(self.root / "runs")["tt"], 1.2)
+        self.assertAlmostEqual(values["offset_sigma_mv"], math.sqrt(2) * 3.9 / math.sqrt(2.4))
+
+    def test_corners_apart(self):
+        self.write("tt_sample_1", sample_log(1.0, 1.6))
+        self.write("ss_cold_sample_1", sample_log(1.0, 1.2))
+        result, output = self.run_tool()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = output.read_text()
+        self.assertIn("tt,unit_p_mv,1.6", text)
+        self.assertIn("ss_cold,unit_p_mv,1.2", text)
+
+    def test_missing_figure_fails(self):
+        self.write("tt_sample_1", sample_log(1.0, 1.6).replace("half_mv = 1.2\n", ""))
+        result, _ = self.run_tool()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("half_mv", result.stderr)
+
+    def test_garbled_figure_fails(self):
+        self.write("tt_sample_1", sample_log(1.0, 1.6).replace("noise_mv = 0.4", "noise_mv = nan"))
+        result, _ = self.run_tool()
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_folder_fails(self):
+        result, _ = self.run_tool()
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_unknown_corner_fails(self):
+        self.write("ff_hot_sample_1", sample_log(1.0, 1.6))
+        result, _ = self.run_tool()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("ff_hot", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,93 @@
+import csv
+import importlib
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+screen = importlib.import_module("screen")
+yield_run = importlib.import_module("yield")
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "yield.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+class ReadParameters(unittest.TestCase):
+    def test_both_corners(self):
+        corners = yield_run.read_parameters(CASES / "yield_parameters.csv")
+        self.assertEqual(list(corners), ["round", "wide"])
+        self.assertEqual(corners["round"]["offset_sigma_mv"], 4.0)
+        self.assertEqual(corners["wide"]["offset_sigma_mv"], 20.0)
+        self.assertEqual(corners["wide"]["knee_n_units"], 80.0)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            yield_run.read_parameters(CASES / "yield_parameters_absent.csv")
+
+    def test_garbled_row_fails(self):
+        with self.assertRaises(ValueError):
+            yield_run.read_parameters(CASES / "yield_parameters_garbled.csv")
+
+    def test_missing_parameter_fails(self):
+        with self.assertRaisesRegex(ValueError, "wide lacks unit_sigma"):
+            yield_run.read_parameters(CASES / "yield_parameters_missing.csv")
+
+    def test_bad_values_fail(self):
+        text = (CASES / "yield_parameters.csv").read_text()
+        for old, new in [("round,noise_mv,0.4", "round,noise_mv,x"),
+                         ("round,noise_mv,0.4", "round,noise_mv,nan"),
+                         ("round,knee_p_units,80", "round,knee_p_units,0"),
+                         ("round,noise_mv,0.4", "round,noise_mV,0.4"),
+                         ("round,noise_mv,0.4", "round,half_mv,0.4"),
+                         ("corner,name,value", "corner,value,name")]:
+            with self.subTest(new=new), tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "parameters.csv"
+                path.write_text(text.replace(old, new))
+                with self.assertRaises(ValueError):
+                    yield_run.read_parameters(path)
+
+    def test_command_fails_on_bad_files(self):
+        for name in ["yield_parameters_absent.csv", "yield_parameters_garbled.csv",
+                     "yield_parameters_missing.csv", "screen_ramp_empty.txt"]:
+            with self.subTest(name=name):
+                result = run(CASES / name, "--draws", 10)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("error:", result.stderr)
+
+
+class Run(unittest.TestCase):
+    # without noise and unit mismatch the search must end exactly where the trim equation says
+    def test_held_code_and_residual_follow_the_trim_equation(self):
+        values = dict(unit_p_mv=1.6, unit_n_mv=2.0, knee_p_units=80, knee_n_units=40, half_mv=0.8,
+                      noise_mv=0.0, delay_5mv_ps=260, regeneration_ps=20, offset_sigma_mv=25, unit_sigma=0.0)
+        binary = yield_run.build(ROOT / "build" / "yield")
+        with tempfile.TemporaryDirectory() as folder:
+            figures = yield_run.run_corner(binary, "ideal", values, 300, 3, Path(folder))
+            with open(Path(folder) / "residual_ideal.csv", newline="") as handle:
+                rows = list(csv.DictReader(handle))
+
+        self.assertEqual(len(rows), 300)
+        codes = set()
+        for row in rows:
+            offset_mv, code = float(row["offset_mv"]), int(row["code"])
+            expected = screen.held_code(offset_mv, 1.6, 2.0, 0.8, 80, 40)
+            self.assertEqual(code, expected, row)
+            self.assertEqual(int(row["flag"]), int(abs(code) == 31), row)
+            self.assertAlmostEqual(float(row["residual_mv"]),
+                                   screen.threshold_mv(code, offset_mv, 1.6, 2.0, 80, 40), delta=1e-4)
+            codes.add(code)
+        self.assertIn(31, codes)
+        self.assertIn(-31, codes)
+        self.assertEqual(figures["code_min"], -31)
+        self.assertEqual(figures["code_max"], 31)
+        self.assertGreater(figures["flag_rate"], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+SAMPLE_FOLDER = re.compile(r"^([A-Za-z0-9_]+?)_sample_(\d+)$")
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$")
+MEANS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_mv", "noise_mv",
+         "delay_5mv_ps", "regeneration_ps"]
+
+# mismatch of the kit's lv devices, mV um
+NMOS_COEFFICIENT = 3.9
+PMOS_COEFFICIENT = 2.2
+
+# input pair, one device of 12 um by 0.2 um
+PAIR_AREA = 12 * 0.2
+
+# trim unit, two fingers of 0.15 um by 0.14 um, and the |Vtp| taken off the supply
+UNIT_AREA = 2 * 0.15 * 0.14
+PMOS_THRESHOLD = 0.4
+
+
+def read_sample(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in MEANS + ["offset_mv"] if name not in figures]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return figures
+
+
+def read_runs(folder):
+    corners = {}
+    for sample in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        match = SAMPLE_FOLDER.match(sample.name)
+        if not match:
+            continue
+        corners.setdefault(match.group(1), []).append(read_sample(sample / "command.log"))
+    if not corners:
+        raise ValueError(f"{folder} holds no model runs of mismatch samples")
+    return corners
+
+
+def supplies(limits):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner["vdd"] for corner in table.get("corner", [])}
+
+
+def corner_parameters(samples, vdd):
+    values = {name: sum(sample[name] for sample in samples) / len(samples) for name in MEANS}
+
+    # the pair's share of the offset, or the spread of the samples where that is larger
+    pair_sigma = math.sqrt(2) * NMOS_COEFFICIENT / math.sqrt(PAIR_AREA)
+    sample_sigma = math.sqrt(sum(sample["offset_mv"] ** 2 for sample in samples) / len(samples))
+    values["offset_sigma_mv"] = max(pair_sigma, sample_sigma)
+
+    # relative charge of one unit, from its threshold mismatch over its gate overdrive
+    unit_threshold_mv = PMOS_COEFFICIENT / math.sqrt(UNIT_AREA)
+    values["unit_sigma"] = 2 * unit_threshold_mv / (1000 * (vdd - PMOS_THRESHOLD))
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Model parameters of each corner, from the model bench's runs of a sign-off")
+    parser.add_argument("runs", help="folder of the model bench's runs, such as build/signoff/slicer/spec/model")
+    parser.add_argument("output", help="CSV file to write, corner,name,value")
+    parser.add_argument("--limits", default="signoff/slicer.limits.toml", help="file with the corners' supplies")
+    arguments = parser.parse_args()
+    try:
+        corners = read_runs(arguments.runs)
+        vdd = supplies(arguments.limits)
+        rows = []
+        for corner, samples in corners.items():
+            if corner not in vdd:
+                raise ValueError(f"corner {corner} is not in {arguments.limits}")
+            for name, value in corner_parameters(samples, vdd[corner]).items():
+                rows.append((corner, name, f"{value:.6g}"))
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    with open(arguments.output, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "name", "value"])
+        writer.writerows(rows)
+    for corner, name, value in rows:
+        print(f"{corner} {name} {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
