@@ -91,6 +91,7 @@ model-parameters:
 	python3 tools/model_parameters.py $(MODEL_RUNS) build/model/yield_parameters.csv
 
 yield: model-parameters
+	rm -f build/yield/residual_*.csv
 	python3 tools/yield.py build/model/yield_parameters.csv --draws $(DRAWS)
 
 yield-plot:

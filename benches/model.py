@@ -13,9 +13,9 @@ MODEL_BINARY = ROOT / "build" / "model" / "slicer_model_run"
 
 CLOCK_PERIOD = 1.25e-9
 FIRST_EDGE = 0.1e-9
-RAMP_DECISIONS = 49
+RAMP_DECISIONS = 41
 RAMP_LOW_MV = -24.0
-RAMP_STEP_MV = 1.0
+RAMP_STEP_MV = 1.2
 
 
 def fail(message):

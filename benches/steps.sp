@@ -94,7 +94,7 @@ while index lt 4
     let low = threshold_zero_mv/1000 + side*far[index]
     let high = threshold_zero_mv/1000 + side*near[index]
   end
-  let steps = 7 + (index gt 1)
+  let steps = 7
 .include threshold.control
   let found[index] = threshold
   let index = index + 1
@@ -120,7 +120,7 @@ while index lt 4
       let low = threshold_zero_mv/1000 - 55m
       let high = threshold_zero_mv/1000 - 15m
     end
-    let steps = 8
+    let steps = 7
 .include threshold.control
     let below[index] = threshold
     let code = upper[index]
@@ -130,7 +130,7 @@ while index lt 4
   * the 16 codes from code 0 outwards, because a short bit 4 can step back by half the range
   let low = below[index]/1000 - 20m
   let high = below[index]/1000 + 20m
-  let steps = 8
+  let steps = 7
   if index gt 1
     let low = threshold_zero_mv/1000
     let high = threshold_zero_mv/1000 + 60m
@@ -138,7 +138,7 @@ while index lt 4
       let low = threshold_zero_mv/1000 - 60m
       let high = threshold_zero_mv/1000
     end
-    let steps = 9
+    let steps = 8
   end
 .include threshold.control
   let carries[index] = side*(threshold - below[index])

@@ -27,6 +27,10 @@ vn4 en_n4 0 {n4*vdd}
 xdut vdd 0 inp inn vcm clk cal half en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
 
+* a 1e12 ohm leak from every node to ground, so that a node without a dc path, such as an
+* unconnected gate, still has an operating point
+.option rshunt=1e12
+
 * small-signal probes of the integration nodes, idle in the transients
 iprobe_p 0 xdut.di_p dc 0 ac {probe_p}
 iprobe_n 0 xdut.di_n dc 0 ac {probe_n}
