@@ -98,6 +98,13 @@ yield-plot:
 	python3 tools/plot_residual.py build/yield/residual.mvg build/yield/residual_*.csv
 	magick -font DejaVu-Sans mvg:build/yield/residual.mvg doc/yield_residual.png
 
+# threshold and clock-to-Q curves of the datasheet, from the model bench's runs of the last sign-off
+SOURCE ?= last sign-off
+datasheet-plots:
+	python3 tools/plot_datasheet.py $(MODEL_RUNS) build/datasheet --source "$(SOURCE)"
+	magick -font DejaVu-Sans mvg:build/datasheet/threshold.mvg doc/datasheet_threshold.png
+	magick -font DejaVu-Sans mvg:build/datasheet/delay.mvg doc/datasheet_delay.png
+
 # search with the common mode split beyond the trim range, on the leaves' schematics
 out-of-range: logic
 	$(SIGNOFF) sim $(CONFIG) out_of_range --corner $(CORNER)
@@ -112,4 +119,4 @@ test: logic gds model
 clean:
 	rm -rf build
 
-.PHONY: all logic model gds layout-rules layout-picture crossings out-of-range model-parameters yield yield-plot logic-test logic-bench logic-reset flow tool-test pattern $(BENCHES) sweep trim-corners test clean
+.PHONY: all logic model gds layout-rules layout-picture crossings out-of-range model-parameters yield yield-plot datasheet-plots logic-test logic-bench logic-reset flow tool-test pattern $(BENCHES) sweep trim-corners test clean

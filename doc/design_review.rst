@@ -7,7 +7,9 @@ review's case 1. Each fault is answered by a change in the design and by a bench
 a run that shows the change working. The status of R1 to R10 is that of the first
 landing, run with ``signoff sim`` on the schematics of commit 2cd1202 with estimated wire
 loads. The status of R11 to R17 and of case 1 is that of the drawn core, whose figures
-are those of the README's table (extracted column) unless a run is named.
+are those of the README's table (extracted column, the clean clone's run of commit
+bec7e4b) unless a run is named. The logic, model and flow cases of R5, R7 and R8 are
+those of the same run.
 
 Plan review
 -----------
@@ -62,31 +64,33 @@ Plan review
      - Residual met on the schematic: -1.54 mV to 1.08 mV over 12 samples at each corner,
        after the input switches were given one impedance in both modes (note on
        the offset that differs between calibration and data). The logic bench
-       case is not built yet (pending).
+       case that the half unit follows cal and leaves the residual within half a
+       unit step passes (make logic-bench).
    * - R6
      - Small unit devices leave the 7 to 8 and 15 to 16 carries off by up to one step.
        Unit devices are sized for about 3 % charge sigma.
      - residual_offset row, and a 63-code sweep under mismatch as a make target.
-     - Residual met as in R5. The sweep bench and its make target exist, but the
-       sweep has not been recorded on this circuit (pending). A bisection at
-       codes 7, 8, 15 and 16 at tt without mismatch gives steps of 1.82 mV at 7
-       to 8 and 1.46 mV at 15 to 16, against a mean step of 1.58 mV.
+     - Sweep recorded on the extracted core (make sweep, four samples at tt): the
+       carries from 7 to 8 and 15 to 16 are positive, but every sample steps back
+       by 0.17 mV to 0.70 mV at 23 to 24 or -23 to -24 (pending as
+       trim_monotonic). The residual row is in R17.
    * - R7
      - Force acting during the search made every decision alike and held +31. Force
        now acts only after done, the arrays take the trial code while cal is high, and
        the code pins show the held result.
      - logic cases of force at reset, in mid-search and after done.
-     - The Icarus test of the logic (make logic-test) has force at reset and
-       after done, and passes. The mid-search case waits for the logic bench
-       (pending).
+     - Met. The logic bench around the model passes its cases of force high
+       from reset, raised in mid-search, raised after done and force_code -32
+       (make logic-bench, row logic_bench), as does the Icarus test of the logic
+       (make logic-test).
    * - R8
      - cal fell inside an evaluation at the edge that raised done. cal now falls one
        logic cycle before done, and the slice bench counts from the first ck edge after
        done.
      - slice bench, and a logic check of the order of cal and done.
-     - Met. The slice bench counts from the first ck edge after done, with no
-       bit error at any corner, and the Icarus test checks the order of cal and
-       done.
+     - Met. The slice bench counts from the first ck edge after done, and the
+       logic bench checks that cal falls exactly two clk periods before done
+       rises with the arrays unchanged between.
    * - R9
      - At the pins the kickback during the search is only what leaks through the off
        series gates, so a row on the pins could not fail. The row's figure is the peak
@@ -99,7 +103,8 @@ Plan review
      - The rows add up to about 22 us of simulated time. The search takes two decisions
        per logic cycle, and planted circuit faults aim at the short benches.
      - CPU seconds per simulated ns and the CI wall time.
-     - Measured: 0.48 s of one core per simulated ns on the slice bench, 116 s for its 244 ns. The whole CI run on a clean clone took 1246 s, under the 30-minute aim.
+     - Measured at the first landing: 0.48 s of one core per simulated ns on the
+       schematic slice bench. The present CI run is in R12.
 
 Review of the schematic slicer and of the drawn-core plan
 ---------------------------------------------------------
@@ -126,17 +131,21 @@ Review of the schematic slicer and of the drawn-core plan
        sources after one search and bisect the offset (no ramp, no second search for
        drift), and the trim, delay and kickback benches were shortened.
      - .ci/run prints its wall and CPU time; the README's speed table.
-     - About 9.4 us of simulated time over all rows, samples, corners and faults. The
-       bisection benches give the same figures as the ramps within one step of their
-       resolution on the same samples (README). The extracted slice bench takes
-       1.13 s of one core per simulated ns with the machine loaded, above the 0.7 s of
-       the plan (README).
+     - 11.93 us of simulated time over all rows, samples, corners and faults, with the
+       model bench (2.78 us) added and the trim bench split so that faults rerun only
+       its range rows. The bisection benches give the same figures as the ramps within
+       one step of their resolution on the same samples (README). The clean clone's
+       CI took 2299 s of wall time and 15,987 s of CPU on 8 cores, about 1.3 s of one
+       core per simulated ns with eight runs side by side, above the 0.7 s of the
+       plan. Two runs pinned to two cores take 1.35 s a ns, so a 2-core machine of
+       this speed would need about 140 minutes for CI against 120 (pending as
+       ci_two_cores). Not met.
    * - R13
      - The trim step scales as 1/C_di. The arrays are folded beside the pair on one
        short strap, and the trim bench prints the capacitance of di_p and di_n.
      - trim rows on the extracted core, c_di_p_ff and c_di_n_ff printed.
      - Trim rows met on the extracted core. C_di is 31.0 fF and 31.2 fF at tt against
-       26.5 fF on the schematic with estimated loads, 4.5 fF more than the 3 fF
+       26.5 fF on the schematic with estimated loads, about 4.5 fF more than the 3 fF
        allowed (pending as di_capacitance). The drivers and the ckd inverter were
        resized for the drawn loads (note on the trim of the first drawn core).
    * - R14
@@ -149,25 +158,30 @@ Review of the schematic slicer and of the drawn-core plan
        layout. The circuit fault patches the layout script and the schematic, with
        build = "make gds".
      - faults check of both configurations.
-     - Built: trim_bit4_narrow (eight units of bit 4 with their gates on vdd) on
-       trim_range_pos, and trim_unit_drain_open (one unit's drain off di, layout
-       only) on lvs. Outcome in the README.
+     - Met. Caught in the clean clone's run: trim_bit4_narrow (eight units of bit 4
+       left out of their slots, four more with a floating gate) fails trim_range_pos
+       at 12.9 mV to 24.6 mV, ckd_as_ckb (the ckd inverter at the size of ckb) fails
+       trim_lsb at 2.46 mV to 2.57 mV, both rebuilding the layout, and
+       trim_unit_drain_open fails LVS in signoff/slicer_core.toml. The logic fault
+       (a majority of four) fails the logic bench.
    * - R16
      - The half unit did not track the units. It is now one finger of a unit on di and
        a second finger on vdd on the same gate.
-     - trim.half_ratio at every corner, a row of the project's own.
+     - steps.half_ratio at every corner, a row of the project's own.
      - Met on the schematic (0.53 to 0.56 with estimated loads). Not met on the
        extracted core, 0.64 to 0.69 (pending as slicer:spec:half_ratio).
    * - R17
      - The trim is compressive near code 0. The trim bench prints the largest step near
        code 0 and at the carries, and the 63-code sweep is recorded.
-     - trim.max_step_mv (stretch row of the project's own), the sweeps at tt and
+     - steps.max_step_mv (stretch row of the project's own), the sweeps at tt and
        ff_hot.
      - Not met. The largest step is 2.5 mV at tt and 4.7 mV at ss_cold on the
-       extracted core (notes on trim compression and on the trim of the first drawn
-       core). At ss_cold it leaves one residual sample at 3.69 mV and 32 bit errors in
-       one slice sample (pending as slicer:spec:residual_offset and
-       slicer:spec:function).
+       extracted core, now printed by the steps bench (notes on trim compression and on
+       the trim of the first drawn core). The sweep under mismatch at tt (README) shows
+       steps next to code 0 of about twice the mean and a step back at 23 to 24. At
+       ss_cold one residual sample is 3.69 mV and one slice sample has 32 bit errors
+       (pending as slicer:spec:residual_offset and slicer:spec:function), and the model
+       gives a yield of 94.3 % within 3 mV there over 10,000 draws.
 
 Second review
 -------------
@@ -203,7 +217,8 @@ whole-circuit benches, force applied during the search, the fixed threshold on d
 clock-to-Q at ss_cold (with a section on the latch of the drawn core), the offset that
 differs between calibration and data, the trim carry from 15 to 16, noise referred to
 the input above the signal band, the half unit, trim compression, the trim of the first
-drawn core, vectors lost between transients and bisection on the first clock edge.
+drawn core, vectors lost between transients, bisection on the first clock edge and the
+trim law of the model.
 Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.

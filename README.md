@@ -38,6 +38,7 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 | slicer_core | `spice/slicer_core.spice`, `layout/slicer_core.py` | the six blocks above joined, the drawn cell |
 | slicer | `spice/slicer.spice` | the core and the calibration logic joined |
 | slicer_cal | `rtl/slicer_cal.sv` | the search, the held code, flag, done and the tester override |
+| slicer_model | `model/slicer_model.sv` | real-number model of the analog slicer, for the logic bench, the model bench and the yield run |
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -73,16 +74,16 @@ every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which C
 
 The schematic column comes from the schematics with the drawn loads estimated as wire
 capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim
-bench of the present commit at tt, ss_cold and ff_hot on the same circuit). The
-extracted column comes from the clean clone's `.ci/run` of commit 7ecf4fd, whose
-`signoff run` simulated the flat Magic extraction of `slicer_core` for every row. The
-sign-off's table labels the rows of `signoff/slicer.toml` "on the schematic" although
-its runs include `slicer_core, extracted by Magic` (the capacitance that the trim bench
-measures on di tells the two apart). After the schematic column was made, the trim
-drivers, the ckd inverter and the transfer pair were resized for the drawn loads (note
-on the trim of the first drawn core), so the two columns are two designs as well as two
-views. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C),
-and margins are those of the extracted column.
+bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit). The extracted
+column comes from the clean clone's `.ci/run` of commit bec7e4b, whose `signoff run`
+simulated the flat Magic extraction of `slicer_core` for every row. The sign-off's table
+labels the rows of `signoff/slicer.toml` "on the schematic" although its runs include
+`slicer_core, extracted by Magic` (the capacitance that the trim bench measures on di
+tells the two apart). After the schematic column was made, the trim drivers, the ckd
+inverter and the transfer pair were resized for the drawn loads (note on the trim of the
+first drawn core), so the two columns are two designs as well as two views. Corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C), and margins are
+those of the extracted column. Model rows are labelled as such.
 
 | Row | Limit | Schematic, estimated loads | Extracted core | Margin |
 |---|---|---|---|---|
@@ -90,29 +91,36 @@ and margins are those of the extracted column.
 | Bit errors after calibration, every corner, 3 samples | 0 | 0 | **32 at ss_cold sample 2**, 0 elsewhere | not met |
 | Bits compared | at least 127 | 127 | 127 | met |
 | Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 1.56 mV tt, **0.06 to 3.69 mV ss_cold**, -0.94 to 1.56 mV ff_hot | 0.94 mV at tt and ff_hot, -0.69 mV at ss_cold |
-| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 48.4, 49.5, 51.7 mV | 8.4 mV |
-| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 48.7, 49.5, 51.9 mV | 8.7 mV |
+| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 48.4, 49.5, 51.4 mV | 8.4 mV |
+| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 48.7, 49.5, 52.0 mV | 8.7 mV |
 | Mean trim step | at most 2 mV | 1.61, 1.59, 1.58 mV | 1.57, 1.60, 1.67 mV | 0.33 mV |
 | Clock-to-Q, slicer configuration | at most 500 ps | 282.2, 422.1, 219.8 ps | 264.2, 417.8, 205.2 ps | 82 ps |
 | Clock-to-Q, slicer_core configuration | at most 500 ps | | 263.7, 417.0, 204.8 ps | 83 ps |
 | Delay penalty at code ±31 | at most 30 ps | 14.6, 8.9, 12.9 ps | 12.3, -9.9, 10.9 ps | 17.7 ps |
 | Power at tt | at most 500 uW | 471.9 uW | 400.8 uW | 99 uW |
 | Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | -0.66 to 2.91 mV | -2.63 to 1.13 mV | 2.4 mV |
+| Model held code less transistor held code, 4 samples a corner | ±1 code | | -1 to 0 tt, 0 to 1 ss_cold, 0 ff_hot (model against extracted core) | met |
+| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 to 1 tt, 0 to 1 ss_cold, 0 ff_hot | met |
+| Logic bench failures | 0 | 0 (model and RTL) | | met |
+| Outputs unknown after reset, Icarus | 0 | 0 (RTL) | | met |
+| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | 0, +0.102 ns, +0.086 ns (routed logic) | | 0.086 ns |
 | Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.67, 0.69, 0.64** | not met |
 | Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **2.46, 4.73, 2.77 mV** | not met |
 | Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **41.4, 32.2, 41.5 mV** | not met |
 | Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.32, 0.46 mV | 0.54 mV |
 | C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 30.9 to 31.5 fF | 4.5 fF over |
-| Model against transistors | ±1 code | not built yet | | |
+| Yield within ±3 mV, model, 10,000 draws a corner | | | 100.0 %, 94.3 %, 100.0 % (model) | |
 
 Three values are tt, ss_cold and ff_hot. The core passes DRC and LVS (162 devices, 20
 ports) in `signoff/slicer_core.toml`, which signs off (SIGNOFF PASS). Its planted layout
-fault (one unit's drain off di) fails LVS, and the circuit fault of `signoff/slicer.toml`
-(eight units of bit 4 with their gates on vdd, in the layout script and the schematic)
-fails trim_range_pos. The misses at ss_cold come from the step next to code 0, 4.7 mV
-there against 1.6 mV mean, with a half ratio of 0.69, so the search can end up to 0.69 of
-a step high (notes on trim compression and on the trim of the first drawn core). They
-are listed in `signoff/pending` with every part not built yet.
+fault (one unit's drain off di) fails LVS. The planted faults of `signoff/slicer.toml` are
+all caught: eight units of bit 4 left out of their slots (trim_range_pos 12.9 mV to
+24.6 mV), the ckd inverter drawn at the size of ckb (trim_lsb 2.46 mV to 2.57 mV), and a
+majority of four decisions in the logic (one logic bench failure). The
+misses at ss_cold come from the step next to code 0, 4.7 mV there against 1.6 mV mean,
+with a half ratio of 0.69, so the search can end up to 0.69 of a step high (notes on
+trim compression and on the trim of the first drawn core). They are listed in
+`signoff/pending` with their figures.
 
 ### Benches that changed
 
@@ -150,10 +158,10 @@ every crossing, as at the three corners. These runs were made on commit c378613,
 core differs from the present one in nothing drawn or simulated.
 
 The slice bench at ss with 1.32 V and -40 C gave no bit error in its three samples (held
-codes -3, 2 and 2), and at ff with 1.08 V and 105 C none in sample 1 (held code -2).
-Samples 2 and 3 of the latter were stopped unfinished, so that the sign-off could have
-the machine (`signoff sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot
---samples 3`).
+codes -3, 2 and 2), and at ff with 1.08 V and 105 C none in its three samples either
+(held codes -2, 5 and 2; `signoff sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot
+--samples 3`, the second corner run again alone on commit 0f8d811, whose core is that of the
+table above).
 
 ### Trim sweep
 
@@ -164,11 +172,163 @@ to 2.48 mV at ff_hot against a mean of 1.59 mV and 1.56 mV:
 
 ![sweep](doc/trim_sweep_schematic.png)
 
-The sweep under mismatch on the extracted core (`make sweep`, four samples at tt) was
-started for this landing and stopped unfinished, so that the sign-off could have the
-machine. It is not recorded (pending as code_sweep). The carries of the extracted core
-without mismatch are positive at every corner and crossing: 0.78 mV to 1.59 mV from 7 to 8 and 0.66 mV to 1.97 mV from 15 to 16 at the crossings, and 0.82 mV to 1.45 mV
-and 0.74 mV to 1.84 mV at the three corners.
+The sweep under mismatch on the extracted core (`make sweep`, four samples at tt, commit
+0f8d811) is not monotonic. In every sample the threshold steps back at the carry from 23
+to 24 or from -23 to -24, by 0.17 mV to 0.70 mV, against a bisection resolution of
+0.03 mV, because with bit 4 on the seven units of bits 0 to 2 inject more than the eight
+units of bit 3:
+
+| Sample | Threshold at code 0 | Mean step | Smallest step | Largest step |
+|---|---|---|---|---|
+| 1 | 6.95 mV | 1.56 mV | -0.30 mV (-24 to -23) | 3.55 mV (-4 to -3) |
+| 2 | -8.60 mV | 1.65 mV | -0.20 mV (23 to 24) | 3.70 mV (3 to 4) |
+| 3 | -4.88 mV | 1.64 mV | -0.70 mV (-24 to -23) | 3.95 mV (1 to 2) |
+| 4 | -0.97 mV | 1.51 mV | -0.17 mV (-24 to -23) | 3.33 mV (3 to 4) |
+
+![sweep under mismatch](doc/trim_sweep_tt.png)
+
+The steps next to code 0 are about twice the mean, and the trim compresses towards both
+ends. The carries of the extracted core without mismatch are positive at 7 to 8 and 15
+to 16 at every corner and crossing: 0.78 mV to 1.59 mV and 0.66 mV to 1.97 mV at the
+crossings, and 0.82 mV to 1.45 mV and 0.74 mV to 1.84 mV at the three corners. The step
+back at 23 to 24 is listed in `signoff/pending` as trim_monotonic.
+
+## Model and screening
+
+`model/slicer_model.sv` models the analog slicer in real numbers for the calibration
+logic, which runs unchanged beside it. At each rising clock edge it decides on
+
+    threshold = offset + shift_p(units_p) - shift_n(units_n) - half x half_mv
+    shift(n) = unit x n / (1 + n / knee)
+
+with a Gaussian noise sample of the input-referred noise on each decision, and drives q
+after a clock-to-Q of delay_5mv + regeneration x ln(5 mV / |overdrive|).
+
+The model bench (`benches/model.py`, row model_agreement) runs once for each corner and
+sample. In one ngspice run of the whole slicer on the extracted core it runs the
+transistor search from power-on, then takes the code from sources and bisects the
+thresholds at codes 0, +3, -3, +31 and -31 and with the half unit alone, measures
+clock-to-Q at 5 mV and 20 mV of overdrive and the integration window, and applies a
+differential ramp at code 0 from -24 mV to +24 mV, one decision a clock cycle at 1.2 mV a
+step. A second run takes the noise from .noise of the first stage over that window. The
+hyperbola goes through codes 3 and 31 of each side, and the model then runs the search in
+Verilator with the sample's noise seed. The bench prints the model's held code less the
+transistors' (code_difference) beside every parameter, labelled as measured on the
+extracted core. Its simulated time is 231 ns a run, 2.8 us over the twelve runs.
+
+`tools/screen.py` is the tester's measurement. From the ramp's decisions it takes the
+threshold as the step that disagrees with the fewest decisions, so that a stray decision
+does not move it, and gives the code that the search must hold under the sample's trim
+law. The held code less that code is screen_code_difference, a row of the project's own
+at plus or minus one code.
+
+In the clean clone's sign-off of commit bec7e4b the model held the transistors' code in
+ten of twelve samples and was one code off in the other two, and the screened code was
+within one code in all twelve:
+
+| Corner | Sample | Offset at code 0, bisection | Offset, screening ramp | Held code | Model | Screened |
+|---|---|---|---|---|---|---|
+| tt | 1 | 6.84 mV | 6.6 mV | -2 | -2 | -2 |
+| tt | 2 | -8.40 mV | -9.0 mV | 3 | 3 | 3 |
+| tt | 3 | -4.88 mV | -5.4 mV | 2 | 2 | 2 |
+| tt | 4 | -0.98 mV | -0.6 mV | 1 | 0 | 0 |
+| ss_cold | 1 | 9.57 mV | 11.4 mV | -2 | -2 | -2 |
+| ss_cold | 2 | -5.66 mV | -3.0 mV | 2 | 2 | 1 |
+| ss_cold | 3 | -4.49 mV | -3.0 mV | 1 | 2 | 1 |
+| ss_cold | 4 | -2.93 mV | -0.6 mV | 1 | 1 | 0 |
+| ff_hot | 1 | 4.10 mV | 4.2 mV | -1 | -1 | -1 |
+| ff_hot | 2 | -16.99 mV | -17.4 mV | 6 | 6 | 6 |
+| ff_hot | 3 | -6.06 mV | -5.4 mV | 2 | 2 | 2 |
+| ff_hot | 4 | 0.98 mV | 0.6 mV | 0 | 0 | 0 |
+
+At tt and ff_hot the ramp and the bisection agree within the ramp's 1.2 mV step. At
+ss_cold the ramp reads 1.5 mV to 2.7 mV higher in all four samples. Its decisions
+follow long runs of equal ones, while each decision of the bisection follows a single
+one at the same input, so the first stage at ss_cold appears to carry some memory of
+its last decisions. That cause has not been simulated apart. The screened code stays
+within one code of the held code.
+
+The model's parameters (means of the four samples, from the same run):
+
+| Corner | unit, p and n | knee, p and n | half unit | noise | clock-to-Q at 5 mV | regeneration |
+|---|---|---|---|---|---|---|
+| tt | 2.91, 2.96 mV | 37.8, 36.4 units | 1.68 mV | 0.40 mV | 248.2 ps | 22.7 ps |
+| ss_cold | 3.91, 3.86 mV | 22.3, 23.0 units | 3.24 mV | 0.32 mV | 414.2 ps | 75.9 ps |
+| ff_hot | 3.21, 3.22 mV | 34.8, 33.9 units | 1.80 mV | 0.46 mV | 192.0 ps | 12.1 ps |
+
+## Yield
+
+`make yield` takes the parameters of each corner from the model bench's runs of the last
+sign-off (the mean of the four samples, `tools/model_parameters.py`) and runs the
+calibration in the model over 10,000 mismatch draws with seed 1 (`tools/yield.py`). Each
+draw takes an offset from a Gaussian whose sigma is the larger of the input pair's
+threshold mismatch (3.56 mV from the kit's coefficient) and the spread of the four
+samples, and a charge error for each bit of each array from the unit's threshold mismatch
+over its gate overdrive (2.2 mV um over the unit's 0.042 um2, 2.3 % to 3.2 % a unit). The
+residual is the model's threshold at the held code with cal low. CI runs it after the
+sign-off.
+
+| Corner | Draws | Yield within ±3 mV | Held codes | Code sigma | Flag rate | Residual | Residual sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 10,000 | 100.00 % | -10 to 9 | 2.27 | 0 | -1.77 to 2.15 mV | 0.81 mV |
+| ss_cold | 10,000 | 94.34 % | -8 to 8 | 1.85 | 0 | -0.92 to 3.58 mV | 1.02 mV |
+| ff_hot | 10,000 | 100.00 % | -16 to 15 | 3.38 | 0 | -1.97 to 2.26 mV | 0.85 mV |
+
+These come from `make yield` in the clean clone's `.ci/run` of commit bec7e4b, with
+offset sigmas of 5.96, 6.17 and 9.26 mV (the spread of the four samples, above the pair's
+3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %. At ss_cold the
+half unit is 0.87 of the model's first step, so the residual leans positive and 5.7 % of
+the draws end above 3 mV, as one of the twelve transistor samples does.
+
+![residual](doc/yield_residual.png)
+
+## Out of range
+
+`make out-of-range` runs the search with the calibration common mode split by 70 mV, more
+than the trim range, in each direction. The drawn core has one vcm for both inputs, so
+this bench joins the core from the leaves' schematics with an input switch of its own on
+each side. At tt it holds +31 with flag set for +70 mV and -31 with flag set for -70 mV
+(`signoff sim signoff/slicer.toml out_of_range --corner tt`, commit 0f8d811). In the model
+the same case is part of the logic bench.
+
+## Calibration logic
+
+`tests/logic/slicer_cal_bench.sv` is a self-checking Verilator bench of `rtl/slicer_cal.sv`
+around the model (row logic_bench). Each case prints its own line:
+
+| Case | What is checked |
+|---|---|
+| search sweep | 924 offsets from -60 mV to +60 mV: trial codes, held code, flag and the order of cal and done at every clk edge against the model's threshold equation |
+| residual | the threshold at the held code within half a unit step, and the half unit high exactly while cal is high |
+| flag | set at -31 and +31 only, and beyond the range at both ends |
+| majority | 14 decision patterns of the top bit: five of eight keep it, four of eight reject it |
+| force | high from reset, raised in mid-search, raised after done and lowered, force_code -32 limited to -31 |
+| cal and done | cal falls two clk periods before done rises, with the arrays unchanged between |
+| reset | in mid-search and between cal and done, each followed by a new search |
+| noise | 0.4 mV of noise near a code boundary, within one code of the noiseless result |
+
+`tests/logic/slicer_cal_reset.sv` is the Icarus reset test (row logic_reset). Every
+register starts unknown, and every output bit is checked for x or z during reset and
+for 100 clock cycles after it. The planted logic fault (`tests/faults/logic_majority_four.patch`,
+a majority of four decisions) fails the majority case of the logic bench.
+
+The logic advances on every second clk edge with a clock enable. It counts the votes of
+a bit on every clk edge and prepares both outcomes of each bit ahead of the last
+decision, so that the last decision reaches the array registers through two gate levels.
+
+## Flow
+
+`tools/flow.py` runs the kit's stock OpenROAD flow (platform ihp-sg13g2) on
+`slicer_cal` at 800 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+and a 5 % derate, and reads the violations and slacks from the flow's reports
+(`flow/config.mk`, `flow/constraint.sdc`). Three groups of paths have timing exceptions,
+each with its reason in the constraints: the force pins, which the tester holds for
+many cycles, and the paths from the search state and the held code into the array, code
+and flag registers, which take their result only at deciding edges ten clk edges apart.
+
+In the clean clone's `.ci/run` of commit bec7e4b the routed logic has no routing
+violation, a worst setup slack of +0.102 ns (slow corner, at the flag register) and a
+worst hold slack of +0.086 ns (slow corner), with 52 registers.
 
 ## Running
 
@@ -178,21 +338,29 @@ mismatch samples.
 
     make slice
 
-The tests build the calibration logic, run its Icarus test, and run the whole sign-off:
+The tests build the calibration logic, the model and the core, and run the whole
+sign-off, which includes the model bench, the logic bench, the reset test and the flow:
 
     make test
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner, and `make logic-test` runs the
-logic test alone. `make gds` draws the core, `make layout-rules` measures LU.b and the
-wide-metal spacing on it, `make layout-picture` writes the picture above, `make
-crossings` runs the trim, delay and slice benches at the crossings of the ranges, and
-`make sweep` runs the 63-code sweep under mismatch.
+`.ci/run` runs the Icarus test of the logic, the tests of the tools and the layout rules
+before it, and `make yield` after it.
+
+`make BENCH CORNER=ss_cold` runs one bench at one corner. `make logic-test`, `make
+logic-bench`, `make logic-reset` and `make flow` run the logic's own checks alone. `make
+gds` draws the core, `make layout-rules` measures LU.b and the wide-metal spacing on it,
+`make layout-picture` writes the picture above, `make crossings` runs the trim, steps,
+delay and slice benches at the crossings of the ranges, `make sweep` runs the 63-code
+sweep under mismatch, `make out-of-range` runs the search beyond the trim range, and
+`make yield` and `make yield-plot` run the model over 10,000 draws a corner and plot the
+residual.
 
 ## Tools
 
 The project needs the `signoff` command, ngspice 45 with the XSPICE d_cosim model,
-Verilator (through `ngspice vlnggen`), Icarus Verilog, Python 3 with the `klayout`
-module, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/slicer_core.toml` (DRC, LVS, extraction
+Verilator 5 (through `ngspice vlnggen`, and alone for the model), Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with the `klayout`
+module, ImageMagick for the plots, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/slicer_core.toml` (DRC, LVS, extraction
 and clock-to-Q of the drawn core) and `signoff run signoff/slicer.toml` (every row of the
 specification) each end with one verdict line, and only SIGNOFF PASS is signed off.
 
@@ -205,29 +373,33 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | slice | 9 (3 samples at 3 corners) | 244 ns | 2.20 us |
 | residual | 36 (12 samples at 3 corners) | 86 ns search and 7 bisections of 2.25 ns | 3.66 us |
 | drift | 10 (at tt) | 86 ns search and 19 bisections | 1.29 us |
-| trim | 3, and 3 more for the circuit fault | 107 bisections of 2.25 ns | 1.44 us |
+| model | 12 (4 samples at 3 corners) | 86 ns search, 36 bisections, 12 ns of clock-to-Q and a 52 ns ramp | 2.78 us |
+| trim | 3, and 6 more for the two circuit faults | 26 bisections of 2.25 ns | 0.53 us |
+| steps | 3 | 87 bisections | 0.59 us |
 | delay | 3 in each configuration | 24 bisections and 3 transients of 6 ns | 0.43 us |
 | kickback | 3 | 104 ns | 0.31 us |
 | power | 1 | 3 transients of 42 ns | 0.13 us |
 | noise | 3 | 4 ns | 0.01 us |
-| all | | | 9.47 us |
+| all | | | 11.93 us |
 
-The extracted slice bench took 824 s of user time for its three runs at tt (`time
-signoff sim signoff/slicer.toml slice --corner tt`, with the machine's 8 cores shared
-with other runs), 1.13 s of one core per simulated ns, against about 0.48 s on the
-schematic of the first landing. At that rate the whole run needs about 10,700 s of one
-core, which is about 90 minutes on 2 cores.
+The trim bench was split in two so that the circuit faults, which rerun it at every
+corner, rerun only the thresholds at codes 0 and ±31. The steps next to code 0, at the
+carries and of the half unit moved into the steps bench, with the same brackets and
+one fewer bisection step in some of them.
 
-`.ci/run` prints the wall time and the CPU time (user and system of every process it
-waited for) on its last two lines, also when a step fails. The recorded run of 7ecf4fd
-predates that: it stopped at the failing sign-off before printing them, so its whole CPU
-time was not measured (pending as ci_times). On the clean clone of commit 7ecf4fd, with an empty
-HOME and the machine's 8 cores shared with other runs for its first half, its sign-off
-spec check of `signoff/slicer.toml` took 1674 s and that of `signoff/slicer_core.toml`
-146 s. `signoff/slicer_core.toml` ended SIGNOFF PASS. `signoff/slicer.toml` ended SIGNOFF
-FAIL: its spec check was OPEN (every failing row pending), but under the planted circuit
-fault the trim bench stopped with the threshold at code 16 more than 20 mV below that at
-code 15, which the bench's bracket does not reach, so the fault gave an error instead of
-a failing trim_range_pos (faults check, 774 s). The bracket of that carry has to be
-widened further; the bisection of the fault's +31 end at tt alone gives about 36 mV
-against 40 mV.
+The clean clone's `.ci/run` of commit bec7e4b, with an empty HOME on the machine's 8
+cores and nothing else running, took 2299 s of wall time and 15,987 s of CPU time
+(user and system of every process that it waited for, printed on its last lines). Its
+sign-off spec check of `signoff/slicer.toml` took 1990 s and its faults check 163 s, and
+`signoff/slicer_core.toml` took 117 s for its spec check. CPU time per simulated ns
+barely falls when fewer runs share the machine: the model bench took 1.35 s of one core
+per simulated ns with two runs pinned to two cores (621.7 s of user time for two runs of
+231 ns, `taskset -c 0,1 signoff sim signoff/slicer.toml model --corner tt --samples 2
+-j 2` on commit bec7e4b, with nothing else running), against about 1.3 s to 1.5 s with
+eight runs side by side in CI. At that rate a machine with 2 cores of this speed needs
+about 140 minutes for CI, over its 120 minutes, and the plan's 0.7 s of one core per
+simulated ns is missed by a factor of about 2. Two changes were tried on the trim bench
+at tt: the KLU solver gave the same 73 s and the same figures, and a 50 ps maximum time
+step gave 63 s and the same figures. The time goes into the device models of the
+extracted core, which has a device for every finger. This is listed in `signoff/pending`
+as ci_two_cores.
