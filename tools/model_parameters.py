@@ -7,6 +7,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim_array  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
 SAMPLE_FOLDER = re.compile(r"^([A-Za-z0-9_]+?)_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$")
 MEANS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_mv", "noise_mv",
@@ -16,20 +20,36 @@ MEANS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_mv", "n
 NMOS_COEFFICIENT = 3.9
 PMOS_COEFFICIENT = 2.2
 
-# input pair, one device of 12 um by 0.2 um
-PAIR_AREA = 12 * 0.2
-
-# trim unit, two fingers of 0.15 um by 0.14 um, and the |Vtp| taken off the supply
-UNIT_AREA = 2 * 0.15 * 0.14
+# |Vtp| taken off the supply for the overdrive of a trim unit
 PMOS_THRESHOLD = 0.4
 
 
-def read_sample(path):
+def pair_area(schematic=ROOT / "spice/first_stage.spice"):
+    """gate area of one input device, from the first stage's schematic"""
+    for line in Path(schematic).read_text().splitlines():
+        if line.startswith("xm_inp "):
+            size = dict(re.findall(r"\b([wl])=([\d.]+)u\b", line))
+            if set(size) == {"w", "l"}:
+                return float(size["w"]) * float(size["l"])
+    raise ValueError(f"{schematic} has no input device xm_inp with w and l")
+
+
+def unit_area():
+    """gate area of one trim unit, two fingers as the array's generator writes them"""
+    return 2 * trim_array.FINGER_WIDTH * float(trim_array.UNIT_LENGTH.rstrip("u"))
+
+
+def figures_of(path):
     figures = {}
-    for line in path.read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_sample(path):
+    figures = figures_of(path)
     missing = [name for name in MEANS + ["offset_mv"] if name not in figures]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
@@ -58,12 +78,12 @@ def corner_parameters(samples, vdd):
     values = {name: sum(sample[name] for sample in samples) / len(samples) for name in MEANS}
 
     # the pair's share of the offset, or the spread of the samples where that is larger
-    pair_sigma = math.sqrt(2) * NMOS_COEFFICIENT / math.sqrt(PAIR_AREA)
+    pair_sigma = math.sqrt(2) * NMOS_COEFFICIENT / math.sqrt(pair_area())
     sample_sigma = math.sqrt(sum(sample["offset_mv"] ** 2 for sample in samples) / len(samples))
     values["offset_sigma_mv"] = max(pair_sigma, sample_sigma)
 
     # relative charge of one unit, from its threshold mismatch over its gate overdrive
-    unit_threshold_mv = PMOS_COEFFICIENT / math.sqrt(UNIT_AREA)
+    unit_threshold_mv = PMOS_COEFFICIENT / math.sqrt(unit_area())
     values["unit_sigma"] = 2 * unit_threshold_mv / (1000 * (vdd - PMOS_THRESHOLD))
     return values
 

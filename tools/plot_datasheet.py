@@ -8,10 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_parameters import figures_of  # noqa: E402
 from screen import threshold_mv as law_threshold_mv  # noqa: E402
 
 SAMPLE_FOLDER = re.compile(r"^([A-Za-z0-9_]+?)_sample_(\d+)$")
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$")
 POINT = re.compile(r"^figure (\w+) (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$")
 NEEDED = ["offset_mv", "unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units",
           "delay_5mv_ps", "delay_20mv_ps", "regeneration_ps"]
@@ -23,11 +23,7 @@ LEFT, RIGHT, TOP, BOTTOM = 70, 20, 40, 50
 
 
 def read_sample(folder):
-    figures, points = {}, {}
-    for line in (folder / "command.log").read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures, points = figures_of(folder / "command.log"), {}
     for line in (folder / "slicer.log").read_text().splitlines():
         match = POINT.match(line.strip())
         if match:

@@ -98,6 +98,14 @@ class ModelParametersTest(unittest.TestCase):
         result, _ = self.run_tool()
         self.assertNotEqual(result.returncode, 0)
 
+    def test_pair_area_from_schematic(self):
+        schematic = self.root / "first_stage.spice"
+        schematic.write_text("xm_inp di_p xp tail vss sg13_lv_nmos w=6u l=0.5u ng=2\n")
+        self.assertAlmostEqual(model_parameters.pair_area(schematic), 3.0)
+        schematic.write_text("xm_inn di_n xn tail vss sg13_lv_nmos w=6u l=0.5u ng=2\n")
+        with self.assertRaises(ValueError):
+            model_parameters.pair_area(schematic)
+
     def test_unknown_corner_fails(self):
         self.write("ff_hot_sample_1", sample_log(1.0, 1.6))
         result, _ = self.run_tool()
