@@ -218,7 +218,8 @@ clock-to-Q at ss_cold (with a section on the latch of the drawn core), the offse
 differs between calibration and data, the trim carry from 15 to 16, noise referred to
 the input above the signal band, the half unit, trim compression, the trim of the first
 drawn core, vectors lost between transients, bisection on the first clock edge and the
-trim law of the model.
+trim law of the model, the timing of the calibration logic, the planted fault with a
+floating gate and the range of the screening ramp.
 Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.
