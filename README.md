@@ -393,7 +393,10 @@ cores and nothing else running, took 2299 s of wall time and 15,987 s of CPU tim
 sign-off spec check of `signoff/slicer.toml` took 1990 s and its faults check 163 s, and
 `signoff/slicer_core.toml` took 117 s for its spec check. A second clean clone, of commit
 94e1705 (documents and the printing of the pending list changed), gave the same values
-for every row and took 2234 s of wall time and 15,488 s of CPU. CPU time per simulated ns
+for every row and took 2234 s of wall time and 15,488 s of CPU. A third, of commit
+4810c33 (one shared testbench for the trim, steps and sweep decks, and the yield run's
+device areas read from the sources), gave the same values again in 2543 s of wall time
+and 17,618 s of CPU. CPU time per simulated ns
 barely falls when fewer runs share the machine: the model bench took 1.35 s of one core
 per simulated ns with two runs pinned to two cores (621.7 s of user time for two runs of
 231 ns, `taskset -c 0,1 signoff sim signoff/slicer.toml model --corner tt --samples 2
