@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -38,7 +39,15 @@ def load_kit():
     # the kit's PCells import pya, which the standalone klayout.db stands in for
     sys.modules["pya"] = kdb
     sys.path += [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
-    import sg13g2_pycell_lib  # noqa: F401
+    # the kit preprocesses its PCell code into fixed file names in the temporary folder and
+    # deletes them after import, so two layouts built at once would delete each other's files
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="slicer_core_kit_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
 
 def um(value):
