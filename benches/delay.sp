@@ -3,25 +3,29 @@
 .include supply_clock.spice
 .param vd=0 overdrive=0 pos=0 neg=0
 
-* inputs from 50 ohm, each decision preceded by the opposite one
-vinp inp_source 0 pulse({vcm + (vd - overdrive)/2} {vcm + (vd + overdrive)/2} 0.7n 60p 60p 1.19n 2.5n)
-vinn inn_source 0 pulse({vcm - (vd - overdrive)/2} {vcm - (vd + overdrive)/2} 0.7n 60p 60p 1.19n 2.5n)
+* inputs from 50 ohm, each decision preceded by the opposite one, as the common mode, a
+* pulse of plus and minus half the overdrive and half of vd in series
+vinp inp_source inp_step dc {vd/2}
+vinp_step inp_step vcm pulse({-overdrive/2} {overdrive/2} 0.7n 60p 60p 1.19n 2.5n)
+vinn inn_step inn_source dc {vd/2}
+vinn_step inn_step vcm pulse({overdrive/2} {-overdrive/2} 0.7n 60p 60p 1.19n 2.5n)
 rinp inp_source inp 50
 rinn inn_source inn 50
 vcm_pin vcm 0 {vcm}
 
-* code set by sources
+* code set by sources, each enable the supply times a gain of 0 or 1: the bisection sets the
+* gains with alter, and pos and neg hold them over the reset before each delay transient
 vcal cal 0 0
-vp0 en_p0 0 {pos*vdd}
-vp1 en_p1 0 {pos*vdd}
-vp2 en_p2 0 {pos*vdd}
-vp3 en_p3 0 {pos*vdd}
-vp4 en_p4 0 {pos*vdd}
-vn0 en_n0 0 {neg*vdd}
-vn1 en_n1 0 {neg*vdd}
-vn2 en_n2 0 {neg*vdd}
-vn3 en_n3 0 {neg*vdd}
-vn4 en_n4 0 {neg*vdd}
+ep0 en_p0 0 vdd 0 {pos}
+ep1 en_p1 0 vdd 0 {pos}
+ep2 en_p2 0 vdd 0 {pos}
+ep3 en_p3 0 vdd 0 {pos}
+ep4 en_p4 0 vdd 0 {pos}
+en0 en_n0 0 vdd 0 {neg}
+en1 en_n1 0 vdd 0 {neg}
+en2 en_n2 0 vdd 0 {neg}
+en3 en_n3 0 vdd 0 {neg}
+en4 en_n4 0 vdd 0 {neg}
 
 xdut vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
@@ -46,15 +50,12 @@ let at_high_end = 0
 let bracket_low = 0
 let bracket_high = 0
 let threshold_volts = 0
+let thresholds = vector(3)
+
+* thresholds at the three codes first, within brackets that hold every corner
 while index < 3
   let code = codes[index]
-  let pos_on = code gt 0
-  let neg_on = code lt 0
-  alterparam pos = $&pos_on
-  alterparam neg = $&neg_on
-
-  * threshold at this code, within brackets that hold every corner
-  alterparam overdrive = 0
+.include code_bits.control
   let low = -10m
   let high = 10m
   if code gt 0
@@ -67,9 +68,20 @@ while index < 3
   end
   let steps = 8
 .include threshold.control
-  let threshold_volts = threshold/1000
+  let thresholds[index] = threshold/1000
+  let index = index + 1
+end
 
-  * alternate decisions 5 mV beyond it, one at 3.875 ns and zero at 5.125 ns
+* at each code, alternate decisions 5 mV beyond its threshold, one at 3.875 ns and zero at
+* 5.125 ns
+let index = 0
+while index < 3
+  let code = codes[index]
+  let pos_on = code gt 0
+  let neg_on = code lt 0
+  let threshold_volts = thresholds[index]
+  alterparam pos = $&pos_on
+  alterparam neg = $&neg_on
   alterparam vd = $&threshold_volts
   alterparam overdrive = 5m
   reset

@@ -2,6 +2,7 @@
 .include held_testbench.spice
 
 .control
+.include logic_tolerance.control
 save q done code0 code1 code2 code3 code4 code5 vdd
 * every vector is made before the first transient, see the trim bench
 let stop_time = 86n
@@ -38,7 +39,7 @@ end
 * the 27 C code held from sources at every temperature
 let code = held_code
 .include code_bits.control
-alterparam held = 1
+.include hold.control
 
 * 27 C at 0.125 mV resolution, the others within 8 mV of it at 0.25 mV
 let low = -8m

@@ -2,6 +2,8 @@
 * the array enables and cal: held=0 passes the logic's outputs, held=1 sets the code p0..p4,
 * n0..n4 from parameters with cal low, so later transients start at the held code without
 * a second search
+* the control sets the selector, the code and vd with alter (hold.control, code_bits.control),
+* which needs no reset and so no second reading of the netlist
 .include ../spice/slicer_core.spice
 .include ../spice/slicer_cal_logic.spice
 .param held=0 p0=0 p1=0 p2=0 p3=0 p4=0 n0=0 n1=0 n2=0 n3=0 n4=0 vd=0
@@ -15,9 +17,9 @@ rreset reset_source rst_n 50
 vclock clock_source 0 pulse(0 {vdd} 0.1n 50p 50p 575p 1.25n)
 rclock clock_source clk 50
 
-* static differential input vd from 50 ohm on each side
-vinp inp_source 0 {vcm + vd/2}
-vinn inn_source 0 {vcm - vd/2}
+* static differential input vd from 50 ohm on each side, each half on the common mode
+vinp inp_source vcm dc {vd/2}
+vinn vcm inn_source dc {vd/2}
 rinp inp_source inp 50
 rinn inn_source inn 50
 vcm_pin vcm 0 {vcm}
@@ -35,18 +37,29 @@ xlogic vdd 0 clk rst_n q force force_code0 force_code1 force_code2 force_code3 f
 + logic_p0 logic_p1 logic_p2 logic_p3 logic_p4 logic_n0 logic_n1 logic_n2 logic_n3 logic_n4 logic_cal
 + code0 code1 code2 code3 code4 code5 flag done slicer_cal_logic
 
-* selector
-bcal cal 0 v = {held} > 0.5 ? 0 : v(logic_cal)
-bp0 en_p0 0 v = {held} > 0.5 ? {p0*vdd} : v(logic_p0)
-bp1 en_p1 0 v = {held} > 0.5 ? {p1*vdd} : v(logic_p1)
-bp2 en_p2 0 v = {held} > 0.5 ? {p2*vdd} : v(logic_p2)
-bp3 en_p3 0 v = {held} > 0.5 ? {p3*vdd} : v(logic_p3)
-bp4 en_p4 0 v = {held} > 0.5 ? {p4*vdd} : v(logic_p4)
-bn0 en_n0 0 v = {held} > 0.5 ? {n0*vdd} : v(logic_n0)
-bn1 en_n1 0 v = {held} > 0.5 ? {n1*vdd} : v(logic_n1)
-bn2 en_n2 0 v = {held} > 0.5 ? {n2*vdd} : v(logic_n2)
-bn3 en_n3 0 v = {held} > 0.5 ? {n3*vdd} : v(logic_n3)
-bn4 en_n4 0 v = {held} > 0.5 ? {n4*vdd} : v(logic_n4)
+* selector, and the code from sources as the supply times a gain of 0 or 1
+vheld held_select 0 dc {held}
+bcal cal 0 v = v(held_select) > 0.5 ? 0 : v(logic_cal)
+bp0 en_p0 0 v = v(held_select) > 0.5 ? v(code_p0) : v(logic_p0)
+bp1 en_p1 0 v = v(held_select) > 0.5 ? v(code_p1) : v(logic_p1)
+bp2 en_p2 0 v = v(held_select) > 0.5 ? v(code_p2) : v(logic_p2)
+bp3 en_p3 0 v = v(held_select) > 0.5 ? v(code_p3) : v(logic_p3)
+bp4 en_p4 0 v = v(held_select) > 0.5 ? v(code_p4) : v(logic_p4)
+bn0 en_n0 0 v = v(held_select) > 0.5 ? v(code_n0) : v(logic_n0)
+bn1 en_n1 0 v = v(held_select) > 0.5 ? v(code_n1) : v(logic_n1)
+bn2 en_n2 0 v = v(held_select) > 0.5 ? v(code_n2) : v(logic_n2)
+bn3 en_n3 0 v = v(held_select) > 0.5 ? v(code_n3) : v(logic_n3)
+bn4 en_n4 0 v = v(held_select) > 0.5 ? v(code_n4) : v(logic_n4)
+ep0 code_p0 0 vdd 0 {p0}
+ep1 code_p1 0 vdd 0 {p1}
+ep2 code_p2 0 vdd 0 {p2}
+ep3 code_p3 0 vdd 0 {p3}
+ep4 code_p4 0 vdd 0 {p4}
+en0 code_n0 0 vdd 0 {n0}
+en1 code_n1 0 vdd 0 {n1}
+en2 code_n2 0 vdd 0 {n2}
+en3 code_n3 0 vdd 0 {n3}
+en4 code_n4 0 vdd 0 {n4}
 
 xcore vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1

@@ -18,6 +18,7 @@ vforce_code4 force_code4 0 0
 vforce_code5 force_code5 0 0
 
 .control
+.include logic_tolerance.control
 save done code0 code1 code2 code3 code4 code5 vdd xdut.xcore.xp xdut.xcore.xn inp inn inp_source inn_source
 let data_start = 84n
 let data_stop = data_start + 16*1.25n

@@ -51,16 +51,21 @@ def testbench():
     text = (ROOT / source).read_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
     text = replace(text, ".param held=0", ".param h=0 overdrive=0 ramp_rate=0 held=0", source)
-    text = replace(text, "vinp inp_source 0 {vcm + vd/2}",
-                   "binp inp_level 0 v = {vcm} + ({vd} + {ramp_rate}*time)/2\n"
-                   "vinp_pulse inp_source inp_level pulse({-overdrive/2} {overdrive/2} 0.7n 60p 60p 1.19n 2.5n)",
+    # each input is the common mode, a ramp, a pulse and half of vd in series, and vinp and
+    # vinn keep their names, so that the bisection sets vd on them as in the residual bench
+    text = replace(text, "vinp inp_source vcm dc {vd/2}",
+                   "vinp inp_source inp_step dc {vd/2}\n"
+                   "vinp_step inp_step inp_ramp pulse({-overdrive/2} {overdrive/2} 0.7n 60p 60p 1.19n 2.5n)\n"
+                   "binp_ramp inp_ramp vcm v = {ramp_rate}*time/2",
                    source)
-    text = replace(text, "vinn inn_source 0 {vcm - vd/2}",
-                   "binn inn_level 0 v = {vcm} - ({vd} + {ramp_rate}*time)/2\n"
-                   "vinn_pulse inn_source inn_level pulse({overdrive/2} {-overdrive/2} 0.7n 60p 60p 1.19n 2.5n)",
+    text = replace(text, "vinn vcm inn_source dc {vd/2}",
+                   "vinn inn_step inn_source dc {vd/2}\n"
+                   "vinn_step inn_step inn_ramp pulse({overdrive/2} {-overdrive/2} 0.7n 60p 60p 1.19n 2.5n)\n"
+                   "binn_ramp vcm inn_ramp v = {ramp_rate}*time/2",
                    source)
     text = replace(text, "xcore vdd 0 inp inn vcm clk cal cal ",
-                   "bhalf half 0 v = {held} > 0.5 ? {h*vdd} : v(logic_cal)\n"
+                   "bhalf half 0 v = v(held_select) > 0.5 ? v(code_half) : v(logic_cal)\n"
+                   "ehalf code_half 0 vdd 0 {h}\n"
                    "xcore vdd 0 inp inn vcm clk cal half ", source)
     logic = (ROOT / "spice/slicer_cal_logic.spice").read_text().replace("$ROOT", str(ROOT))
     return logic + "\n" + text

@@ -39,6 +39,7 @@ xlogic vdd 0 clk rst_n q force force force force force force force
 + en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 cal code0 code1 code2 code3 code4 code5 flag done slicer_cal_logic
 
 .control
+.include logic_tolerance.control
 save q done flag code0 code1 code2 code3 code4 code5 vdd
 let stop_time = 86n
 let read_time = 85n

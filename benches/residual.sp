@@ -2,6 +2,7 @@
 .include held_testbench.spice
 
 .control
+.include logic_tolerance.control
 save q done code0 code1 code2 code3 code4 code5 vdd
 * every vector is made before the first transient, see the trim bench
 let stop_time = 86n
@@ -33,7 +34,7 @@ end
 * offset at the held code, 0.125 mV resolution
 let code = held_code
 .include code_bits.control
-alterparam held = 1
+.include hold.control
 let low = -8m
 let high = 8m
 let steps = 7

@@ -16,6 +16,7 @@ vforce_code4 force_code4 0 0
 vforce_code5 force_code5 0 0
 
 .control
+.include logic_tolerance.control
 save q done code0 code1 code2 code3 code4 code5 flag vdd
 let stop_time = 244n
 tran 10p $&stop_time

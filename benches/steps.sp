@@ -36,13 +36,13 @@ let steps = 8
 let threshold_zero_mv = threshold
 
 * the half unit alone
-alterparam h = 1
+alter ehalf gain = 1
 let low = threshold_zero_mv/1000 - 8m
 let high = threshold_zero_mv/1000
 let steps = 7
 .include threshold.control
 let threshold_half_mv = threshold
-alterparam h = 0
+alter ehalf gain = 0
 
 * the steps next to code 0 and the codes below the first carry
 let codes[0] = 1
