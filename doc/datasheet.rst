@@ -142,8 +142,11 @@ same sample, and the screened code still lies within one code of the held code.
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone run of commit bec7e4b (`.ci/run`, which runs
+Every figure comes from the clean-clone run of commit 6be6385 (`.ci/run`, which runs
 `signoff run` on both configurations and then `make yield`), unless another run is named.
+Its figures equal those of the earlier clean-clone run of commit bec7e4b except the
+kickback, the bit errors of one sample at ss_cold and the yield at ss_cold, which its
+faster transients moved.
 Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
 median where it has samples. The source says whether a figure comes from the model, the
@@ -166,7 +169,7 @@ schematic or the extracted core.
      - mV
      - extracted
    * - Residual offset within ±3 mV, 10,000 draws a corner
-     - 94.3 (ss_cold)
+     - 94.35 (ss_cold)
      - 100.0
      - 100.0
      - %
@@ -250,9 +253,9 @@ schematic or the extracted core.
      - mV rms
      - first stage schematic, window of the extracted core
    * - Kickback, peak of v(xp) - v(xn) during the search
-     - 32.2
-     - 41.4
-     - 41.5
+     - 31.3
+     - 40.9
+     - 40.9
      - mV
      - extracted
    * - Capacitance of di_p and di_n at code 0
@@ -337,9 +340,9 @@ The following are measured and not met. They are listed in the project's pending
 with their figures:
 
 - At ss_cold one mismatch sample of twelve holds a residual offset of 3.69 mV, beyond
-  the 3 mV limit, and the same sample makes 32 bit errors on the 5 mV data. The step next
+  the 3 mV limit, and the same sample makes 36 bit errors on the 5 mV data. The step next
   to code 0 is 4.7 mV there against a mean of 1.6 mV, and the half unit is 0.69 of it,
-  so the search can end up to 0.69 of a step high. The model gives a yield of 94.3 %
+  so the search can end up to 0.69 of a step high. The model gives a yield of 94.35 %
   within 3 mV at ss_cold over 10,000 draws.
 - The half unit is 0.64 to 0.69 of the bit 0 step on the extracted core, against 0.4 to
   0.6.

@@ -8,7 +8,7 @@ a run that shows the change working. The status of R1 to R10 is that of the firs
 landing, run with ``signoff sim`` on the schematics of commit 2cd1202 with estimated wire
 loads. The status of R11 to R17 and of case 1 is that of the drawn core, whose figures
 are those of the README's table (extracted column, the clean clone's run of commit
-bec7e4b) unless a run is named. The logic, model and flow cases of R5, R7 and R8 are
+6be6385) unless a run is named. The logic, model and flow cases of R5, R7 and R8 are
 those of the same run.
 
 Plan review
@@ -135,11 +135,15 @@ Review of the schematic slicer and of the drawn-core plan
        model bench (2.78 us) added and the trim bench split so that faults rerun only
        its range rows. The bisection benches give the same figures as the ramps within
        one step of their resolution on the same samples (README). The clean clone's
-       CI took 2299 s of wall time and 15,987 s of CPU on 8 cores, about 1.3 s of one
-       core per simulated ns with eight runs side by side, above the 0.7 s of the
-       plan. Two runs pinned to two cores take 1.35 s a ns, so a 2-core machine of
-       this speed would need about 140 minutes for CI against 120 (pending as
-       ci_two_cores). Not met.
+       CI of commit bec7e4b took 15,987 s of CPU, about 1.3 s of one core per
+       simulated ns. Commit 6be6385 sets trtol to 3 beside the calibration logic (ngspice
+       had cut it to 1) and sets the bisections' input and code with alter, with the
+       same held codes in every sample and every other value within one step of its
+       bisection except the bit errors of the failing ss_cold sample and the kickback.
+       Its clean clone's CI took 11,407 s of CPU, and two extracted slice runs pinned to
+       two cores 0.97 s a ns, above the 0.7 s of the plan. A clean clone pinned to two
+       cores took 98 minutes of wall time, within the 120 allowed (pending as
+       ci_two_cores). The 120 minutes are met, the plan's 0.7 s a ns is not.
    * - R13
      - The trim step scales as 1/C_di. The arrays are folded beside the pair on one
        short strap, and the trim bench prints the capacitance of di_p and di_n.
@@ -179,9 +183,9 @@ Review of the schematic slicer and of the drawn-core plan
        extracted core, now printed by the steps bench (notes on trim compression and on
        the trim of the first drawn core). The sweep under mismatch at tt (README) shows
        steps next to code 0 of about twice the mean and a step back at 23 to 24. At
-       ss_cold one residual sample is 3.69 mV and one slice sample has 32 bit errors
+       ss_cold one residual sample is 3.69 mV and one slice sample has 36 bit errors
        (pending as slicer:spec:residual_offset and slicer:spec:function), and the model
-       gives a yield of 94.3 % within 3 mV there over 10,000 draws.
+       gives a yield of 94.35 % within 3 mV there over 10,000 draws.
 
 Second review
 -------------

@@ -75,8 +75,10 @@ every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which C
 The schematic column comes from the schematics with the drawn loads estimated as wire
 capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim
 bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit). The extracted
-column comes from the clean clone's `.ci/run` of commit bec7e4b, whose `signoff run`
-simulated the flat Magic extraction of `slicer_core` for every row. The sign-off's table
+column comes from the clean clone's `.ci/run` of commit 6be6385, whose `signoff run`
+simulated the flat Magic extraction of `slicer_core` for every row. Its figures equal those
+of the earlier clean clone of commit bec7e4b, except the bit errors at ss_cold sample 2
+(36 against 32) and the kickback, which the faster transients of 6be6385 moved (Speed). The sign-off's table
 labels the rows of `signoff/slicer.toml` "on the schematic" although its runs include
 `slicer_core, extracted by Magic` (the capacitance that the trim bench measures on di
 tells the two apart). After the schematic column was made, the trim drivers, the ckd
@@ -88,7 +90,7 @@ those of the extracted column. Model rows are labelled as such.
 | Row | Limit | Schematic, estimated loads | Extracted core | Margin |
 |---|---|---|---|---|
 | Bit errors after calibration, tt, 3 samples | 0 | 0 | 0 | met |
-| Bit errors after calibration, every corner, 3 samples | 0 | 0 | **32 at ss_cold sample 2**, 0 elsewhere | not met |
+| Bit errors after calibration, every corner, 3 samples | 0 | 0 | **36 at ss_cold sample 2**, 0 elsewhere | not met |
 | Bits compared | at least 127 | 127 | 127 | met |
 | Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 1.56 mV tt, **0.06 to 3.69 mV ss_cold**, -0.94 to 1.56 mV ff_hot | 0.94 mV at tt and ff_hot, -0.69 mV at ss_cold |
 | Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 48.4, 49.5, 51.4 mV | 8.4 mV |
@@ -106,10 +108,10 @@ those of the extracted column. Model rows are labelled as such.
 | Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | 0, +0.102 ns, +0.086 ns (routed logic) | | 0.086 ns |
 | Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.67, 0.69, 0.64** | not met |
 | Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **2.46, 4.73, 2.77 mV** | not met |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **41.4, 32.2, 41.5 mV** | not met |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **40.9, 31.3, 40.7 mV** | not met |
 | Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.32, 0.46 mV | 0.54 mV |
 | C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 30.9 to 31.5 fF | 4.5 fF over |
-| Yield within ±3 mV, model, 10,000 draws a corner | | | 100.0 %, 94.3 %, 100.0 % (model) | |
+| Yield within ±3 mV, model, 10,000 draws a corner | | | 100.00 %, 94.35 %, 100.00 % (model) | |
 
 Three values are tt, ss_cold and ff_hot. The core passes DRC and LVS (162 devices, 20
 ports) in `signoff/slicer_core.toml`, which signs off (SIGNOFF PASS). Its planted layout
@@ -222,7 +224,7 @@ does not move it, and gives the code that the search must hold under the sample'
 law. The held code less that code is screen_code_difference, a row of the project's own
 at plus or minus one code.
 
-In the clean clone's sign-off of commit bec7e4b the model held the transistors' code in
+In the clean clone's sign-offs of commits bec7e4b and 6be6385 the model held the transistors' code in
 ten of twelve samples and was one code off in the other two, and the screened code was
 within one code in all twelve:
 
@@ -248,13 +250,13 @@ one at the same input, so the first stage at ss_cold appears to carry some memor
 its last decisions. That cause has not been simulated apart. The screened code stays
 within one code of the held code.
 
-The model's parameters (means of the four samples, from the same run):
+The model's parameters (means of the four samples, from the clean-clone run of commit 6be6385):
 
 | Corner | unit, p and n | knee, p and n | half unit | noise | clock-to-Q at 5 mV | regeneration |
 |---|---|---|---|---|---|---|
 | tt | 2.91, 2.96 mV | 37.8, 36.4 units | 1.68 mV | 0.40 mV | 248.2 ps | 22.7 ps |
-| ss_cold | 3.91, 3.86 mV | 22.3, 23.0 units | 3.24 mV | 0.32 mV | 414.2 ps | 75.9 ps |
-| ff_hot | 3.21, 3.22 mV | 34.8, 33.9 units | 1.80 mV | 0.46 mV | 192.0 ps | 12.1 ps |
+| ss_cold | 3.93, 3.94 mV | 22.2, 22.3 units | 3.24 mV | 0.32 mV | 414.2 ps | 75.8 ps |
+| ff_hot | 3.26, 3.24 mV | 33.9, 33.6 units | 1.76 mV | 0.46 mV | 192.0 ps | 12.1 ps |
 
 ## Yield
 
@@ -271,13 +273,13 @@ sign-off.
 | Corner | Draws | Yield within ±3 mV | Held codes | Code sigma | Flag rate | Residual | Residual sigma |
 |---|---|---|---|---|---|---|---|
 | tt | 10,000 | 100.00 % | -10 to 9 | 2.27 | 0 | -1.77 to 2.15 mV | 0.81 mV |
-| ss_cold | 10,000 | 94.34 % | -8 to 8 | 1.85 | 0 | -0.92 to 3.58 mV | 1.02 mV |
-| ff_hot | 10,000 | 100.00 % | -16 to 15 | 3.38 | 0 | -1.97 to 2.26 mV | 0.85 mV |
+| ss_cold | 10,000 | 94.35 % | -7 to 8 | 1.84 | 0 | -0.94 to 3.60 mV | 1.03 mV |
+| ff_hot | 10,000 | 100.00 % | -16 to 14 | 3.35 | 0 | -1.97 to 2.22 mV | 0.86 mV |
 
-These come from `make yield` in the clean clone's `.ci/run` of commit bec7e4b, with
+These come from `make yield` in the clean clone's `.ci/run` of commit 6be6385, with
 offset sigmas of 5.96, 6.17 and 9.26 mV (the spread of the four samples, above the pair's
 3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %. At ss_cold the
-half unit is 0.87 of the model's first step, so the residual leans positive and 5.7 % of
+half unit is 0.86 of the model's first step, so the residual leans positive and 5.65 % of
 the draws end above 3 mV, as one of the twelve transistor samples does.
 
 ![residual](doc/yield_residual.png)
@@ -326,9 +328,9 @@ each with its reason in the constraints: the force pins, which the tester holds 
 many cycles, and the paths from the search state and the held code into the array, code
 and flag registers, which take their result only at deciding edges ten clk edges apart.
 
-In the clean clone's `.ci/run` of commit bec7e4b the routed logic has no routing
-violation, a worst setup slack of +0.102 ns (slow corner, at the flag register) and a
-worst hold slack of +0.086 ns (slow corner), with 52 registers.
+In the clean clones' `.ci/run` of commits bec7e4b and 6be6385 the routed logic has no
+routing violation, a worst setup slack of +0.102 ns (slow corner, at the flag register)
+and a worst hold slack of +0.086 ns (slow corner), with 52 registers.
 
 ## Running
 
@@ -387,24 +389,60 @@ corner, rerun only the thresholds at codes 0 and ±31. The steps next to code 0,
 carries and of the half unit moved into the steps bench, with the same brackets and
 one fewer bisection step in some of them.
 
-The clean clone's `.ci/run` of commit bec7e4b, with an empty HOME on the machine's 8
-cores and nothing else running, took 2299 s of wall time and 15,987 s of CPU time
-(user and system of every process that it waited for, printed on its last lines). Its
-sign-off spec check of `signoff/slicer.toml` took 1990 s and its faults check 163 s, and
-`signoff/slicer_core.toml` took 117 s for its spec check. A second clean clone, of commit
-94e1705 (documents and the printing of the pending list changed), gave the same values
-for every row and took 2234 s of wall time and 15,488 s of CPU. A third, of commit
-4810c33 (one shared testbench for the trim, steps and sweep decks, and the yield run's
-device areas read from the sources), gave the same values again in 2543 s of wall time
-and 17,618 s of CPU. CPU time per simulated ns
-barely falls when fewer runs share the machine: the model bench took 1.35 s of one core
-per simulated ns with two runs pinned to two cores (621.7 s of user time for two runs of
-231 ns, `taskset -c 0,1 signoff sim signoff/slicer.toml model --corner tt --samples 2
--j 2` on commit bec7e4b, with nothing else running), against about 1.3 s to 1.5 s with
-eight runs side by side in CI. At that rate a machine with 2 cores of this speed needs
-about 140 minutes for CI, over its 120 minutes, and the plan's 0.7 s of one core per
-simulated ns is missed by a factor of about 2. Two changes were tried on the trim bench
-at tt: the KLU solver gave the same 73 s and the same figures, and a 50 ps maximum time
-step gave 63 s and the same figures. The time goes into the device models of the
-extracted core, which has a device for every finger. This is listed in `signoff/pending`
-as ci_two_cores.
+Before commit 6be6385 the clean clone's `.ci/run` of commit bec7e4b, with an empty HOME
+on the machine's 8 cores and nothing else running, took 2299 s of wall time and 15,987 s
+of CPU time (user and system of every process that it waited for, printed on its last
+lines), and that of commit 4810c33 2543 s and 17,618 s with the same values for every
+row. Two extracted model runs pinned to two cores took 1.35 s of one core per simulated
+ns (`taskset -c 0,1 signoff sim signoff/slicer.toml model --corner tt --samples 2 -j 2`
+on commit bec7e4b). Three changes were tried first and not applied: the KLU solver gave
+the same time, a 50 ps maximum time step gave 14 % on the trim bench at tt, and a looser
+reltol of 1e-3 ran the search 1.7 times faster but moved a held code (note on the
+looser solver tolerance).
+
+Commit 6be6385 changes two things, with reltol still 1e-4:
+
+- ngspice cuts its truncation tolerance trtol from 7 to 1 when the circuit holds XSPICE
+  A devices, here the calibration logic and its bridges, so the whole-circuit benches
+  ran their time steps seven times tighter than the core benches. They now set trtol
+  to 3 (`set xtrtol=3`). The search alone of every residual sample at every corner,
+  36 runs side by side on eight cores, held the same code as before in all 36 and took
+  2975 s of CPU against 4381 s. Trtol 7 turned the held code of tt sample 6, one of
+  the two samples tried, and trtol 3 with reltol 3e-4 those of two of the 36.
+- The bisections set the input and the code with `alter` on the sources instead of
+  `alterparam` and `reset`, so ngspice no longer reads the netlist again for each
+  decision. On the trim, steps and delay benches at tt this gave the same figures.
+
+The clean clone's `.ci/run` of commit 6be6385, with an empty HOME on 6 of the machine's
+cores (`taskset -c 2-7`, beside a second clean clone on the other two), ended as before:
+slicer_core SIGNOFF PASS, slicer SIGNOFF OPEN with the same rows met, faults 3 of 3
+caught, exit 0. It took 2111 s of wall time and 11,407 s of CPU against 17,618 s, the
+sign-off spec check of `signoff/slicer.toml` 1875 s and its faults check 109 s. Every
+value equals that of commit 4810c33 except these: seven residual offsets by one step
+of 0.125 mV and two drift shifts by one step of 0.25 mV (the same held codes), the bit
+errors of ss_cold sample 2, 36 against 32, and the kickback peaks, 40.9, 31.3 and
+40.7 mV against 41.4, 32.2 and 41.5 mV. The model's parameters at ss_cold and ff_hot
+moved within one step of their bisections, and the model's yield at ss_cold from
+94.34 % to 94.35 %. The whole-circuit runs took 0.87 s (slice), 0.91 s (residual and
+drift) and 1.02 s (model) of one core per simulated ns in that run, and two extracted
+slice runs pinned to two cores with nothing else on those cores 0.97 s (473 s of user
+time for two runs of 244 ns, `taskset -c 2,3 signoff sim signoff/slicer.toml slice
+--corner tt --samples 2 -j 2` on commit 6be6385). The second clean clone, pinned to two cores (`taskset -c 0,1 .ci/run`),
+took 5854 s of wall time (98 minutes) and 11,516 s of CPU, with the same
+values for every row.
+
+| Run | Cores | Wall time | CPU time | CPU per simulated ns |
+|---|---|---|---|---|
+| `.ci/run`, clean clone of bec7e4b | 8 | 2299 s | 15,987 s | about 1.3 s |
+| `.ci/run`, clean clone of 6be6385 | 6 | 2111 s | 11,407 s | 0.87 s slice, 0.91 s residual and drift, 1.02 s model |
+| `.ci/run`, clean clone of 6be6385 | 2 | 5854 s | 11,516 s | |
+| Two model runs at tt, bec7e4b | 2 | | 621.7 s | 1.35 s |
+| Two slice runs at tt, 6be6385 | 2 | 238 s | 473.1 s | 0.97 s |
+
+CI on two cores thus ends within its 120 minutes, with 22 minutes to spare. The plan's
+budget is tighter: 0.7 s of one core per simulated ns on the extracted whole-circuit
+transients, about 70 minutes of CPU on 2 cores for its 12 us. Both are still missed, by
+about 1.4 times: CI takes 11,407 s to 11,516 s of CPU, about 190 minutes of one core.
+This is listed in `signoff/pending` as ci_two_cores. The time goes into the device models of the
+extracted core, which has a device for every finger (390 transistors against 162 after
+LVS merges the fingers), at about 1.8 ms of model evaluation for each Newton iteration.
