@@ -157,7 +157,11 @@ Run once on the extracted core with `make crossings` (configuration
 
 Every crossing meets the range, step and delay rows. The half ratio misses its own row at
 every crossing, as at the three corners. These runs were made on commit c378613, whose
-core differs from the present one in nothing drawn or simulated.
+core differs from the present one in nothing drawn or simulated. `make crossings` on a
+clean clone of commit 8b86c9d, with the faster bench code, gave the same figures within
+one step of each bisection (the largest change is the +31 range with bcs passives,
+48.96 mV against 49.2 mV, one step of 0.27 mV), the same clock-to-Q within 0.1 ps, and
+the same held codes and no bit error in the six slice samples.
 
 The slice bench at ss with 1.32 V and -40 C gave no bit error in its three samples (held
 codes -3, 2 and 2), and at ff with 1.08 V and 105 C none in its three samples either
@@ -178,7 +182,8 @@ The sweep under mismatch on the extracted core (`make sweep`, four samples at tt
 0f8d811) is not monotonic. In every sample the threshold steps back at the carry from 23
 to 24 or from -23 to -24, by 0.17 mV to 0.70 mV, against a bisection resolution of
 0.03 mV, because with bit 4 on the seven units of bits 0 to 2 inject more than the eight
-units of bit 3:
+units of bit 3. `make sweep` on a clean clone of commit 8b86c9d, with the faster bench
+code, gave the same figures to the last digit of the table:
 
 | Sample | Threshold at code 0 | Mean step | Smallest step | Largest step |
 |---|---|---|---|---|
