@@ -1,7 +1,7 @@
 * whole slicer from power-on, wired as the slicer subcircuit, with a bench-side selector on
-* the array enables and cal: held=0 passes the logic's outputs, held=1 sets the code p0..p4,
-* n0..n4 from parameters with cal low, so later transients start at the held code without
-* a second search
+* the array enables and cal: held=0 passes the logic's outputs, held=1 sets the code from
+* the sources ep0..ep4 and en0..en4 with cal low, so later transients start at the held
+* code without a second search
 * the control sets the selector, the code and vd with alter (hold.control, code_bits.control),
 * which needs no reset and so no second reading of the netlist
 .include ../spice/slicer_core.spice

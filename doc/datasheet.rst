@@ -144,9 +144,9 @@ Characteristics
 
 Every figure comes from the clean-clone run of commit 6be6385 (`.ci/run`, which runs
 `signoff run` on both configurations and then `make yield`), unless another run is named.
-Its figures equal those of the earlier clean-clone run of commit bec7e4b except the
-kickback, the bit errors of one sample at ss_cold and the yield at ss_cold, which its
-faster transients moved.
+The figures of the table below equal those of the earlier clean-clone run of commit
+bec7e4b except the kickback, the bit errors of one sample at ss_cold and the yield at
+ss_cold, which its faster transients moved.
 Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
 median where it has samples. The source says whether a figure comes from the model, the

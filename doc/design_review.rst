@@ -139,7 +139,8 @@ Review of the schematic slicer and of the drawn-core plan
        simulated ns. Commit 6be6385 sets trtol to 3 beside the calibration logic (ngspice
        had cut it to 1) and sets the bisections' input and code with alter, with the
        same held codes in every sample and every other value within one step of its
-       bisection except the bit errors of the failing ss_cold sample and the kickback.
+       bisection, except the bit errors of the failing ss_cold sample, the kickback and
+       one regeneration time of the model bench (0.1 ps).
        Its clean clone's CI took 11,407 s of CPU, and two extracted slice runs pinned to
        two cores 0.97 s a ns, above the 0.7 s of the plan. A clean clone pinned to two
        cores took 98 minutes of wall time, within the 120 allowed (pending as

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 class LayoutBuild(unittest.TestCase):
     def test_builds_at_once(self):
-        # planted faults rebuild the layout in parallel copies, so two builds at once must both end
+        # planted faults rebuild the layout in parallel copies, so builds at once must all end
         with tempfile.TemporaryDirectory() as folder:
             targets = [Path(folder) / f"core_{index}.gds" for index in range(4)]
             runs = [

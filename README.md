@@ -76,9 +76,11 @@ The schematic column comes from the schematics with the drawn loads estimated as
 capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim
 bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit). The extracted
 column comes from the clean clone's `.ci/run` of commit 6be6385, whose `signoff run`
-simulated the flat Magic extraction of `slicer_core` for every row. Its figures equal those
-of the earlier clean clone of commit bec7e4b, except the bit errors at ss_cold sample 2
-(36 against 32) and the kickback, which the faster transients of 6be6385 moved (Speed). The sign-off's table
+simulated the flat Magic extraction of `slicer_core` for every row. The figures of this
+table equal those of the earlier clean clone of commit bec7e4b, except the bit errors at
+ss_cold sample 2 (36 against 32), the kickback and the yield at ss_cold, which the faster
+transients of 6be6385 moved. Single residual and drift samples inside the ranges moved by
+one step of their bisections (Speed). The sign-off's table
 labels the rows of `signoff/slicer.toml` "on the schematic" although its runs include
 `slicer_core, extracted by Magic` (the capacitance that the trim bench measures on di
 tells the two apart). After the schematic column was made, the trim drivers, the ckd
@@ -427,16 +429,17 @@ value equals that of commit 4810c33 except these: seven residual offsets by one 
 of 0.125 mV and two drift shifts by one step of 0.25 mV (the same held codes), the bit
 errors of ss_cold sample 2, 36 against 32, and the kickback peaks, 40.9, 31.3 and
 40.7 mV against 41.4, 32.2 and 41.5 mV. The model's parameters at ss_cold and ff_hot
-moved within one step of their bisections, and the model's yield at ss_cold from
-94.34 % to 94.35 %. The whole-circuit runs took 0.87 s (slice), 0.91 s (residual and
-drift) and 1.02 s (model) of one core per simulated ns in that run, and two extracted
+moved within one step of their bisections, the regeneration time of ss_cold sample 4 by
+0.1 ps, and the model's yield at ss_cold from 94.34 % to 94.35 %. Each single-threaded
+whole-circuit run of that CI took 0.87 s (slice), 0.91 s (residual and drift) and 1.02 s
+(model) of wall time per simulated ns, from the times of its run folder's files, and two extracted
 slice runs pinned to two cores with nothing else on those cores 0.97 s (473 s of user
 time for two runs of 244 ns, `taskset -c 2,3 signoff sim signoff/slicer.toml slice
 --corner tt --samples 2 -j 2` on commit 6be6385). The second clean clone, pinned to two cores (`taskset -c 0,1 .ci/run`),
 took 5854 s of wall time (98 minutes) and 11,516 s of CPU, with the same
 values for every row.
 
-| Run | Cores | Wall time | CPU time | CPU per simulated ns |
+| Run | Cores | Wall time | CPU time | Time of one core per simulated ns |
 |---|---|---|---|---|
 | `.ci/run`, clean clone of bec7e4b | 8 | 2299 s | 15,987 s | about 1.3 s |
 | `.ci/run`, clean clone of 6be6385 | 6 | 2111 s | 11,407 s | 0.87 s slice, 0.91 s residual and drift, 1.02 s model |
@@ -450,4 +453,6 @@ transients, about 70 minutes of CPU on 2 cores for its 12 us. Both are still mis
 about 1.4 times: CI takes 11,407 s to 11,516 s of CPU, about 190 minutes of one core.
 This is listed in `signoff/pending` as ci_two_cores. The time goes into the device models of the
 extracted core, which has a device for every finger (390 transistors against 162 after
-LVS merges the fingers), at about 1.8 ms of model evaluation for each Newton iteration.
+LVS merges the fingers): in a 22.5 ns transient of the trim bench's circuit at tt, 17.5 s
+of its 19.3 s went into loading the device models, about 1.8 ms for each of its 9806
+Newton iterations (ngspice's `rusage all`).
