@@ -437,13 +437,16 @@ slice runs pinned to two cores with nothing else on those cores 0.97 s (473 s of
 time for two runs of 244 ns, `taskset -c 2,3 signoff sim signoff/slicer.toml slice
 --corner tt --samples 2 -j 2` on commit 6be6385). The second clean clone, pinned to two cores (`taskset -c 0,1 .ci/run`),
 took 5854 s of wall time (98 minutes) and 11,516 s of CPU, with the same
-values for every row.
+values for every row. A third clean clone, of commit 9ffcd06 (documents and comments
+changed), alone on all 8 cores, gave the same values again in 1643 s of wall time and
+11,327 s of CPU.
 
 | Run | Cores | Wall time | CPU time | Time of one core per simulated ns |
 |---|---|---|---|---|
 | `.ci/run`, clean clone of bec7e4b | 8 | 2299 s | 15,987 s | about 1.3 s |
 | `.ci/run`, clean clone of 6be6385 | 6 | 2111 s | 11,407 s | 0.87 s slice, 0.91 s residual and drift, 1.02 s model |
 | `.ci/run`, clean clone of 6be6385 | 2 | 5854 s | 11,516 s | |
+| `.ci/run`, clean clone of 9ffcd06 | 8 | 1643 s | 11,327 s | |
 | Two model runs at tt, bec7e4b | 2 | | 621.7 s | 1.35 s |
 | Two slice runs at tt, 6be6385 | 2 | 238 s | 473.1 s | 0.97 s |
 
