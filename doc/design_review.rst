@@ -144,7 +144,10 @@ Review of the schematic slicer and of the drawn-core plan
        Its clean clone's CI took 11,407 s of CPU, and two extracted slice runs pinned to
        two cores 0.97 s a ns, above the 0.7 s of the plan. A clean clone pinned to two
        cores took 98 minutes of wall time, within the 120 allowed (pending as
-       ci_two_cores). The 120 minutes are met, the plan's 0.7 s a ns is not.
+       ci_two_cores). The 120 minutes are met, the plan's 0.7 s a ns is not. A
+       maximum time step of 20 ps to 100 ps in place of 10 ps took up to 15 % fewer
+       iterations but turned two of the 36 residual samples' held codes, which the
+       searches at a 2 ps or 5 ps step keep (note on the looser solver tolerance).
    * - R13
      - The trim step scales as 1/C_di. The arrays are folded beside the pair on one
        short strap, and the trim bench prints the capacitance of di_p and di_n.
@@ -174,7 +177,10 @@ Review of the schematic slicer and of the drawn-core plan
        a second finger on vdd on the same gate.
      - steps.half_ratio at every corner, a row of the project's own.
      - Met on the schematic (0.53 to 0.56 with estimated loads). Not met on the
-       extracted core, 0.64 to 0.69 (pending as slicer:spec:half_ratio).
+       extracted core, 0.64 to 0.69 (pending as slicer:spec:half_ratio). On edited
+       extracted netlists, cutting the coupling of its gate net to di, a longer finger
+       and two fingers in series each moved the ratio at ss_cold and at tt and ff_hot
+       apart, so none was drawn (note on the trim of the first drawn core).
    * - R17
      - The trim is compressive near code 0. The trim bench prints the largest step near
        code 0 and at the carries, and the 63-code sweep is recorded.

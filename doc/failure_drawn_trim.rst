@@ -70,17 +70,132 @@ driver strength of the half unit moves its ratio only from 0.77 (0.76 of its wid
 0.65 (twice its width), and a narrower first-stage tail shrinks the step and the half
 step alike.
 
+The half unit on edited netlists
+--------------------------------
+
+A fourth study looked for a half unit that the drawing could take. Its thresholds at
+code 0, with the half unit alone and at code -1 were bisected in 10, 9 and 9 steps (0.02
+mV) on the extracted netlist of the clean clone of commit 9ffcd06, with the steps
+bench's testbench and one device or coupling capacitor of the n-side half unit edited
+in each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half unit
+     - Half step and ratio, ss_cold
+     - tt
+     - ff_hot
+   * - as drawn
+     - 3.18 mV, 0.69
+     - 1.65 mV, 0.67
+     - 1.79 mV, 0.63
+   * - its gate net's 54 aF to di_n cut to 34 aF
+     - 2.96 mV, 0.65
+     -
+     -
+   * - that coupling cut to zero
+     - 2.62 mV, 0.57
+     - 0.99 mV, 0.40
+     - 0.98 mV, 0.35
+   * - cut to zero, and its driver at the width of bit 0's
+     - 2.52 mV, 0.55
+     - 0.90 mV, 0.37
+     - 0.95 mV, 0.33
+   * - the di finger at 0.20 um length
+     - 2.99 mV, 0.65
+     - 2.05 mV, 0.84
+     - 2.46 mV, 0.87
+   * - the di finger at 0.28 um length
+     - 3.09 mV, 0.67
+     - 2.55 mV, 1.04
+     - 3.27 mV, 1.16
+   * - the two fingers in series, their shared diffusion off vdd
+     - 2.66 mV, 0.58
+     - 2.16 mV, 0.88
+     - 2.74 mV, 0.97
+
+The bit 0 step is 4.58 mV, 2.45 mV and 2.82 mV at the three corners. With the couplings
+of both bit 0 and the half unit to di_n cut to zero, the ratio at ss_cold stays 0.69:
+there one finger gives 0.69 of the step of two, so the shift grows more slowly than the
+number of fingers even within bit 0.
+The coupling of the gate net to di is a large share of the half step at tt and ff_hot
+and a small one at ss_cold, and a longer or stacked finger has more gate charge, which
+counts most at tt and ff_hot. No edit brings the half step at ss_cold below 2.5 mV with
+the ratio at tt and ff_hot kept within 0.4 to 0.6, so none was drawn.
+
+A pedestal on both sides
+------------------------
+
+The steep first unit is what sets the step next to code 0, so the same testbench was
+run with a pedestal of units enabled on both sides at once, which leaves the threshold
+near zero and puts every code on the flatter part of the curve. The pedestal was
+emulated by enabling the same bit on both sides of the extracted core, and each
+threshold was bisected in 13 steps over plus and minus 40 mV or 60 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pedestal on each side
+     - Corner
+     - One unit more on one side
+     - 29 units more
+     - Half unit
+   * - none (the present core)
+     - ss_cold
+     - 4.58 mV
+     - 47.4 mV
+     - 3.18 mV
+   * -
+     - tt
+     - 2.46 mV
+     - 46.8 mV
+     - 1.65 mV
+   * -
+     - ff_hot
+     - 2.82 mV
+     - 50.0 mV
+     - 1.79 mV
+   * - two units (bit 1)
+     - ss_cold
+     - 2.13 mV
+     - 42.7 mV
+     - 1.38 mV
+   * -
+     - tt
+     - 2.18 mV
+     - 43.4 mV
+     - 1.44 mV
+   * -
+     - ff_hot
+     - 2.50 mV
+     - 45.8 mV
+     - 1.60 mV
+
+A pedestal of two units halves the step next to code 0 at ss_cold and keeps the half
+unit at 0.64 to 0.66 of it at every corner, for 7 % to 10 % of the range. With it the
+search would end within about -0.8 mV to 1.4 mV at ss_cold before mismatch, against
+-1.4 mV to 3.2 mV now. A pedestal of one unit (bit 0 on both sides) gave a half step of
+1.44 mV, 1.47 mV and 1.68 mV at ss_cold, tt and ff_hot, and 3 % to 7 % less range for
+30 units. Tying the half units of both sides on and turning the p-side one off during the search, which needs no new
+device, does not serve: the half step then is the first finger's full 3.2 mV at
+ss_cold against a unit step of 2.6 mV. The pedestal needs a unit pair and a driver on
+each side (a NAND like those of the bits, its enable on vdd) and was not drawn in this
+work. Its effect on clock-to-Q, power and noise was not simulated.
+
 Status
 ------
 
 Not met at ss_cold. The search holds a code whose threshold lies within
 [(r - 1) s, r s), where s is the local step and r the half ratio, so at ss_cold
-(s = 5.0 mV, r = 0.66) the residual reaches 3.3 mV before mismatch. Sample 2 at ss_cold
-holds 3.69 mV and has 32 bit errors in the slice bench. Every other sample at every
-corner is within -2.06 mV to 3.56 mV. The step near code 0 at the slow cold corner,
-which the compression of the trim sets (note on trim compression), has to come down to
-about 3.5 mV, which needs a redrawn unit row with less wiring on di and on the low gate
-nets.
+(s = 4.6 mV, r = 0.69 on the present core) the residual reaches 3.2 mV before mismatch.
+Sample 2 at ss_cold holds 3.69 mV and has 36 bit errors in the slice bench. Every
+other sample at every corner is within -2.06 mV to 2.69 mV (clean clone of commit
+9ffcd06). The step near code 0 at the slow cold corner, which the compression of the
+trim sets (note on trim compression), has to come down to about 3.5 mV, which needs a
+redrawn unit row with less wiring on di and on the low gate nets, a first stage that
+compresses less, or a pedestal of units on both sides, which the study above shows to
+halve it. The half unit alone cannot close it.
 
 Changes kept
 ------------

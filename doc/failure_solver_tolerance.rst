@@ -31,3 +31,53 @@ every sample, with 2975 s of CPU against 4381 s for the 36 searches side by side
 eight cores. The bisections set the input and the code with `alter` in place of
 `alterparam` and `reset`, which gives the same figures without reading the netlist
 again for every decision.
+
+Maximum time step
+-----------------
+
+Every transient is written ``tran 10p ...``, and ngspice takes the print step of 10 ps as
+the maximum time step when none is given. A longer maximum step was tried on the search
+of residual tt sample 1 (run folder of ``signoff sim signoff/slicer.toml residual
+--corner tt --samples 2`` on commit 4fa5bb4, the search alone run again by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step, trtol
+     - Newton iterations
+     - Accepted and rejected time points
+     - Held code
+   * - 10 ps, 3 (as committed)
+     - 43,580
+     - 11,238 and 1,580
+     - -2
+   * - 20 ps, 3
+     - 38,485
+     - 8,702 and 2,223
+     - -2
+   * - 100 ps, 3
+     - 37,080
+     - 7,868 and 2,491
+     - -2
+   * - 100 ps, 5
+     - 31,831
+     - 6,604 and 2,066
+     - -2
+   * - 50 ps, 7
+     - 28,334
+     - 5,909 and 1,673
+     - -2
+
+Loading the device models takes about 1.7 ms of each iteration, so the time follows the
+iterations. A looser absolute current tolerance (abstol 1e-10) cut the iterations by
+2 %, and a looser charge tolerance (chgtol 1e-13) by 58 % but turned the held code to -3.
+
+The search alone of all 36 residual samples of the clean clone of commit 9ffcd06, run
+side by side on eight cores, turned two held codes with a maximum step of 100 ps, tt
+sample 7 from -1 to -2 and tt sample 8 from -2 to -3, with trtol 3 (2627 s of CPU) and
+with trtol 5 (2130 s), and kept the other 34. The same two searches hold -1 and -2 with
+trtol 1 and a 2 ps maximum step, with trtol 1, a 10 ps step and reltol 1e-5, and with
+trtol 3 and a 5 ps step, but -2 and -3 with trtol 1 and a 100 ps step. The maximum
+step, not the truncation tolerance, turns them. Where in the search the longer steps
+lose the decision was not traced. The 10 ps maximum step stays, so at this accuracy
+the time of a whole-circuit run follows the number of extracted devices.
