@@ -192,7 +192,10 @@ Review of the schematic slicer and of the drawn-core plan
        steps next to code 0 of about twice the mean and a step back at 23 to 24. At
        ss_cold one residual sample is 3.69 mV and one slice sample has 36 bit errors
        (pending as slicer:spec:residual_offset and slicer:spec:function), and the model
-       gives a yield of 94.35 % within 3 mV there over 10,000 draws.
+       gives a yield of 94.35 % within 3 mV there over 10,000 draws. On edited
+       extracted netlists a pedestal of two units enabled on both sides cut the step
+       next to code 0 at ss_cold from 4.58 mV to 2.13 mV for 7 % to 10 % of the range.
+       It was not drawn (note on the trim of the first drawn core).
 
 Second review
 -------------
