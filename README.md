@@ -465,8 +465,8 @@ looser solver tolerance). The benches' `tran 10p` makes 10 ps the maximum step. 
 search of one residual sample at tt, 20 ps to 100 ps took 12 % to 15 % fewer Newton
 iterations, and 100 ps with trtol 5 27 % fewer, but over the 36 residual samples a
 100 ps maximum step turned the held codes of tt samples 7 and 8, with trtol 3 and with
-trtol 5, and searches with a 2 ps or 5 ps maximum step or reltol 1e-5 hold the codes of
-the committed benches. At the accuracy that the search needs, the time of a
+trtol 5, and those two searches with a 2 ps or 5 ps maximum step, or with reltol 1e-5,
+hold the codes of the committed benches. At the accuracy that the search needs, the time of a
 whole-circuit run thus follows the number of extracted devices. The 144 trim fingers
 of 0.15 um by 0.14 um are 37 % of the 390. Fewer of them would need a unit of one
 finger, and the half unit is one finger of the present two-finger unit (note on the
