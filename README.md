@@ -439,7 +439,9 @@ time for two runs of 244 ns, `taskset -c 2,3 signoff sim signoff/slicer.toml sli
 took 5854 s of wall time (98 minutes) and 11,516 s of CPU, with the same
 values for every row. A third clean clone, of commit 9ffcd06 (documents and comments
 changed), alone on all 8 cores, gave the same values again in 1643 s of wall time and
-11,327 s of CPU.
+11,327 s of CPU, and a fourth, of commit 1a9aafd (notes and the pending list changed),
+gave a byte-identical values.csv in 1734 s of wall time and 11,929 s of CPU, the same
+verdicts and exit 0.
 
 | Run | Cores | Wall time | CPU time | Time of one core per simulated ns |
 |---|---|---|---|---|
@@ -447,6 +449,7 @@ changed), alone on all 8 cores, gave the same values again in 1643 s of wall tim
 | `.ci/run`, clean clone of 6be6385 | 6 | 2111 s | 11,407 s | 0.87 s slice, 0.91 s residual and drift, 1.02 s model |
 | `.ci/run`, clean clone of 6be6385 | 2 | 5854 s | 11,516 s | |
 | `.ci/run`, clean clone of 9ffcd06 | 8 | 1643 s | 11,327 s | |
+| `.ci/run`, clean clone of 1a9aafd | 8 | 1734 s | 11,929 s | |
 | Two model runs at tt, bec7e4b | 2 | | 621.7 s | 1.35 s |
 | Two slice runs at tt, 6be6385 | 2 | 238 s | 473.1 s | 0.97 s |
 
