@@ -434,6 +434,47 @@ def draw_unit_driver(cell, layout, x, y_pmos, y_rail, finger, side):
     return x_outer, x_enable, x_clock
 
 
+def draw_pedestal_driver(cell, layout, x_pad, y_pad, top_rail, x_clock):
+    """inverter of ckd over the outer end of the upper row, driving the pedestal unit's gate at x_pad;
+    ckd and vss come up Metal4 risers at the outer edge from the ckd pin and the vss rail"""
+    y_p, y_n = 9.4, 10.85
+    pmos = Mos(cell, "pmos", 0.45, 1, x_pad - 0.31, y_p)
+    nmos = Mos(cell, "nmos", 0.15, 1, x_pad - 0.31, y_n)
+    x_gate, (x_source, x_drain) = pmos.gates[0], pmos.columns
+    x_drain = nmos.columns[1]
+    box(cell, NWELL, 0, 8.9, x_pad + 0.9, y_p + 0.45 + 0.35)
+    box(cell, PSD, x_source - 0.4, y_p - 0.3, x_drain + 0.4, y_p + 0.45 + 0.3)
+    # one gate through both devices, contacted between them on the left
+    box(cell, GATPOLY, x_gate - 0.065, y_p + 0.45, x_gate + 0.065, y_n)
+    y_in = (y_p + 0.45 + y_n) / 2
+    x_ckd, x_vss = 0.95, 0.35
+    box(cell, GATPOLY, x_ckd, y_in - 0.15, x_gate + 0.065, y_in + 0.15)
+    poly_contact(cell, x_ckd, y_in)
+    # output: both drains to the pad in Metal2
+    box(cell, METAL1, x_drain - 0.145, y_p, x_drain + 0.145, y_p + 0.45)
+    box(cell, METAL1, x_drain - 0.145, y_n - 0.07, x_drain + 0.145, y_n + 0.24)
+    via(cell, x_drain, y_p + 0.225, width=0.21)
+    via(cell, x_drain, y_n + 0.075, width=0.21)
+    box(cell, METAL2, x_drain - 0.1, y_pad, x_drain + 0.1, y_n + 0.075)
+    box(cell, METAL2, min(x_pad, x_drain) - 0.1, y_pad - 0.1, max(x_pad, x_drain) + 0.1, y_pad + 0.1)
+    # pmos source down to the vdd rail, nmos source out to the vss riser
+    box(cell, METAL1, x_source - 0.08, top_rail[1] - 0.05, x_source + 0.08, y_p + 0.45)
+    y_vss = y_n + 0.55
+    box(cell, METAL1, nmos.columns[0] - 0.08, y_n, nmos.columns[0] + 0.08, y_vss + 0.145)
+    hwire(cell, METAL1, x_vss, nmos.columns[0], y_vss)
+    for x, y_low, y_high in ((x_vss, 0.3, y_vss), (x_ckd, 1.0, y_in)):
+        vwire(cell, METAL4, x, y_low, y_high)
+        for y in (y_low, y_high):
+            cut(cell, VIA3, x, y)
+            box(cell, METAL3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    # vias down to Metal1 at the vss rail, the vss line and the ckd contact; ckd along Metal3 from its pin
+    for x, y in ((x_vss, 0.3), (x_vss, y_vss), (x_ckd, y_in)):
+        cut(cell, VIA2, x, y)
+        via(cell, x, y)
+        box(cell, METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    hwire(cell, METAL3, x_ckd, x_clock, 1.0)
+
+
 def units_row(upper):
     """bits of one unit row from the centre outwards, each bit split evenly between the rows and the sides"""
     left, right = [], []
@@ -444,7 +485,8 @@ def units_row(upper):
             continue
         left[:0] = [bit] * (share // 2)
         right += [bit] * (share - share // 2)
-    return [None if upper else "h"] + left + right + [None if upper else 0]
+    # the outer end of the upper row holds the pedestal unit, above the half unit
+    return ["q" if upper else "h"] + left + right + [None if upper else 0]
 
 
 def draw_trim_array(layout):
@@ -540,7 +582,7 @@ def draw_trim_array(layout):
     for (up, first), (bit, x_pad) in runs.items():
         groups.setdefault((bit, first), {})[up] = x_pad
     for pads in groups.values():
-        if True in pads:
+        if True in pads and False in pads:
             x_up, x_low = pads[True], pads[False]
             x_cross = x_low + (0.58 if x_low > x_middle + 0.1 else -0.58)
             box(cell, METAL2, min(x_up, x_cross) - 0.1, y_pad_up - 0.1, max(x_up, x_cross) + 0.1, y_pad_up + 0.1)
@@ -550,7 +592,8 @@ def draw_trim_array(layout):
     # bits split into several groups joined by nested tracks over the top rail, the narrowest lowest
     split = {}
     for (bit, _), pads in groups.items():
-        split.setdefault(bit, []).append(pads.get(True, pads[False]))
+        if bit != "q":
+            split.setdefault(bit, []).append(pads.get(True, pads[False]))
     tracks = sorted((bit for bit in split if len(split[bit]) > 1), key=lambda bit: max(split[bit]) - min(split[bit]))
     for level, bit in enumerate(tracks):
         y_track = y_pad_up + 0.415 + 0.41 * level
@@ -593,6 +636,8 @@ def draw_trim_array(layout):
         pins[names[bit]] = [(METAL2, box(cell, METAL2, x_enable - 0.2, 0, x_enable + 0.2, 0.4))]
     if any(b[0] - a[1] < 0.21 for a, b in zip(buses, buses[1:])):
         raise RuntimeError("trim driver buses overlap")
+
+    draw_pedestal_driver(cell, layout, groups[("q", 0)][True], y_pad_up, top_rail, x_clock)
 
     # clock bus across the drivers
     box(cell, METAL1, min(clock_ends), y_pmos - 0.585, max(clock_ends), y_pmos - 0.275)

@@ -59,6 +59,15 @@ def netlist(length=UNIT_LENGTH):
     lines += driver("h", "half", 1)
     lines.append(device("xm_uh", "di", "gate_h", "vdd", "vdd", "pmos", FINGER_WIDTH, length))
     lines.append(device("xm_uh_dummy", "vdd", "gate_h", "vdd", "vdd", "pmos", FINGER_WIDTH, length))
+    lines += [
+        "",
+        "* pedestal, one unit always enabled, the same on both arrays: every code then starts",
+        "* past the steep first unit, which halves the step next to code 0 at ss_cold",
+        "* its driver is an inverter of ckd, the pmos as wide as a unit driver's clock pmos",
+        device("xm_dq_p", "gate_q", "ckd", "vdd", "vdd", "pmos", 0.45),
+        device("xm_dq_n", "gate_q", "ckd", "vss", "vss", "nmos", 0.15),
+        unit("xm_uq", "di", "gate_q", length),
+    ]
     for bit in range(5):
         lines += ["", f"* bit {bit}, {2 ** bit} units, repeated so that every unit draws its own mismatch"]
         lines += driver(str(bit), f"en{bit}", 2 ** bit)
