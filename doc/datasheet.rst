@@ -19,7 +19,10 @@ onto di_p and di_n, the second stage regenerates it, and a NAND SR latch holds q
 rising clock edge to the next. The trim arrays sit on di_p (positive codes) and di_n
 (negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units. A half unit on di_n
 is enabled while cal is high, so that the search, which keeps the largest code whose
-threshold lies below zero, ends within half a step of zero.
+threshold lies below zero, ends within half a step of zero. One more unit on each side,
+the pedestal, is enabled on every cycle. It leaves the threshold unchanged and starts
+every code past the steep first unit of the trim curve, which keeps the step next to
+code 0 near the others at the slow cold corner.
 
 The analog core is drawn as one cell of 60.9 um by 58.2 um with a common-centroid input
 pair and mirrored trim arrays (`layout/slicer_core.py`).

@@ -141,7 +141,7 @@ threshold was bisected in 13 steps over plus and minus 40 mV or 60 mV:
      - One unit more on one side
      - 29 units more
      - Half unit
-   * - none (the present core)
+   * - none (the core before the pedestal)
      - ss_cold
      - 4.58 mV
      - 47.4 mV
@@ -173,29 +173,73 @@ threshold was bisected in 13 steps over plus and minus 40 mV or 60 mV:
      - 1.60 mV
 
 A pedestal of two units halves the step next to code 0 at ss_cold and keeps the half
-unit at 0.64 to 0.66 of it at every corner, for 7 % to 10 % of the range. With it the
-search would end within about -0.8 mV to 1.4 mV at ss_cold before mismatch, against
--1.4 mV to 3.2 mV now. A pedestal of one unit (bit 0 on both sides) gave a half step of
-1.44 mV, 1.47 mV and 1.68 mV at ss_cold, tt and ff_hot, and 3 % to 7 % less range for
-30 units. Tying the half units of both sides on and turning the p-side one off during the search, which needs no new
-device, does not serve: the half step then is the first finger's full 3.2 mV at
-ss_cold against a unit step of 2.6 mV. The pedestal needs a unit pair and a driver on
-each side (a NAND like those of the bits, its enable on vdd) and was not drawn in this
-work. Its effect on clock-to-Q, power and noise was not simulated.
+unit at 0.64 to 0.66 of it at every corner, for 7 % to 10 % of the range. A pedestal of
+one unit (bit 0 on both sides) gave a half step of 1.44 mV, 1.47 mV and 1.68 mV at
+ss_cold, tt and ff_hot, and 3 % to 7 % less range for 30 units. With one unit added on
+di_n on top of it (a copy of bit 0's unit on bit 0's gate net) the step was 2.17 mV,
+2.39 mV and 2.74 mV. Tying the half units of both sides on and turning the p-side one
+off during the search, which needs no new device, does not serve: the half step then is
+the first finger's full 3.2 mV at ss_cold against a unit step of 2.6 mV.
+
+The pedestal unit, drawn
+------------------------
+
+One unit fitted without moving anything else: the outer end of the upper unit row held a
+dummy slot, above the half unit. It now holds a pedestal unit on each array, always
+enabled, whose gate is driven by an inverter of ckd drawn above the row (a pmos of
+0.45 um as wide as a unit driver's clock pmos, and an nmos of 0.15 um), with ckd and vss
+brought up Metal4 at the outer edge. The extra load on ckd slows its edge, which widened
+the injection window and raised the range. The schematic of the trim array carries the
+same devices. DRC and LVS pass on the whole core. Runs of ``signoff sim
+signoff/slicer.toml`` on commit e332e5f, trim and steps at the three corners, residual
+(12 samples) and slice (3 samples) at ss_cold, delay at the three corners and power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (tt, ss_cold, ff_hot)
+     - With the pedestal unit
+   * - Step 0 to -1
+     - 2.46, 4.65, 2.77 mV
+     - 2.62, 2.70, 2.85 mV
+   * - Half step and half ratio
+     - 1.66, 3.22, 1.78 mV, 0.67, 0.69, 0.64
+     - 1.66, 1.78, 1.84 mV, 0.63, 0.66, 0.65
+   * - Largest of the six steps
+     - 2.46, 4.73, 2.77 mV
+     - 3.01, 2.70, 3.09 mV
+   * - Range to +31 and to -31
+     - 48.4 and 48.7, 49.5 and 49.5, 51.4 and 52.0 mV
+     - 53.1 and 53.6, 52.5 and 52.8, 55.8 and 56.3 mV
+   * - Mean step
+     - 1.57, 1.60, 1.67 mV
+     - 1.72, 1.70, 1.81 mV
+   * - Residual offset at ss_cold, 12 samples
+     - 0.06 to 3.69 mV
+     - -2.19 to 1.69 mV
+   * - Bit errors at ss_cold, 3 samples
+     - 36 in sample 2
+     - none
+   * - Clock-to-Q and penalty
+     - 264.2, 417.8, 205.2 ps and 12.3, -9.9, 10.9 ps
+     - 269.1, 396.4, 207.9 ps and 16.3, 10.1, 12.3 ps
+   * - Power at tt
+     - 400.8 uW
+     - 422.3 uW
+
+The step next to code 0 at ss_cold fell from 4.65 mV to 2.70 mV and the half step from
+3.22 mV to 1.78 mV, so the search now ends within about -0.9 mV to 1.8 mV of zero there
+before mismatch. The steps at the carry from 15 to 16 grew to 2.8 mV to 3.1 mV at tt
+and ff_hot, where bit 4 now gives more than its weight (not traced further), and the
+mean step rose towards the 2 mV limit (1.81 mV at ff_hot).
 
 Status
 ------
 
-Not met at ss_cold. The search holds a code whose threshold lies within
-[(r - 1) s, r s), where s is the local step and r the half ratio, so at ss_cold
-(s = 4.6 mV, r = 0.69 on the present core) the residual reaches 3.2 mV before mismatch.
-Sample 2 at ss_cold holds 3.69 mV and has 36 bit errors in the slice bench. Every
-other sample at every corner is within -2.06 mV to 2.69 mV (clean clone of commit
-9ffcd06). The step near code 0 at the slow cold corner, which the compression of the
-trim sets (note on trim compression), has to come down to about 3.5 mV, which needs a
-redrawn unit row with less wiring on di and on the low gate nets, a first stage that
-compresses less, or a pedestal of units on both sides, which the study above shows to
-halve it. The half unit alone cannot close it.
+Met at every corner in the sign-off (README). The half ratio, 0.63 to 0.66, is still
+above the 0.6 of the project's own row, and the largest step above the 2 mV of the
+stretch row.
 
 Changes kept
 ------------

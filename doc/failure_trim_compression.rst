@@ -63,7 +63,7 @@ Status
 Not met. Lowering q for the same range needs a first stage with more input voltage per
 unit of charge, a pair at lower gm/Id, which costs area of the matched pair or noise,
 and that change was not tried. A pedestal of units enabled on both sides puts every
-code on the flatter part of the curve: on the extracted core, two units on each side
-halve the step next to code 0 at ss_cold for 7 % to 10 % of the range (note on the trim
-of the first drawn core). It was not drawn. The stretch row stays unmet with its
-figure.
+code on the flatter part of the curve. One pedestal unit on each array is now drawn:
+on the extracted core the step next to code 0 at ss_cold fell from 4.65 mV to 2.70 mV,
+while the steps at the carry from 15 to 16 grew to about 3 mV at tt and ff_hot (note on
+the trim of the first drawn core). The stretch row stays unmet with its figure.

@@ -62,7 +62,7 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 | Block | Floorplan and matching |
 |---|---|
 | first_stage | input pair as one common-centroid row of 16 fingers of 1.5 um with a dummy finger at each end, di buses crossing once at the centre, tail below, precharge pair mirrored at the top |
-| trim_array | two rows of units facing each other across a narrow di strap, bits 1 to 4 split about the centre, bit 0 and the half unit at the ends; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
+| trim_array | two rows of units facing each other across a narrow di strap, bits 1 to 4 split about the centre, bit 0 and the half unit at the ends of one row, the pedestal unit at the outer end of the other with its ckd inverter above it; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
 | second_stage | symmetric about the centre line, pairs on shared diffusion |
 | sr_latch, clock_buffer | compact rows above the second stage, ck and ckb routed alike |
 | cm_tie | series and shunt gates in two mirrored columns, the rppd and rsil resistors with a dummy at each end |
@@ -146,30 +146,28 @@ Runs: `signoff sim signoff/slicer.toml residual --corner tt --samples 3` (and dr
 ### Crossings
 
 Run once on the extracted core with `make crossings` (configuration
-`signoff/crossings.toml`), outside CI:
+`signoff/crossings.toml`), outside CI, on a clean clone of commit e332e5f, the core with
+the pedestal unit:
 
 | Corner | Range +31 / -31 | Mean step | Largest step | Half ratio | Clock-to-Q | Penalty |
 |---|---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 51.9 / 52.2 mV | 1.68 mV | 2.30 mV | 0.66 | 257.5 ps | 12.2 ps |
-| fs, 1.2 V, 27 C | 45.9 / 46.2 mV | 1.49 mV | 2.70 mV | 0.66 | 270.4 ps | 11.5 ps |
-| ff, 1.08 V, 105 C | 53.0 / 53.0 mV | 1.71 mV | 2.93 mV | 0.65 | 260.2 ps | 11.9 ps |
-| ss, 1.32 V, -40 C | 42.9 / 43.7 mV | 1.40 mV | 2.07 mV | 0.65 | 257.6 ps | 12.3 ps |
-| ss with bcs passives, 1.08 V, -40 C | 49.2 / 49.2 mV | 1.59 mV | 4.65 mV | 0.70 | 414.9 ps | -10.2 ps |
-| ff with wcs passives, 1.32 V, 105 C | 51.9 / 52.5 mV | 1.68 mV | 2.85 mV | 0.62 | 206.0 ps | 10.9 ps |
+| sf, 1.2 V, 27 C | 57.2 / 58.0 mV | 1.86 mV | 2.62 mV | 0.63 | 261.7 ps | 15.4 ps |
+| fs, 1.2 V, 27 C | 50.1 / 50.6 mV | 1.62 mV | 2.85 mV | 0.61 | 274.8 ps | 15.8 ps |
+| ff, 1.08 V, 105 C | 58.0 / 58.3 mV | 1.88 mV | 3.40 mV | 0.62 | 266.0 ps | 15.9 ps |
+| ss, 1.32 V, -40 C | 47.3 / 48.4 mV | 1.54 mV | 2.38 mV | 0.67 | 261.3 ps | 15.1 ps |
+| ss with bcs passives, 1.08 V, -40 C | 52.5 / 52.8 mV | 1.70 mV | 2.77 mV | 0.63 | 396.3 ps | 9.4 ps |
+| ff with wcs passives, 1.32 V, 105 C | 56.1 / 56.9 mV | 1.82 mV | 3.24 mV | 0.63 | 208.8 ps | 12.4 ps |
 
-Every crossing meets the range, step and delay rows. The half ratio misses its own row at
-every crossing, as at the three corners. These runs were made on commit c378613, whose
-core differs from the present one in nothing drawn or simulated. `make crossings` on a
-clean clone of commit 8b86c9d, with the faster bench code, gave the same figures within
-one step of each bisection (the largest change is the +31 range with bcs passives,
-48.96 mV against 49.2 mV, one step of 0.27 mV), the same clock-to-Q within 0.1 ps, and
-the same held codes and no bit error in the six slice samples.
+Every crossing meets the range, mean step and delay rows. The mean step is closest to its
+2 mV limit at ff with 1.08 V and 105 C (1.88 mV). The half ratio misses its own row and
+the largest step its stretch row at every crossing, as at the three corners. Before the
+pedestal unit (commit c378613, and again on commit 8b86c9d) the largest step was
+4.65 mV at ss with bcs passives and the clock-to-Q there 414.9 ps.
 
 The slice bench at ss with 1.32 V and -40 C gave no bit error in its three samples (held
-codes -3, 2 and 2), and at ff with 1.08 V and 105 C none in its three samples either
-(held codes -2, 5 and 2; `signoff sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot
---samples 3`, the second corner run again alone on commit 0f8d811, whose core is that of the
-table above).
+codes -1, 4 and -2), and at ff with 1.08 V and 105 C none either (held codes 0, 5 and
+-3; `signoff sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot
+--samples 3` in the same run).
 
 ### Trim sweep
 
