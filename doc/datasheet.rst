@@ -24,7 +24,7 @@ the pedestal, is enabled on every cycle. It leaves the threshold unchanged and s
 every code past the steep first unit of the trim curve, which keeps the step next to
 code 0 near the others at the slow cold corner.
 
-The analog core is drawn as one cell of 60.9 um by 58.2 um with a common-centroid input
+The analog core is drawn as one cell of 60.9 um by 57.7 um with a common-centroid input
 pair and mirrored trim arrays (`layout/slicer_core.py`).
 
 .. image:: slicer_core_layout.png
@@ -139,17 +139,16 @@ new rst_n pulse.
 For screening, a tester applies a slow differential ramp at code 0 (force high,
 force_code 0) and finds the input at which q changes from 0 to 1. `tools/screen.py`
 reads the decisions, one `input_mv q` line each, and prints the offset and the code that
-the search must hold. At ss_cold a ramp reads 1.5 mV to 2.7 mV above a bisection of the
-same sample, and the screened code still lies within one code of the held code.
+the search must hold. In the sign-off's twelve samples the ramp reads within its 1.2 mV
+step of a bisection of the same sample, and the screened code lies within one code of
+the held code.
 
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone run of commit 6be6385 (`.ci/run`, which runs
-`signoff run` on both configurations and then `make yield`), unless another run is named.
-The figures of the table below equal those of the earlier clean-clone run of commit
-bec7e4b except the kickback, the bit errors of one sample at ss_cold and the yield at
-ss_cold, which its faster transients moved.
+Every figure comes from the clean-clone run of commit b39e78a (`.ci/run`, which runs
+`signoff run` on both configurations and then `make yield`), the core with the pedestal
+unit, unless another run is named.
 Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
 median where it has samples. The source says whether a figure comes from the model, the
@@ -166,123 +165,123 @@ schematic or the extracted core.
      - Unit
      - Source
    * - Residual offset after calibration, 12 samples a corner (limit ±3 mV)
-     - -2.06
-     - 0.81
-     - 3.69
+     - -2.31
+     - -0.06
+     - 1.69
      - mV
      - extracted
    * - Residual offset within ±3 mV, 10,000 draws a corner
-     - 94.35 (ss_cold)
+     - 100.0
      - 100.0
      - 100.0
      - %
      - model
    * - Untrimmed offset, 4 samples a corner
-     - -17.0
-     - -2.9
-     - 9.6
+     - -15.8
+     - -2.0
+     - 12.7
      - mV
      - extracted, model bench
    * - Held code, 12 samples a corner
-     - -3
-     - 0.5
-     - 8
+     - -4
+     - 0
+     - 5
      - code
      - extracted, residual bench
    * - Trim range, code 0 to +31 (limit at least 40 mV)
-     - 48.4
-     - 48.4
-     - 51.4
+     - 52.5
+     - 53.1
+     - 55.8
      - mV
      - extracted
    * - Trim range, code 0 to -31 (limit at least 40 mV)
-     - 48.7
-     - 48.7
-     - 52.0
+     - 52.8
+     - 53.6
+     - 56.3
      - mV
      - extracted
    * - Mean trim step (limit at most 2 mV)
-     - 1.57
-     - 1.57
-     - 1.67
+     - 1.70
+     - 1.72
+     - 1.81
      - mV
      - extracted
    * - Largest step next to code 0 and at the carries of 7 to 8 and 15 to 16
-     - 2.46
-     - 2.46
-     - 4.73
+     - 2.70
+     - 3.01
+     - 3.09
      - mV
      - extracted
    * - Half-unit step over the bit 0 step
-     - 0.64
-     - 0.67
-     - 0.69
+     - 0.63
+     - 0.63
+     - 0.66
      -
      - extracted
    * - Clock-to-Q at 5 mV beyond the threshold, codes -31, 0, +31 (limit 500 ps)
-     - 205.2
-     - 264.2
-     - 417.8
+     - 207.8
+     - 269.1
+     - 396.4
      - ps
      - extracted
    * - Clock-to-Q at code ±31 less at code 0 (limit 30 ps)
-     - -9.9
-     - 12.3
-     - 12.3
+     - 10.1
+     - 16.3
+     - 16.3
      - ps
      - extracted
    * - Regeneration time constant, code 0
-     - 12.0
-     - 22.7
-     - 82.6
+     - 12.2
+     - 22.5
+     - 57.0
      - ps
      - extracted, model bench
    * - Power at 800 MHz, worst of codes -31, 0, +31 (limit 500 uW)
      -
-     - 400.8
+     - 422.3
      -
      - uW
      - extracted
    * - Offset shift at -40 C and 105 C after calibration at 27 C, 10 samples (limit ±5 mV)
-     - -2.63
-     - -0.63
-     - 1.13
+     - -2.13
+     - -1.13
+     - 1.63
      - mV
      - extracted
    * - Input-referred noise, estimate from .noise over the integration window
-     - 0.32
+     - 0.31
      - 0.40
-     - 0.46
+     - 0.45
      - mV rms
      - first stage schematic, window of the extracted core
    * - Kickback, peak of v(xp) - v(xn) during the search
-     - 31.3
-     - 40.9
-     - 40.9
+     - 21.7
+     - 32.0
+     - 33.7
      - mV
      - extracted
    * - Capacitance of di_p and di_n at code 0
-     - 30.9
-     - 31.1
+     - 31.3
      - 31.5
+     - 31.9
      - fF
      - extracted
    * - Bit errors on 127 bits of 5 mV PRBS7 after calibration, 3 samples a corner
      - 0
      - 0
-     - 32 (ss_cold, one sample)
+     - 0
      - bits
      - extracted
    * - Model held code less transistor held code, 4 samples a corner
-     - -1
+     - 0
      - 0
      - 1
      - code
      - model against extracted
    * - Held code less screened code, 4 samples a corner
+     - -1
      - 0
      - 0
-     - 1
      - code
      - extracted
    * - Calibration logic, setup and hold slack at 1.25 ns, slow and fast, 5 % derate
@@ -292,7 +291,7 @@ schematic or the extracted core.
      - ns
      - routed logic, stock flow
 
-The drawn core passes DRC and LVS and its clock-to-Q is 263.7, 417.0 and 204.8 ps at tt,
+The drawn core passes DRC and LVS and its clock-to-Q is 268.5, 395.7 and 207.4 ps at tt,
 ss_cold and ff_hot in `signoff/slicer_core.toml`. With the common mode split by 70 mV
 beyond the trim range the search holds +31 and -31 with flag set (leaves' schematics, tt,
 `make out-of-range`).
@@ -309,13 +308,15 @@ extracted core of each sample, which are marked.
 
 .. image:: trim_sweep_tt.png
 
-The sweep bisects every code of four mismatch samples at tt on the extracted core. It
-compresses towards both ends, and its steps next to code 0 are about twice the mean.
+The sweep bisects every code of four mismatch samples at tt on the extracted core
+(`make sweep` on a clean clone of commit e332e5f, the core of the table). It compresses
+towards both ends, its largest steps, 4.2 mV to 5.2 mV, lie within four codes of code 0,
+and it steps back by up to 0.8 mV at the carries from 23 to 24 and from -24 to -23.
 
 .. image:: datasheet_delay.png
 
 Clock-to-Q grows with the logarithm of one over the overdrive. At ss_cold it passes
-500 ps below about 1.6 mV of overdrive, so the delay limit holds at the 5 mV of the
+500 ps below about 0.6 mV of overdrive, so the delay limit holds at the 5 mV of the
 specification and not at every input.
 
 .. image:: yield_residual.png
@@ -342,16 +343,14 @@ Limitations
 The following are measured and not met. They are listed in the project's pending list
 with their figures:
 
-- At ss_cold one mismatch sample of twelve holds a residual offset of 3.69 mV, beyond
-  the 3 mV limit, and the same sample makes 36 bit errors on the 5 mV data. The step next
-  to code 0 is 4.7 mV there against a mean of 1.6 mV, and the half unit is 0.69 of it,
-  so the search can end up to 0.69 of a step high. The model gives a yield of 94.35 %
-  within 3 mV at ss_cold over 10,000 draws.
-- The half unit is 0.64 to 0.69 of the bit 0 step on the extracted core, against 0.4 to
-  0.6.
-- The 63-code sweep steps back by 0.17 mV to 0.70 mV at the carry from 23 to 24 in each
-  of four samples at tt, so the trim is not monotonic there.
-- Kickback at the sampler inputs during the search is 32 mV to 41 mV, against a stretch
-  goal of 3 mV. At the pins during data it is 2.1 mV to 2.4 mV.
-- The capacitance of di_p and di_n is 31 fF, 4.5 fF above the load assumed on the
-  schematic.
+- The half unit is 0.63 to 0.66 of the bit 0 step on the extracted core, against 0.4 to
+  0.6, so the search ends within about -0.9 mV to 1.8 mV of zero at ss_cold before
+  mismatch instead of within half a step either side.
+- The 63-code sweep steps back by 0.05 mV to 0.80 mV at the carries from 23 to 24 and
+  from -24 to -23 in each of four samples at tt, so the trim is not monotonic there.
+- The largest step near code 0 and at the carries is 2.7 mV to 3.1 mV, against a
+  stretch goal of 2 mV.
+- Kickback at the sampler inputs during the search is 21.7 mV to 33.7 mV, against a
+  stretch goal of 3 mV. At the pins during data it is 2.1 mV to 2.2 mV.
+- The capacitance of di_p and di_n is 31.3 fF to 31.9 fF, about 5 fF above the load
+  assumed on the schematic.

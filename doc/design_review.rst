@@ -152,15 +152,17 @@ Review of the schematic slicer and of the drawn-core plan
      - The trim step scales as 1/C_di. The arrays are folded beside the pair on one
        short strap, and the trim bench prints the capacitance of di_p and di_n.
      - trim rows on the extracted core, c_di_p_ff and c_di_n_ff printed.
-     - Trim rows met on the extracted core. C_di is 31.0 fF and 31.2 fF at tt against
-       26.5 fF on the schematic with estimated loads, about 4.5 fF more than the 3 fF
-       allowed (pending as di_capacitance). The drivers and the ckd inverter were
+     - Trim rows met on the extracted core. C_di is 31.4 fF and 31.6 fF at tt against
+       26.5 fF on the schematic with estimated loads, about 5 fF more than the 3 fF
+       allowed (pending as di_capacitance; 31.0 fF and 31.2 fF before the pedestal
+       unit). The drivers and the ckd inverter were
        resized for the drawn loads (note on the trim of the first drawn core).
    * - R14
      - Leaves checked alone could leave the joins unchecked. slicer_core is drawn
        whole and listed with its layout, its leaves as subcells, extracted flat.
      - slicer_core:drc and slicer_core:lvs.
-     - Met. DRC is clean and LVS matches the whole core (162 devices, 20 ports).
+     - Met. DRC is clean and LVS matches the whole core (136 devices after netgen merges
+       parallel fingers, 130 before the pedestal unit, 20 ports).
    * - R15
      - A fault on the schematic alone is not seen once the benches simulate the
        layout. The circuit fault patches the layout script and the schematic, with
@@ -168,8 +170,8 @@ Review of the schematic slicer and of the drawn-core plan
      - faults check of both configurations.
      - Met. Caught in the clean clone's run: trim_bit4_narrow (eight units of bit 4
        left out of their slots, four more with a floating gate) fails trim_range_pos
-       at 12.9 mV to 24.6 mV, ckd_as_ckb (the ckd inverter at the size of ckb) fails
-       trim_lsb at 2.46 mV to 2.57 mV, both rebuilding the layout, and
+       at 14.5 mV to 27.1 mV, ckd_as_ckb (the ckd inverter at the size of ckb) fails
+       trim_lsb at 2.70 mV to 2.91 mV, both rebuilding the layout, and
        trim_unit_drain_open fails LVS in signoff/slicer_core.toml. The logic fault
        (a majority of four) fails the logic bench.
    * - R16
@@ -177,7 +179,8 @@ Review of the schematic slicer and of the drawn-core plan
        a second finger on vdd on the same gate.
      - steps.half_ratio at every corner, a row of the project's own.
      - Met on the schematic (0.53 to 0.56 with estimated loads). Not met on the
-       extracted core, 0.64 to 0.69 (pending as slicer:spec:half_ratio). On edited
+       extracted core, 0.63 to 0.66 with the pedestal unit and 0.64 to 0.69 before it
+       (pending as slicer:spec:half_ratio). On edited
        extracted netlists, cutting the coupling of its gate net to di, a longer finger
        and two fingers in series each moved the ratio at ss_cold and at tt and ff_hot
        apart, so none was drawn (note on the trim of the first drawn core).
@@ -186,16 +189,17 @@ Review of the schematic slicer and of the drawn-core plan
        code 0 and at the carries, and the 63-code sweep is recorded.
      - steps.max_step_mv (stretch row of the project's own), the sweeps at tt and
        ff_hot.
-     - Not met. The largest step is 2.5 mV at tt and 4.7 mV at ss_cold on the
-       extracted core, now printed by the steps bench (notes on trim compression and on
-       the trim of the first drawn core). The sweep under mismatch at tt (README) shows
-       steps next to code 0 of about twice the mean and a step back at 23 to 24. At
-       ss_cold one residual sample is 3.69 mV and one slice sample has 36 bit errors
-       (pending as slicer:spec:residual_offset and slicer:spec:function), and the model
-       gives a yield of 94.35 % within 3 mV there over 10,000 draws. On edited
-       extracted netlists a pedestal of two units enabled on both sides cut the step
-       next to code 0 at ss_cold from 4.58 mV to 2.13 mV for 7 % to 10 % of the range.
-       It was not drawn (note on the trim of the first drawn core).
+     - Residual and function met, the stretch row not. On edited extracted netlists a
+       pedestal of units enabled on both sides cut the step next to code 0 at ss_cold
+       from 4.58 mV to 2.13 mV (two units), and one pedestal unit on each array is now
+       drawn. On the extracted core the step next to code 0 at ss_cold fell from 4.65 mV
+       to 2.70 mV and the half step from 3.22 mV to 1.78 mV. The residual offset is
+       -2.31 mV to 1.69 mV over every corner and sample, and no slice sample makes a bit
+       error (README). Before it one residual sample at ss_cold was 3.69 mV and one slice
+       sample had 36 bit errors. The largest step is now 3.0, 2.7 and 3.1 mV at tt,
+       ss_cold and ff_hot, at the carry from 15 to 16 at tt and ff_hot (notes on trim
+       compression and on the trim of the first drawn core). The sweep under mismatch at
+       tt still steps back at 23 to 24 (pending as trim_monotonic).
 
 Second review
 -------------
@@ -218,9 +222,8 @@ Second review
      - delay and power rows on the extracted netlists of first_stage, trim_array,
        second_stage, sr_latch and clock_buffer.
      - Met. All six leaves are drawn in slicer_core and every row of both
-       configurations runs on its flat extraction. Power at tt is 400.9 uW
-       (``signoff sim signoff/slicer.toml power --corner tt``), and the delay is in
-       the README.
+       configurations runs on its flat extraction. Power at tt is 422.3 uW with the
+       pedestal unit (400.9 uW before it), and the delay is in the README.
 
 Design failures
 ---------------

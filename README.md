@@ -30,7 +30,7 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 | Block | File | Function |
 |---|---|---|
 | first_stage | `spice/first_stage.spice` | NMOS input pair into di_p and di_n, clocked tail, PMOS precharge |
-| trim_array | `spice/trim_array.spice` | PMOS bits of 1, 2, 4, 8 and 16 units on di, each gated by a NAND of its enable and ckd, and a half-unit bit; written by `tools/trim_array.py` |
+| trim_array | `spice/trim_array.spice` | PMOS bits of 1, 2, 4, 8 and 16 units on di, each gated by a NAND of its enable and ckd, a half-unit bit, and a pedestal unit always enabled through an inverter of ckd; written by `tools/trim_array.py` |
 | second_stage | `spice/second_stage.spice` | transfer pair on di, cross-coupled inverters on a clocked PMOS tail |
 | sr_latch | `spice/sr_latch.spice` | q pulled up through its own input inverter and down directly by the opposite output of the second stage, with weak keepers that hold q through reset |
 | clock_buffer | `spice/clock_buffer.spice` | ck in phase, ckb inverted with aligned edges, ckd for the trim drivers |
@@ -55,7 +55,7 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 
 `layout/slicer_core.py` draws the six blocks from the kit's PCells as subcells of
 `slicer_core` and joins them with straight wires (`make gds` writes
-`build/gds/slicer_core.gds`). The core is 60.9 um by 58.2 um.
+`build/gds/slicer_core.gds`). The core is 60.9 um by 57.7 um.
 
 ![slicer_core](doc/slicer_core_layout.png)
 
@@ -75,56 +75,59 @@ every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which C
 The schematic column comes from the schematics with the drawn loads estimated as wire
 capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim
 bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit). The extracted
-column comes from the clean clone's `.ci/run` of commit 6be6385, whose `signoff run`
-simulated the flat Magic extraction of `slicer_core` for every row. The figures of this
-table equal those of the earlier clean clone of commit bec7e4b, except the bit errors at
-ss_cold sample 2 (36 against 32), the kickback and the yield at ss_cold, which the faster
-transients of 6be6385 moved. Single residual and drift samples inside the ranges moved by
-one step of their bisections (Speed). The sign-off's table
+column comes from the clean clone's `.ci/run` of commit b39e78a, whose `signoff run`
+simulated the flat Magic extraction of `slicer_core` for every row. Its core holds the
+pedestal unit (note on the trim of the first drawn core). The clean clone of commit
+e332e5f, the same circuit and benches, gave the same values.csv byte for byte, and its
+sign-off failed only on the two pending rows that the pedestal unit had met. The
+sign-off's table
 labels the rows of `signoff/slicer.toml` "on the schematic" although its runs include
 `slicer_core, extracted by Magic` (the capacitance that the trim bench measures on di
 tells the two apart). After the schematic column was made, the trim drivers, the ckd
-inverter and the transfer pair were resized for the drawn loads (note on the trim of the
-first drawn core), so the two columns are two designs as well as two views. Corners are
-tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C), and margins are
-those of the extracted column. Model rows are labelled as such.
+inverter and the transfer pair were resized for the drawn loads and the pedestal unit
+was added (note on the trim of the first drawn core), so the two columns are two designs
+as well as two views. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
+(1.32 V, 105 C), and margins are those of the extracted column. Model rows are labelled
+as such.
 
 | Row | Limit | Schematic, estimated loads | Extracted core | Margin |
 |---|---|---|---|---|
 | Bit errors after calibration, tt, 3 samples | 0 | 0 | 0 | met |
-| Bit errors after calibration, every corner, 3 samples | 0 | 0 | **36 at ss_cold sample 2**, 0 elsewhere | not met |
+| Bit errors after calibration, every corner, 3 samples | 0 | 0 | 0 | met |
 | Bits compared | at least 127 | 127 | 127 | met |
-| Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 1.56 mV tt, **0.06 to 3.69 mV ss_cold**, -0.94 to 1.56 mV ff_hot | 0.94 mV at tt and ff_hot, -0.69 mV at ss_cold |
-| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 48.4, 49.5, 51.4 mV | 8.4 mV |
-| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 48.7, 49.5, 52.0 mV | 8.7 mV |
-| Mean trim step | at most 2 mV | 1.61, 1.59, 1.58 mV | 1.57, 1.60, 1.67 mV | 0.33 mV |
-| Clock-to-Q, slicer configuration | at most 500 ps | 282.2, 422.1, 219.8 ps | 264.2, 417.8, 205.2 ps | 82 ps |
-| Clock-to-Q, slicer_core configuration | at most 500 ps | | 263.7, 417.0, 204.8 ps | 83 ps |
-| Delay penalty at code ±31 | at most 30 ps | 14.6, 8.9, 12.9 ps | 12.3, -9.9, 10.9 ps | 17.7 ps |
-| Power at tt | at most 500 uW | 471.9 uW | 400.8 uW | 99 uW |
-| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | -0.66 to 2.91 mV | -2.63 to 1.13 mV | 2.4 mV |
-| Model held code less transistor held code, 4 samples a corner | ±1 code | | -1 to 0 tt, 0 to 1 ss_cold, 0 ff_hot (model against extracted core) | met |
-| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 to 1 tt, 0 to 1 ss_cold, 0 ff_hot | met |
+| Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 0.69 mV tt, -2.19 to 1.69 mV ss_cold, -2.31 to 1.44 mV ff_hot | 0.69 mV |
+| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 53.1, 52.5, 55.8 mV | 12.5 mV |
+| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 53.6, 52.8, 56.3 mV | 12.8 mV |
+| Mean trim step | at most 2 mV | 1.61, 1.59, 1.58 mV | 1.72, 1.70, 1.81 mV | 0.19 mV |
+| Clock-to-Q, slicer configuration | at most 500 ps | 282.2, 422.1, 219.8 ps | 269.1, 396.4, 207.8 ps | 104 ps |
+| Clock-to-Q, slicer_core configuration | at most 500 ps | | 268.5, 395.7, 207.4 ps | 104 ps |
+| Delay penalty at code ±31 | at most 30 ps | 14.6, 8.9, 12.9 ps | 16.3, 10.1, 12.3 ps | 13.7 ps |
+| Power at tt | at most 500 uW | 471.9 uW | 422.3 uW | 78 uW |
+| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | -0.66 to 2.91 mV | -2.13 to 1.63 mV | 2.9 mV |
+| Model held code less transistor held code, 4 samples a corner | ±1 code | | 0 tt, 0 to 1 ss_cold, 0 to 1 ff_hot (model against extracted core) | met |
+| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 tt, -1 to 0 ss_cold, -1 to 0 ff_hot | met |
 | Logic bench failures | 0 | 0 (model and RTL) | | met |
 | Outputs unknown after reset, Icarus | 0 | 0 (RTL) | | met |
 | Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | 0, +0.102 ns, +0.086 ns (routed logic) | | 0.086 ns |
-| Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.67, 0.69, 0.64** | not met |
-| Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **2.46, 4.73, 2.77 mV** | not met |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **40.9, 31.3, 40.7 mV** | not met |
-| Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.32, 0.46 mV | 0.54 mV |
-| C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 30.9 to 31.5 fF | 4.5 fF over |
-| Yield within ±3 mV, model, 10,000 draws a corner | | | 100.00 %, 94.35 %, 100.00 % (model) | |
+| Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.63, 0.66, 0.65** | not met |
+| Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **3.01, 2.70, 3.09 mV** | not met |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **32.0, 21.7, 33.7 mV** | not met |
+| Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.31, 0.45 mV | 0.55 mV |
+| C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 31.3 to 31.9 fF | 5.4 fF over |
+| Yield within ±3 mV, model, 10,000 draws a corner | | | 100.00 %, 100.00 %, 100.00 % (model) | |
 
-Three values are tt, ss_cold and ff_hot. The core passes DRC and LVS (162 devices, 20
-ports) in `signoff/slicer_core.toml`, which signs off (SIGNOFF PASS). Its planted layout
-fault (one unit's drain off di) fails LVS. The planted faults of `signoff/slicer.toml` are
-all caught: eight units of bit 4 left out of their slots (trim_range_pos 12.9 mV to
-24.6 mV), the ckd inverter drawn at the size of ckb (trim_lsb 2.46 mV to 2.57 mV), and a
-majority of four decisions in the logic (one logic bench failure). The
-misses at ss_cold come from the step next to code 0, 4.7 mV there against 1.6 mV mean,
-with a half ratio of 0.69, so the search can end up to 0.69 of a step high (notes on
-trim compression and on the trim of the first drawn core). They are listed in
-`signoff/pending` with their figures.
+Three values are tt, ss_cold and ff_hot. The core passes DRC and LVS (136 devices after
+netgen merges parallel fingers, 20 ports) in `signoff/slicer_core.toml`, which signs off
+(SIGNOFF PASS). Its planted layout fault (the first unit of the upper row, now the
+pedestal unit, with its drain off di) fails LVS. The planted faults of
+`signoff/slicer.toml` are all caught: eight units of bit 4 left out of their slots
+(trim_range_pos 14.5 mV to 27.1 mV), the ckd inverter drawn at the size of ckb
+(trim_lsb 2.70 mV to 2.91 mV), and a majority of four decisions in the logic (one logic
+bench failure). Before the pedestal unit, one sample at ss_cold held 3.69 mV and made
+36 bit errors, because the step next to code 0 was 4.7 mV there with a half ratio of
+0.69 (note on the trim of the first drawn core). With it the step is 2.7 mV and every
+residual and function row is met. The misses that remain, the half ratio and the stretch
+rows, are listed in `signoff/pending` with their figures.
 
 ### Benches that changed
 
@@ -171,34 +174,36 @@ codes -1, 4 and -2), and at ff with 1.08 V and 105 C none either (held codes 0, 
 
 ### Trim sweep
 
-The 63-code sweep without mismatch at tt and ff_hot, on the schematic of the present
-trim array before the drawn loads were put in (`signoff sim signoff/slicer.toml sweep
+The 63-code sweep without mismatch at tt and ff_hot, on the schematic of the trim
+array before the drawn loads and the pedestal unit were put in (`signoff sim signoff/slicer.toml sweep
 --corner tt,ff_hot`), is monotonic, with steps of 0.80 mV to 2.86 mV at tt and 0.77 mV
 to 2.48 mV at ff_hot against a mean of 1.59 mV and 1.56 mV:
 
 ![sweep](doc/trim_sweep_schematic.png)
 
-The sweep under mismatch on the extracted core (`make sweep`, four samples at tt, commit
-0f8d811) is not monotonic. In every sample the threshold steps back at the carry from 23
-to 24 or from -23 to -24, by 0.17 mV to 0.70 mV, against a bisection resolution of
-0.03 mV, because with bit 4 on the seven units of bits 0 to 2 inject more than the eight
-units of bit 3. `make sweep` on a clean clone of commit 8b86c9d, with the faster bench
-code, gave the same figures to the last digit of the table:
+The sweep under mismatch on the extracted core with the pedestal unit (`make sweep`, four
+samples at tt, on a clean clone of commit e332e5f) is not monotonic. In every sample the
+threshold steps back at both carries, from -24 to -23 and from 23 to 24, by 0.05 mV to
+0.80 mV, against a bisection resolution of 0.03 mV, because with bit 4 on
+the seven units of bits 0 to 2 inject more than the eight units of bit 3. The mismatch
+draws differ from those of the core before the pedestal unit (commit 0f8d811), whose
+sweep stepped back by 0.17 mV to 0.70 mV at the same carries, because the core now has
+more devices.
 
 | Sample | Threshold at code 0 | Mean step | Smallest step | Largest step |
 |---|---|---|---|---|
-| 1 | 6.95 mV | 1.56 mV | -0.30 mV (-24 to -23) | 3.55 mV (-4 to -3) |
-| 2 | -8.60 mV | 1.65 mV | -0.20 mV (23 to 24) | 3.70 mV (3 to 4) |
-| 3 | -4.88 mV | 1.64 mV | -0.70 mV (-24 to -23) | 3.95 mV (1 to 2) |
-| 4 | -0.97 mV | 1.51 mV | -0.17 mV (-24 to -23) | 3.33 mV (3 to 4) |
+| 1 | 2.18 mV | 1.70 mV | -0.64 mV (23 to 24) | 4.20 mV (-4 to -3) |
+| 2 | -12.54 mV | 1.73 mV | -0.17 mV (-24 to -23) | 4.23 mV (1 to 2) |
+| 3 | 7.40 mV | 1.84 mV | -0.80 mV (-24 to -23) | 5.17 mV (1 to 2) |
+| 4 | -5.93 mV | 1.70 mV | -0.52 mV (-24 to -23) | 4.27 mV (-2 to -1) |
 
 ![sweep under mismatch](doc/trim_sweep_tt.png)
 
-The steps next to code 0 are about twice the mean, and the trim compresses towards both
-ends. The carries of the extracted core without mismatch are positive at 7 to 8 and 15
-to 16 at every corner and crossing: 0.78 mV to 1.59 mV and 0.66 mV to 1.97 mV at the
-crossings, and 0.82 mV to 1.45 mV and 0.74 mV to 1.84 mV at the three corners. The step
-back at 23 to 24 is listed in `signoff/pending` as trim_monotonic.
+Under mismatch the largest steps, 4.2 mV to 5.2 mV, still lie within four codes of
+code 0 (not traced further), while the steps next to code 0 without mismatch are 2.5 mV
+to 2.9 mV (steps bench). The trim
+compresses towards both ends. The step back at 23 to 24 is listed in `signoff/pending`
+as trim_monotonic.
 
 ## Model and screening
 
@@ -229,39 +234,39 @@ does not move it, and gives the code that the search must hold under the sample'
 law. The held code less that code is screen_code_difference, a row of the project's own
 at plus or minus one code.
 
-In the clean clone's sign-offs of commits bec7e4b and 6be6385 the model held the transistors' code in
-ten of twelve samples and was one code off in the other two, and the screened code was
-within one code in all twelve:
+In the clean clone's sign-off of commit b39e78a, the core with the pedestal unit, the
+model held the transistors' code in nine of twelve samples and was one code off in the
+other three, and the screened code was within one code in all twelve:
 
 | Corner | Sample | Offset at code 0, bisection | Offset, screening ramp | Held code | Model | Screened |
 |---|---|---|---|---|---|---|
-| tt | 1 | 6.84 mV | 6.6 mV | -2 | -2 | -2 |
-| tt | 2 | -8.40 mV | -9.0 mV | 3 | 3 | 3 |
-| tt | 3 | -4.88 mV | -5.4 mV | 2 | 2 | 2 |
-| tt | 4 | -0.98 mV | -0.6 mV | 1 | 0 | 0 |
-| ss_cold | 1 | 9.57 mV | 11.4 mV | -2 | -2 | -2 |
-| ss_cold | 2 | -5.66 mV | -3.0 mV | 2 | 2 | 1 |
-| ss_cold | 3 | -4.49 mV | -3.0 mV | 1 | 2 | 1 |
-| ss_cold | 4 | -2.93 mV | -0.6 mV | 1 | 1 | 0 |
-| ff_hot | 1 | 4.10 mV | 4.2 mV | -1 | -1 | -1 |
-| ff_hot | 2 | -16.99 mV | -17.4 mV | 6 | 6 | 6 |
-| ff_hot | 3 | -6.06 mV | -5.4 mV | 2 | 2 | 2 |
-| ff_hot | 4 | 0.98 mV | 0.6 mV | 0 | 0 | 0 |
+| tt | 1 | 2.15 mV | 1.8 mV | -1 | -1 | -1 |
+| tt | 2 | -12.70 mV | -12.6 mV | 4 | 4 | 4 |
+| tt | 3 | 7.23 mV | 7.8 mV | -2 | -2 | -2 |
+| tt | 4 | -6.05 mV | -6.6 mV | 2 | 2 | 2 |
+| ss_cold | 1 | 2.93 mV | 3.0 mV | -1 | -1 | -1 |
+| ss_cold | 2 | -12.30 mV | -12.6 mV | 4 | 4 | 4 |
+| ss_cold | 3 | 6.05 mV | 5.4 mV | -2 | -1 | -1 |
+| ss_cold | 4 | -4.49 mV | -4.2 mV | 1 | 2 | 1 |
+| ff_hot | 1 | 0.59 mV | 0.6 mV | 0 | 0 | 0 |
+| ff_hot | 2 | -15.82 mV | -16.2 mV | 5 | 6 | 6 |
+| ff_hot | 3 | 12.70 mV | 12.6 mV | -4 | -4 | -4 |
+| ff_hot | 4 | -9.57 mV | -10.2 mV | 3 | 3 | 3 |
 
-At tt and ff_hot the ramp and the bisection agree within the ramp's 1.2 mV step. At
-ss_cold the ramp reads 1.5 mV to 2.7 mV higher in all four samples. Its decisions
-follow long runs of equal ones, while each decision of the bisection follows a single
-one at the same input, so the first stage at ss_cold appears to carry some memory of
-its last decisions. That cause has not been simulated apart. The screened code stays
-within one code of the held code.
+The ramp and the bisection agree within the ramp's 1.2 mV step in every sample. Before
+the pedestal unit (commits bec7e4b and 6be6385, other mismatch draws) the ramp read
+1.5 mV to 2.7 mV higher than the bisection in all four samples at ss_cold, whose
+decisions then seemed to carry some memory of the last ones. That cause was not
+simulated apart, and it no longer shows. The screened code stays within one code of the
+held code.
 
-The model's parameters (means of the four samples, from the clean-clone run of commit 6be6385):
+The model's parameters (means of the four samples, from the clean-clone run of commit b39e78a):
 
 | Corner | unit, p and n | knee, p and n | half unit | noise | clock-to-Q at 5 mV | regeneration |
 |---|---|---|---|---|---|---|
-| tt | 2.91, 2.96 mV | 37.8, 36.4 units | 1.68 mV | 0.40 mV | 248.2 ps | 22.7 ps |
-| ss_cold | 3.93, 3.94 mV | 22.2, 22.3 units | 3.24 mV | 0.32 mV | 414.2 ps | 75.8 ps |
-| ff_hot | 3.26, 3.24 mV | 33.9, 33.6 units | 1.76 mV | 0.46 mV | 192.0 ps | 12.1 ps |
+| tt | 3.48, 3.33 mV | 32.1, 34.7 units | 1.64 mV | 0.40 mV | 250.8 ps | 22.6 ps |
+| ss_cold | 3.65, 3.59 mV | 29.1, 30.1 units | 1.91 mV | 0.32 mV | 384.5 ps | 53.1 ps |
+| ff_hot | 3.43, 3.44 mV | 35.2, 35.0 units | 1.95 mV | 0.46 mV | 194.6 ps | 12.2 ps |
 
 ## Yield
 
@@ -277,15 +282,16 @@ sign-off.
 
 | Corner | Draws | Yield within ±3 mV | Held codes | Code sigma | Flag rate | Residual | Residual sigma |
 |---|---|---|---|---|---|---|---|
-| tt | 10,000 | 100.00 % | -10 to 9 | 2.27 | 0 | -1.77 to 2.15 mV | 0.81 mV |
-| ss_cold | 10,000 | 94.35 % | -7 to 8 | 1.84 | 0 | -0.94 to 3.60 mV | 1.03 mV |
-| ff_hot | 10,000 | 100.00 % | -16 to 14 | 3.35 | 0 | -1.97 to 2.22 mV | 0.86 mV |
+| tt | 10,000 | 100.00 % | -12 to 11 | 2.67 | 0 | -2.22 to 1.96 mV | 0.92 mV |
+| ss_cold | 10,000 | 100.00 % | -10 to 10 | 2.32 | 0 | -2.12 to 2.18 mV | 0.98 mV |
+| ff_hot | 10,000 | 100.00 % | -19 to 17 | 3.90 | 0 | -1.89 to 2.33 mV | 0.90 mV |
 
-These come from `make yield` in the clean clone's `.ci/run` of commit 6be6385, with
-offset sigmas of 5.96, 6.17 and 9.26 mV (the spread of the four samples, above the pair's
-3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %. At ss_cold the
-half unit is 0.86 of the model's first step, so the residual leans positive and 5.65 % of
-the draws end above 3 mV, as one of the twelve transistor samples does.
+These come from `make yield` in the clean clone's `.ci/run` of commit b39e78a, with
+offset sigmas of 7.98, 7.36 and 11.22 mV (the spread of the four samples, above the
+pair's 3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %. Before the
+pedestal unit (commit 6be6385) the yield at ss_cold was 94.35 %: the half unit was then
+0.86 of the model's first step there, so the residual leaned positive and 5.65 % of the
+draws ended above 3 mV, as one of the twelve transistor samples did.
 
 ![residual](doc/yield_residual.png)
 
@@ -439,7 +445,10 @@ values for every row. A third clean clone, of commit 9ffcd06 (documents and comm
 changed), alone on all 8 cores, gave the same values again in 1643 s of wall time and
 11,327 s of CPU, and a fourth, of commit 1a9aafd (notes and the pending list changed),
 gave a byte-identical values.csv in 1734 s of wall time and 11,929 s of CPU, the same
-verdicts and exit 0.
+verdicts and exit 0. The core with the pedestal unit has 386 extracted transistors
+against 382, and its clean clone of commit b39e78a took 1663 s of wall time and
+11,579 s of CPU on all 8 cores with nothing else running, within the figures of the
+core before it. It was not run pinned to two cores.
 
 | Run | Cores | Wall time | CPU time | Time of one core per simulated ns |
 |---|---|---|---|---|
@@ -448,16 +457,20 @@ verdicts and exit 0.
 | `.ci/run`, clean clone of 6be6385 | 2 | 5854 s | 11,516 s | |
 | `.ci/run`, clean clone of 9ffcd06 | 8 | 1643 s | 11,327 s | |
 | `.ci/run`, clean clone of 1a9aafd | 8 | 1734 s | 11,929 s | |
+| `.ci/run`, clean clone of e332e5f, pedestal unit, beside `make crossings` and `make sweep` | 8 | 2744 s | 12,737 s | |
+| `.ci/run`, clean clone of b39e78a, pedestal unit | 8 | 1663 s | 11,579 s | |
 | Two model runs at tt, bec7e4b | 2 | | 621.7 s | 1.35 s |
 | Two slice runs at tt, 6be6385 | 2 | 238 s | 473.1 s | 0.97 s |
 
-CI on two cores thus ends within its 120 minutes, with 22 minutes to spare. The plan's
+CI on two cores thus ended within its 120 minutes, with 22 minutes to spare, for the core
+before the pedestal unit, whose CI took about the same CPU time as that of the present one. The plan's
 budget is tighter: 0.7 s of one core per simulated ns on the extracted whole-circuit
 transients, about 70 minutes of CPU on 2 cores for its 12 us. Both are still missed, by
 about 1.4 times: CI takes 11,407 s to 11,516 s of CPU, about 190 minutes of one core.
 This is listed in `signoff/pending` as ci_two_cores. The time goes into the device models of the
-extracted core, which has a device for every finger (390 transistors against 162 after
-LVS merges the fingers): in a 22.5 ns transient of the trim bench's circuit at tt, 17.5 s
+extracted core, which has a device for every finger (382 transistors and 8 resistors
+against 130 devices once LVS merges the fingers, 386 transistors and 136 devices with
+the pedestal unit): in a 22.5 ns transient of the trim bench's circuit at tt, 17.5 s
 of its 19.3 s went into loading the device models, about 1.8 ms for each of its 9806
 Newton iterations (ngspice's `rusage all`).
 
@@ -469,6 +482,6 @@ iterations, and 100 ps with trtol 5 27 % fewer, but over the 36 residual samples
 trtol 5, and those two searches with a 2 ps or 5 ps maximum step, or with reltol 1e-5,
 hold the codes of the committed benches. At the accuracy that the search needs, the time of a
 whole-circuit run thus follows the number of extracted devices. The 144 trim fingers
-of 0.15 um by 0.14 um are 37 % of the 390. Fewer of them would need a unit of one
+of 0.15 um by 0.14 um are 37 % of the 386 transistors. Fewer of them would need a unit of one
 finger, and the half unit is one finger of the present two-finger unit (note on the
 half unit of the trim array).
