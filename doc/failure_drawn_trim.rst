@@ -188,8 +188,9 @@ One unit fitted without moving anything else: the outer end of the upper unit ro
 dummy slot, above the half unit. It now holds a pedestal unit on each array, always
 enabled, whose gate is driven by an inverter of ckd drawn above the row (a pmos of
 0.45 um as wide as a unit driver's clock pmos, and an nmos of 0.15 um), with ckd and vss
-brought up Metal4 at the outer edge. The extra load on ckd slows its edge, which widened
-the injection window and raised the range. The schematic of the trim array carries the
+brought up Metal4 at the outer edge. The range rose by 6 % to 10 %. The extra load of the
+inverter on ckd, which slows its edge and so lengthens the injection window, is the
+likely cause and was not simulated apart. The schematic of the trim array carries the
 same devices. DRC and LVS pass on the whole core. Runs of ``signoff sim
 signoff/slicer.toml`` on commit e332e5f, trim and steps at the three corners, residual
 (12 samples) and slice (3 samples) at ss_cold, delay at the three corners and power:
