@@ -440,25 +440,25 @@ def draw_pedestal_driver(cell, layout, x_pad, y_pad, top_rail, x_clock):
     y_p, y_n = 9.4, 10.85
     pmos = Mos(cell, "pmos", 0.45, 1, x_pad - 0.31, y_p)
     nmos = Mos(cell, "nmos", 0.15, 1, x_pad - 0.31, y_n)
-    x_gate, (x_source, x_drain) = pmos.gates[0], pmos.columns
-    x_drain = nmos.columns[1]
-    box(cell, NWELL, 0, 8.9, x_pad + 0.9, y_p + 0.45 + 0.35)
-    box(cell, PSD, x_source - 0.4, y_p - 0.3, x_drain + 0.4, y_p + 0.45 + 0.3)
+    # the nmos contact columns sit 0.03 um further out than the pmos ones; the drain strap covers both
+    x_gate, x_source, x_drain = pmos.gates[0], pmos.columns[0], nmos.columns[1]
+    box(cell, NWELL, 0, 8.9, x_pad + 0.9, pmos.top + 0.35)
+    box(cell, PSD, x_source - 0.4, y_p - 0.3, x_drain + 0.4, pmos.top + 0.3)
     # one gate through both devices, contacted between them on the left
-    box(cell, GATPOLY, x_gate - 0.065, y_p + 0.45, x_gate + 0.065, y_n)
-    y_in = (y_p + 0.45 + y_n) / 2
+    box(cell, GATPOLY, x_gate - 0.065, pmos.top, x_gate + 0.065, y_n)
+    y_in = (pmos.top + y_n) / 2
     x_ckd, x_vss = 0.95, 0.35
     box(cell, GATPOLY, x_ckd, y_in - 0.15, x_gate + 0.065, y_in + 0.15)
     poly_contact(cell, x_ckd, y_in)
     # output: both drains to the pad in Metal2
-    box(cell, METAL1, x_drain - 0.145, y_p, x_drain + 0.145, y_p + 0.45)
+    box(cell, METAL1, x_drain - 0.145, y_p, x_drain + 0.145, pmos.top)
     box(cell, METAL1, x_drain - 0.145, y_n - 0.07, x_drain + 0.145, y_n + 0.24)
     via(cell, x_drain, y_p + 0.225, width=0.21)
     via(cell, x_drain, y_n + 0.075, width=0.21)
     box(cell, METAL2, x_drain - 0.1, y_pad, x_drain + 0.1, y_n + 0.075)
     box(cell, METAL2, min(x_pad, x_drain) - 0.1, y_pad - 0.1, max(x_pad, x_drain) + 0.1, y_pad + 0.1)
     # pmos source down to the vdd rail, nmos source out to the vss riser
-    box(cell, METAL1, x_source - 0.08, top_rail[1] - 0.05, x_source + 0.08, y_p + 0.45)
+    box(cell, METAL1, x_source - 0.08, top_rail[1] - 0.05, x_source + 0.08, pmos.top)
     y_vss = y_n + 0.55
     box(cell, METAL1, nmos.columns[0] - 0.08, y_n, nmos.columns[0] + 0.08, y_vss + 0.145)
     hwire(cell, METAL1, x_vss, nmos.columns[0], y_vss)

@@ -62,7 +62,7 @@ def netlist(length=UNIT_LENGTH):
     lines += [
         "",
         "* pedestal, one unit always enabled, the same on both arrays: every code then starts",
-        "* past the steep first unit, which halves the step next to code 0 at ss_cold",
+        "* past the steep first unit, which set the step next to code 0 at ss_cold",
         "* its driver is an inverter of ckd, the pmos as wide as a unit driver's clock pmos",
         device("xm_dq_p", "gate_q", "ckd", "vdd", "vdd", "pmos", 0.45),
         device("xm_dq_n", "gate_q", "ckd", "vss", "vss", "nmos", 0.15),
