@@ -185,10 +185,10 @@ The sweep under mismatch on the extracted core with the pedestal unit (`make swe
 samples at tt, on a clean clone of commit e332e5f) is not monotonic. In every sample the
 threshold steps back at both carries, from -24 to -23 and from 23 to 24, by 0.05 mV to
 0.80 mV, against a bisection resolution of 0.03 mV, because with bit 4 on
-the seven units of bits 0 to 2 inject more than the eight units of bit 3. The mismatch
-draws differ from those of the core before the pedestal unit (commit 0f8d811), whose
-sweep stepped back by 0.17 mV to 0.70 mV at the same carries, because the core now has
-more devices.
+the seven units of bits 0 to 2 inject more than the eight units of bit 3. The four
+samples' thresholds at code 0 differ from those of the core before the pedestal unit
+(commit 0f8d811), so their mismatch draws differ too. That sweep stepped back by 0.17 mV
+to 0.70 mV at the same carries.
 
 | Sample | Threshold at code 0 | Mean step | Smallest step | Largest step |
 |---|---|---|---|---|
