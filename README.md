@@ -449,8 +449,9 @@ verdicts and exit 0. The core with the pedestal unit has 386 extracted transisto
 against 382, and its clean clone of commit b39e78a took 1663 s of wall time and
 11,579 s of CPU on all 8 cores with nothing else running, within the figures of the
 core before it. A last clean clone, of commit 21d00f3 (documents and plots changed), gave
-the same values.csv byte for byte in 1745 s and 12,055 s of CPU. Neither was run pinned
-to two cores.
+the same values.csv byte for byte in 1745 s and 12,055 s of CPU, and one of commit
+8ba4c60, whose layout script draws the same geometry, in 1746 s and 11,981 s. None was
+run pinned to two cores.
 
 | Run | Cores | Wall time | CPU time | Time of one core per simulated ns |
 |---|---|---|---|---|
@@ -462,6 +463,7 @@ to two cores.
 | `.ci/run`, clean clone of e332e5f, pedestal unit, beside `make crossings` and `make sweep` | 8 | 2744 s | 12,737 s | |
 | `.ci/run`, clean clone of b39e78a, pedestal unit | 8 | 1663 s | 11,579 s | |
 | `.ci/run`, clean clone of 21d00f3 (documents changed) | 8 | 1745 s | 12,055 s | |
+| `.ci/run`, clean clone of 8ba4c60 (the pedestal driver's code tidied, same geometry) | 8 | 1746 s | 11,981 s | |
 | Two model runs at tt, bec7e4b | 2 | | 621.7 s | 1.35 s |
 | Two slice runs at tt, 6be6385 | 2 | 238 s | 473.1 s | 0.97 s |
 
