@@ -1,9 +1,10 @@
 * first stage of the double-tail sense amplifier
 .subckt first_stage vdd vss xp xn ck di_p di_n
 
-* input pair, 2.4 um2 each: 3.6 mV sigma, and enough gm times t_int for a trim step near 1.5 mV at tt
-xm_inp di_p xp tail vss sg13_lv_nmos w=12u l=0.2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xm_inn di_n xn tail vss sg13_lv_nmos w=12u l=0.2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* input pair, 2.4 um2 each for 3.6 mV sigma, long so that its low gm/Id puts more input
+* voltage on each unit's charge and the trim compresses less
+xm_inp di_p xp tail vss sg13_lv_nmos w=6u l=0.4u ng=8 as=1.275p ad=1.020p ps=10.90u pd=8.72u
+xm_inn di_n xn tail vss sg13_lv_nmos w=6u l=0.4u ng=8 as=1.275p ad=1.020p ps=10.90u pd=8.72u
 
 * clocked tail, narrow for more differential at di before regeneration
 xm_tail tail ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
