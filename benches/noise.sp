@@ -12,7 +12,7 @@ rinn inn_source inn 50
 vcm_pin vcm 0 {vcm}
 vcal cal 0 0
 vcode code_low 0 0
-xdut vdd 0 inp inn vcm clk cal cal code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low q qb slicer_core
+xdut vdd 0 inp inn vcm clk cal cal cal code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
 
 * first stage in evaluation behind its input switches in data mode, fed from noiseless 50 ohm

@@ -26,7 +26,7 @@ vn2 en_n2 0 {neg*vdd}
 vn3 en_n3 0 {neg*vdd}
 vn4 en_n4 0 {neg*vdd}
 
-xdut vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xdut vdd 0 inp inn vcm clk cal cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 vload_supply load_supply 0 {vdd}
 xload q_load q load_supply 0 sg13g2_buf_1
 

@@ -1,12 +1,11 @@
-* trim steps: threshold next to code 0, at the carries of 7 to 8 and 15 to 16, and with
-* the half unit alone
+* trim steps: every step from code -3 to +3, the carries from 7, 15 and 23 on both sides, and
+* the half units against the local step at codes -25, 0 and +25
 .include code_testbench.spice
 
 .control
 * every vector is made before the first transient, because a vector made later lives in
 * that transient's plot and is gone after the next one
 let code = 0
-let side = 0
 let low = 0
 let high = 0
 let steps = 0
@@ -16,120 +15,93 @@ let at_low_end = 0
 let at_high_end = 0
 let bracket_low = 0
 let bracket_high = 0
-let threshold_zero_mv = 0
-let threshold_half_mv = 0
-let codes = vector(4)
-let far = vector(4)
-let near = vector(4)
-let found = vector(4)
-let carries = vector(4)
-let below = vector(4)
-let upper = vector(4)
+let base = 0
+let half_p = 0
+let half_n = 0
 let index = 0
-.include code_bits.control
+let count = 26
 
-* code 0, brackets of later codes follow from it, in mV, each wide enough for every corner
-let low = -10m
-let high = 10m
-let steps = 8
-.include threshold.control
-let threshold_zero_mv = threshold
+* each threshold: its code, the half unit enabled (1 p, -1 n), the threshold its bracket
+* starts from (-1 for none), the bracket in mV from there, and the bisection steps
+let codes = vector(26)
+let halves = vector(26)
+let bases = vector(26)
+let lows = vector(26)
+let highs = vector(26)
+let counts = vector(26)
+let found = vector(26)
+.include steps_table.control
 
-* the half unit alone
-alter ehalf gain = 1
-let low = threshold_zero_mv/1000 - 8m
-let high = threshold_zero_mv/1000
-let steps = 7
-.include threshold.control
-let threshold_half_mv = threshold
-alter ehalf gain = 0
-
-* the steps next to code 0 and the codes below the first carry
-let codes[0] = 1
-let codes[1] = -1
-let codes[2] = 7
-let codes[3] = -7
-let far[0] = 10m
-let far[1] = 10m
-let far[2] = 30m
-let far[3] = 30m
-let near[0] = 0
-let near[1] = 0
-let near[2] = 5m
-let near[3] = 5m
-let index = 0
-while index lt 4
+while index lt count
   let code = codes[index]
 .include code_bits.control
-  let side = (code gt 0) - (code lt 0)
-  let low = threshold_zero_mv/1000 + side*near[index]
-  let high = threshold_zero_mv/1000 + side*far[index]
-  if side lt 0
-    let low = threshold_zero_mv/1000 + side*far[index]
-    let high = threshold_zero_mv/1000 + side*near[index]
+  let half_p = halves[index] gt 0
+  let half_n = halves[index] lt 0
+  alter ehalfp gain = $&half_p
+  alter ehalfn gain = $&half_n
+  let base = 0
+  if bases[index] ge 0
+    let base = found[bases[index]]
   end
-  let steps = 7
+  let low = (base + lows[index])/1000
+  let high = (base + highs[index])/1000
+  let steps = counts[index]
 .include threshold.control
   let found[index] = threshold
   let index = index + 1
 end
 
-* carries, each bracketed from the code below it
-let upper[0] = 8
-let upper[1] = -8
-let upper[2] = 16
-let upper[3] = -16
-let index = 0
+* steps about code 0 and at the carries, each taken in the direction of its code
+let step_neg_3_mv = found[5] - found[6]
+let step_neg_2_mv = found[4] - found[5]
+let step_neg_1_mv = found[0] - found[4]
+let step_pos_1_mv = found[1] - found[0]
+let step_pos_2_mv = found[2] - found[1]
+let step_pos_3_mv = found[3] - found[2]
+let step_pos_8_mv = found[8] - found[7]
+let step_neg_8_mv = found[9] - found[10]
+let step_pos_16_mv = found[12] - found[11]
+let step_neg_16_mv = found[13] - found[14]
+let step_pos_24_mv = found[16] - found[15]
+let step_neg_24_mv = found[17] - found[18]
+let all_steps = vector(12)
+let all_steps[0] = step_neg_3_mv
+let all_steps[1] = step_neg_2_mv
+let all_steps[2] = step_neg_1_mv
+let all_steps[3] = step_pos_1_mv
+let all_steps[4] = step_pos_2_mv
+let all_steps[5] = step_pos_3_mv
+let all_steps[6] = step_pos_8_mv
+let all_steps[7] = step_neg_8_mv
+let all_steps[8] = step_pos_16_mv
+let all_steps[9] = step_neg_16_mv
+let all_steps[10] = step_pos_24_mv
+let all_steps[11] = step_neg_24_mv
+let max_step_mv = vecmax(all_steps)
+let min_step_mv = vecmin(all_steps)
+
+* each half unit on the side it trims, over the step it halves
+let half_zero_n = (found[0] - found[22])/step_neg_1_mv
+let half_zero_p = (found[23] - found[0])/step_pos_1_mv
+let half_pos_25 = (found[24] - found[16])/(found[19] - found[16])
+let half_neg_25 = (found[20] - found[25])/(found[20] - found[21])
+let ratios = vector(4)
+let ratios[0] = half_zero_n
+let ratios[1] = half_zero_p
+let ratios[2] = half_pos_25
+let ratios[3] = half_neg_25
+let distances = abs(ratios - 0.5)
+let half_ratio = half_zero_n
+let index = 1
 while index lt 4
-  let code = upper[index]
-  let side = (code gt 0) - (code lt 0)
-  if index lt 2
-    let below[index] = found[index + 2]
-  else
-    let code = upper[index] - side
-.include code_bits.control
-    let low = threshold_zero_mv/1000 + 15m
-    let high = threshold_zero_mv/1000 + 55m
-    if side lt 0
-      let low = threshold_zero_mv/1000 - 55m
-      let high = threshold_zero_mv/1000 - 15m
-    end
-    let steps = 7
-.include threshold.control
-    let below[index] = threshold
-    let code = upper[index]
+  if distances[index] gt abs(half_ratio - 0.5)
+    let half_ratio = ratios[index]
   end
-.include code_bits.control
-  * both ways from the code below, so that a carry that steps back is measured too, and
-  * the 16 codes from code 0 outwards, because a short bit 4 can step back by half the range
-  let low = below[index]/1000 - 20m
-  let high = below[index]/1000 + 20m
-  let steps = 7
-  if index gt 1
-    let low = threshold_zero_mv/1000
-    let high = threshold_zero_mv/1000 + 60m
-    if side lt 0
-      let low = threshold_zero_mv/1000 - 60m
-      let high = threshold_zero_mv/1000
-    end
-    let steps = 8
-  end
-.include threshold.control
-  let carries[index] = side*(threshold - below[index])
   let index = index + 1
 end
-
-let step_pos_1_mv = found[0] - threshold_zero_mv
-let step_neg_1_mv = threshold_zero_mv - found[1]
-let half_step_mv = threshold_zero_mv - threshold_half_mv
-let half_ratio = half_step_mv/step_neg_1_mv
-let step_pos_8_mv = carries[0]
-let step_neg_8_mv = carries[1]
-let step_pos_16_mv = carries[2]
-let step_neg_16_mv = carries[3]
-let max_step_mv = max(max(max(step_pos_1_mv, step_neg_1_mv), max(step_pos_8_mv, step_neg_8_mv)), max(step_pos_16_mv, step_neg_16_mv))
-let min_step_mv = min(min(min(step_pos_1_mv, step_neg_1_mv), min(step_pos_8_mv, step_neg_8_mv)), min(step_pos_16_mv, step_neg_16_mv))
-print half_ratio max_step_mv min_step_mv threshold_zero_mv half_step_mv step_pos_1_mv step_neg_1_mv step_pos_8_mv step_neg_8_mv step_pos_16_mv step_neg_16_mv
-
+let threshold_zero_mv = found[0]
+print half_ratio max_step_mv min_step_mv threshold_zero_mv half_zero_n half_zero_p half_pos_25 half_neg_25
+print step_neg_3_mv step_neg_2_mv step_neg_1_mv step_pos_1_mv step_pos_2_mv step_pos_3_mv
+print step_pos_8_mv step_neg_8_mv step_pos_16_mv step_neg_16_mv step_pos_24_mv step_neg_24_mv
 .endc
 .end
