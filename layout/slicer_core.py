@@ -743,69 +743,89 @@ def draw_sr_latch(layout):
     cell = layout.create_cell("sr_latch")
     pins = {}
     n_top = 2.0
-    track_a, track_b, track_c = n_top + 0.325, n_top + 1.075, n_top + 1.575
-    p_bottom = track_c + 0.325
+    tracks = [n_top + 0.35 + 0.5 * k for k in range(3)]
+    p_bottom = tracks[2] + 0.35
     # The pmos pSD reaches 0.3 um past its active area; over the well tie it forms a pnp that LVS reports.
-    vdd_y = p_bottom + 1.56
+    vdd_y = p_bottom + 1.36
     top = vdd_y + 0.8
 
-    # keepers
-    keeper_n = Mos(cell, "nmos", 0.3, 2, 0, n_top - 0.3)
-    keeper_p = Mos(cell, "pmos", 0.6, 2, 0, p_bottom)
-    keeper_n.column(cell, 1, 0.3)
-    keeper_p.column(cell, 1, vdd_y + 0.3)
+    # gate columns from the centre out
+    cross_x, set_x, inverter_x = 1.0, 2.62, 4.24
+    edge = inverter_x + 0.97
 
     for sign, own, out in ((-1, "out_p", "q"), (1, "out_n", "qb")):
-        own_track, other_track = (track_a, track_b) if sign < 0 else (track_b, track_a)
-        outer = 0 if sign < 0 else -1
-
-        # keeper of this side: drain strip, gate from the other side
-        box(cell, METAL1, sign * 0.43, n_top - 0.1, sign * 0.65, p_bottom + 0.1)
-        box(cell, GATPOLY, sign * 0.19, n_top + 0.07, sign * 0.35, p_bottom - 0.1)
-        box(cell, GATPOLY, sign * 0.02, other_track - 0.15, sign * 0.32, other_track + 0.15)
-        box(cell, CONT, sign * 0.09, other_track - 0.08, sign * 0.25, other_track + 0.08)
-        box(cell, METAL1, sign * 0.25, other_track - 0.13, -sign * 0.65, other_track + 0.13)
-
-        # output drivers, both drain joins on track a
-        driver_n = Mos(cell, "nmos", 1.0, 1, sign * 1.335, n_top - 1.0)
-        driver_p = Mos(cell, "pmos", 1.2, 1, sign * 1.335, p_bottom)
-        driver_n.column(cell, outer, 0.3)
-        driver_p.column(cell, outer, vdd_y + 0.3)
-        strip(cell, METAL1, sign * 1.08, n_top, p_bottom, 0.16)
-        box(cell, METAL1, sign * 1.16, track_a - 0.145, sign * 0.43, track_a + 0.145)
-        strip(cell, GATPOLY, sign * 1.335, n_top, other_track, 0.13)
-        poly_contact(cell, sign * 1.485, other_track, pad=(0.29, 0.29))
-        box(cell, METAL1, sign * 1.485, other_track - 0.145, sign * 1.68, other_track + 0.145)
-        strip(cell, GATPOLY, sign * 1.335, track_c, p_bottom, 0.13)
-        poly_contact(cell, sign * 1.485, track_c, pad=(0.29, 0.29))
-        hwire(cell, METAL1, sign * 2.1, sign * 1.485, track_c)
+        inward = -sign
+        outer = 0 if sign < 0 else 2
+        out_track, cross_track = (tracks[1], tracks[2]) if sign < 0 else (tracks[2], tracks[1])
+        x_cross, x_set, x_inverter = sign * cross_x, sign * set_x, sign * inverter_x
 
         # input inverter
-        inverter_n = Mos(cell, "nmos", 1.2, 1, sign * 2.355, n_top - 1.2)
-        inverter_p = Mos(cell, "pmos", 0.3, 1, sign * 2.355, p_bottom)
-        inverter_n.column(cell, outer, 0.3)
-        inverter_p.column(cell, outer, vdd_y + 0.3)
-        strip(cell, METAL1, sign * 2.1, n_top, p_bottom, 0.16)
-        strip(cell, GATPOLY, sign * 2.355, n_top, p_bottom, 0.13)
-        poly_contact(cell, sign * 2.51, own_track, pad=(0.29, 0.29))
-        box(cell, METAL1, sign * 2.51, own_track - 0.145, sign * 2.705, own_track + 0.145)
+        inverter_n = Mos(cell, "nmos", 2.4, 2, x_inverter, n_top - 1.2)
+        inverter_p = Mos(cell, "pmos", 0.8, 2, x_inverter, p_bottom)
+        for k in (0, 2):
+            inverter_n.column(cell, k, 0.3)
+            inverter_p.column(cell, k, vdd_y + 0.3)
+        strip(cell, METAL1, x_inverter, n_top, p_bottom, 0.16)
+        for gate in inverter_n.gates:
+            strip(cell, GATPOLY, gate, n_top, p_bottom, 0.13)
+        x_input = x_inverter + sign * 0.51
+        gate_bar(cell, inverter_n, 0, 1, tracks[0], [x_input], reach=False)
+        box(cell, METAL1, x_input - 0.15, tracks[0] - 0.155, x_input + 0.15, tracks[0] + 0.155)
 
-        # input from the bottom edge, crossing to the other side'sign driver
-        via(cell, sign * 2.51, own_track)
-        via(cell, -sign * 1.485, own_track)
-        hwire(cell, METAL2, sign * 2.51, -sign * 1.485, own_track)
-        vwire(cell, METAL2, sign * 2.51, 0.145, own_track)
-        box(cell, METAL2, sign * 2.51 - 0.2, 0, sign * 2.51 + 0.2, 0.4)
-        pins[own] = [(METAL2, pin_box(sign * 2.51, 0.2))]
+        # input from the bottom edge
+        via(cell, x_input, tracks[0])
+        vwire(cell, METAL2, x_input, 0.145, tracks[0])
+        box(cell, METAL2, x_input - 0.2, 0, x_input + 0.2, 0.4)
+        pins[own] = [(METAL2, pin_box(x_input, 0.2))]
 
-        # output to the top edge
-        via(cell, sign * 0.54, track_c)
-        vwire(cell, METAL2, sign * 0.54, track_c, top - 0.145)
-        box(cell, METAL2, sign * 0.54 - 0.2, top - 0.4, sign * 0.54 + 0.2, top)
-        pins[out] = [(METAL2, pin_box(sign * 0.54, top - 0.2))]
+        # nand devices on the inverter output
+        nand_p = Mos(cell, "pmos", 2.0, 2, x_set, p_bottom)
+        stack_low = Mos(cell, "nmos", 1.2, 2, x_set, n_top - 0.6)
+        for k in (0, 2):
+            stack_low.column(cell, k, 0.3)
+            nand_p.column(cell, k, vdd_y + 0.3)
+        for gate in stack_low.gates:
+            strip(cell, GATPOLY, gate, n_top, p_bottom, 0.13)
+        gate_bar(cell, stack_low, 0, 1, tracks[0], [x_set + sign * 0.51], reach=False)
+        hwire(cell, METAL1, x_inverter, x_set + sign * 0.51, tracks[0])
+
+        # nand devices on the other output
+        stack_high = Mos(cell, "nmos", 1.0, 2, x_cross, n_top - 0.5)
+        hold_p = Mos(cell, "pmos", 0.3, 1, x_cross + inward * 0.255, p_bottom)
+        hold_p.column(cell, 1 if sign < 0 else 0, vdd_y + 0.3)
+        stack_high.column(cell, 1, p_bottom)
+        x_contact = x_cross + inward * 0.51
+        for gate in stack_high.gates:
+            strip(cell, GATPOLY, gate, n_top, cross_track, 0.13)
+        strip(cell, GATPOLY, x_cross + inward * 0.255, cross_track, p_bottom, 0.13)
+        gate_bar(cell, stack_high, 0, 1, cross_track, [x_contact], reach=False)
+        box(cell, METAL1, x_contact - 0.15, cross_track - 0.155, x_contact + 0.15, cross_track + 0.155)
+        via(cell, x_contact, cross_track)
+
+        # stack node, both ends of the upper device joined below it
+        stack_y = n_top - 0.9
+        for k in (0, 2):
+            stack_high.column(cell, k, stack_y)
+        hwire(cell, METAL1, x_cross - 0.51, x_cross + 0.51, stack_y)
+        stack_high.column(cell, outer, tracks[0])
+        stack_low.column(cell, 1, tracks[0])
+        hwire(cell, METAL1, x_set, stack_high.columns[outer], tracks[0])
+
+        # output node
+        nand_p.column(cell, 1, tracks[1])
+        hwire(cell, METAL1, x_set, x_cross, tracks[1])
+
+        # output to the other side's gates and to the top edge
+        via(cell, x_cross, out_track)
+        hwire(cell, METAL2, x_cross, -x_cross + sign * 0.51, out_track)
+        x_out = x_cross + sign * 0.81
+        via(cell, x_out, tracks[1])
+        vwire(cell, METAL2, x_out, tracks[1], top - 0.145)
+        box(cell, METAL2, x_out - 0.2, top - 0.4, x_out + 0.2, top)
+        pins[out] = [(METAL2, pin_box(x_out, top - 0.2))]
 
     # wells and rails
-    box(cell, NWELL, -3.07, p_bottom - 0.31, 3.07, vdd_y + 0.6)
+    box(cell, NWELL, -edge, p_bottom - 0.31, edge, vdd_y + 0.6)
     rails(cell, pins, vdd_y, 0.0, vdd_y + 0.04, 0.15)
     return cell, finish(cell, pins)
 
