@@ -16,15 +16,18 @@ Description
 The input switches pass inp and inn to the sampler inputs xp and xn in normal operation
 and tie both to vcm while cal is high. The first stage integrates the input difference
 onto di_p and di_n, the second stage regenerates it, and a NAND SR latch holds q from one
-rising clock edge to the next. The trim arrays sit on di_p (positive codes) and di_n
-(negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units. A half unit on di_n
-is enabled while cal is high, so that the search, which keeps the largest code whose
-threshold lies below zero, ends within half a step of zero. One more unit on each side,
-the pedestal, is enabled on every cycle. It leaves the threshold unchanged and starts
-every code past the steep first unit of the trim curve, which keeps the step next to
-code 0 near the others at the slow cold corner.
+rising clock edge to the next. The latch is a pair of cross-coupled NAND gates, each
+driven through an inverter from one output of the second stage. Both outputs sit low
+while clk is low, so both NAND inputs from the inverters are high and q keeps its value.
+The trim arrays sit on di_p (positive codes) and di_n (negative codes), 31 units each in
+bits of 1, 2, 4, 8 and 16 units. A half unit on di_n is enabled while cal is high, so
+that the search, which keeps the largest code whose threshold lies below zero, ends
+within half a step of zero. One more unit on each side, the pedestal, is enabled on every
+cycle. It leaves the threshold unchanged and starts every code past the steep first unit
+of the trim curve, which keeps the step next to code 0 near the others at the slow cold
+corner.
 
-The analog core is drawn as one cell of 60.9 um by 57.7 um with a common-centroid input
+The analog core is drawn as one cell of 60.9 um by 57.3 um with a common-centroid input
 pair and mirrored trim arrays (`layout/slicer_core.py`).
 
 .. image:: slicer_core_layout.png
@@ -148,7 +151,9 @@ Characteristics
 
 Every figure comes from the clean-clone run of commit b39e78a (`.ci/run`, which runs
 `signoff run` on both configurations and then `make yield`), the core with the pedestal
-unit, unless another run is named.
+unit, unless another run is named. The clock-to-Q, delay penalty and power rows come from
+the delay and power benches on commit 97c39d1, whose core has the NAND latch with input
+inverters (note on the output latch). The other rows were not rerun with that latch.
 Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
 median where it has samples. The source says whether a figure comes from the model, the
@@ -219,17 +224,17 @@ schematic or the extracted core.
      -
      - extracted
    * - Clock-to-Q at 5 mV beyond the threshold, codes -31, 0, +31 (limit 500 ps)
-     - 207.8
-     - 269.1
-     - 396.4
+     - 238.0
+     - 306.7
+     - 457.0
      - ps
-     - extracted
+     - extracted, commit 97c39d1
    * - Clock-to-Q at code ±31 less at code 0 (limit 30 ps)
-     - 10.1
-     - 16.3
-     - 16.3
+     - 12.4
+     - 17.0
+     - 17.0
      - ps
-     - extracted
+     - extracted, commit 97c39d1
    * - Regeneration time constant, code 0
      - 12.2
      - 22.5
@@ -238,10 +243,10 @@ schematic or the extracted core.
      - extracted, model bench
    * - Power at 800 MHz, worst of codes -31, 0, +31 (limit 500 uW)
      -
-     - 422.3
+     - 429.7
      -
      - uW
-     - extracted
+     - extracted, commit 97c39d1
    * - Offset shift at -40 C and 105 C after calibration at 27 C, 10 samples (limit ±5 mV)
      - -2.13
      - -1.13
@@ -291,8 +296,9 @@ schematic or the extracted core.
      - ns
      - routed logic, stock flow
 
-The drawn core passes DRC and LVS and its clock-to-Q is 268.5, 395.7 and 207.4 ps at tt,
-ss_cold and ff_hot in `signoff/slicer_core.toml`. With the common mode split by 70 mV
+The drawn core passes DRC and LVS and its clock-to-Q is 306.2, 456.5 and 237.5 ps at tt,
+ss_cold and ff_hot in `signoff/slicer_core.toml` (commit 97c39d1). A falling q is the
+slower polarity at every corner, because it passes through reset_n, qb and q. With the common mode split by 70 mV
 beyond the trim range the search holds +31 and -31 with flag set (leaves' schematics, tt,
 `make out-of-range`).
 
@@ -315,9 +321,12 @@ and it steps back by up to 0.8 mV at the carries from 23 to 24 and from -24 to -
 
 .. image:: datasheet_delay.png
 
-Clock-to-Q grows with the logarithm of one over the overdrive. At ss_cold it passes
-500 ps below about 0.6 mV of overdrive, so the delay limit holds at the 5 mV of the
-specification and not at every input.
+Clock-to-Q grows with the logarithm of one over the overdrive. The curve was taken with
+the former latch, which passed 500 ps at ss_cold below about 0.6 mV of overdrive. With
+the NAND latch a falling q at ss_cold takes 443.4 ps at code 0 and 5 mV, so with the
+regeneration time constant of that run (53.1 ps) the model's law puts the 500 ps point
+near 1.7 mV. This is an estimate, not a simulation. The delay limit holds at the 5 mV of
+the specification and not at every input.
 
 .. image:: yield_residual.png
 

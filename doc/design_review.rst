@@ -125,7 +125,9 @@ Review of the schematic slicer and of the drawn-core plan
      - Met. 375.4 ps at ss_cold with the new latch on the schematic before the loads,
        422.1 ps with the estimated loads (commit fa65e80), and the extracted core's
        figure in the README. At the crossings the worst is 414.9 ps (ss with fast
-       passives).
+       passives). The NAND latch that the specification names later replaced the
+       direct pull-down, with 457.0 ps at ss_cold on the extracted core (note on the
+       output latch).
    * - R12
      - About 17.8 us of simulated time. Residual and drift now take the held code from
        sources after one search and bisect the offset (no ramp, no second search for
@@ -236,7 +238,7 @@ differs between calibration and data, the trim carry from 15 to 16, noise referr
 the input above the signal band, the half unit, trim compression, the trim of the first
 drawn core, vectors lost between transients, bisection on the first clock edge and the
 trim law of the model, the timing of the calibration logic, the planted fault with a
-floating gate and the range of the screening ramp.
+floating gate, the range of the screening ramp and the output latch.
 Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.

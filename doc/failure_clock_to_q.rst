@@ -140,4 +140,6 @@ Figures from the delay bench on the schematic (``signoff sim signoff/slicer.toml
 held q droops by at most 10 % while the same decision repeats (1.187 V at ff_hot). The
 margin at ss_cold is 124.6 ps on the schematic. A direct pull-down was tried once before
 with the former second stage (621 ps, table above); it pays off only now that the second
-stage regenerates fast enough for the latch to be the larger part of the delay.
+stage regenerates fast enough for the latch to be the larger part of the delay. The
+drawn core left enough margin to return to the NAND latch that the specification names,
+with inverters and NAND gates of other sizes (note on the output latch).
