@@ -4,6 +4,13 @@ CORNER ?= tt
 SAMPLES ?= 4
 BENCHES = slice residual trim steps delay power drift kickback noise
 
+# the plots need matplotlib, which Debian installs for its own python (python3-matplotlib),
+# while python3 on the path may be another interpreter without it
+PLOT_PYTHON ?= /usr/bin/python3
+PLOT_TESTS = $(basename $(notdir $(wildcard tests/tools/test_plot_*.py)))
+TOOL_TESTS = $(filter-out $(PLOT_TESTS),$(basename $(notdir $(wildcard tests/tools/test_*.py))))
+COMMIT = $(shell git describe --always --dirty --exclude "*")
+
 all: logic gds model
 
 logic: build/logic/slicer_cal_cosim.so
@@ -60,7 +67,8 @@ flow:
 	python3 tools/flow.py
 
 tool-test:
-	python3 -m unittest discover -s tests/tools
+	cd tests/tools && python3 -m unittest $(TOOL_TESTS)
+	cd tests/tools && $(PLOT_PYTHON) -m unittest $(PLOT_TESTS)
 
 pattern:
 	python3 tools/prbs7.py 400 benches/prbs7_pattern.spice
@@ -72,11 +80,9 @@ $(BENCHES): logic gds model
 # 63-code sweep of the trim under mismatch, with its plot
 sweep:
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNER) --samples $(SAMPLES)
-	mkdir -p build/sweep
-	python3 tools/plot_sweep.py build/sweep/trim_sweep_$(CORNER).mvg \
-		--title "Threshold against trim code, $(CORNER), $(SAMPLES) mismatch samples, extracted core" \
+	$(PLOT_PYTHON) tools/plot_sweep.py doc/trim_sweep_$(CORNER).png \
+		--title "Threshold against trim code, $(CORNER), $(SAMPLES) mismatch samples, extracted core, commit $(COMMIT)" \
 		build/signoff/slicer.sim.sweep/spec/sweep/*/run.log
-	magick -font DejaVu-Sans mvg:build/sweep/trim_sweep_$(CORNER).mvg doc/trim_sweep_$(CORNER).png
 
 # crossings of the ranges, outside the sign-off
 crossings: logic gds
@@ -94,16 +100,16 @@ yield: model-parameters
 	rm -f build/yield/residual_*.csv
 	python3 tools/yield.py build/model/yield_parameters.csv --draws $(DRAWS)
 
+# the plots name their run by SOURCE, e.g. make yield-plot SOURCE="clean-clone run of commit b39e78a"
+SOURCE ?= last sign-off
+
 yield-plot:
-	python3 tools/plot_residual.py build/yield/residual.mvg build/yield/residual_*.csv
-	magick -font DejaVu-Sans mvg:build/yield/residual.mvg doc/yield_residual.png
+	$(PLOT_PYTHON) tools/plot_residual.py doc/yield_residual.png build/yield/residual_*.csv \
+		--title "Residual offset after calibration, model ($(SOURCE))"
 
 # threshold and clock-to-Q curves of the datasheet, from the model bench's runs of the last sign-off
-SOURCE ?= last sign-off
 datasheet-plots:
-	python3 tools/plot_datasheet.py $(MODEL_RUNS) build/datasheet --source "$(SOURCE)"
-	magick -font DejaVu-Sans mvg:build/datasheet/threshold.mvg doc/datasheet_threshold.png
-	magick -font DejaVu-Sans mvg:build/datasheet/delay.mvg doc/datasheet_delay.png
+	$(PLOT_PYTHON) tools/plot_datasheet.py $(MODEL_RUNS) doc --source "$(SOURCE)"
 
 # search with the common mode split beyond the trim range, on the leaves' schematics
 out-of-range: logic

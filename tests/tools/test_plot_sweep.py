@@ -2,9 +2,12 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import plot_sweep  # noqa: E402
+from png_file import png_size  # noqa: E402
 
 
 def write_log(folder, codes, value=lambda code: 1.5 * code):
@@ -12,6 +15,12 @@ def write_log(folder, codes, value=lambda code: 1.5 * code):
     lines = ["Reset re-loads circuit"] + [f"code {code} threshold_mv {value(code):.4f}" for code in codes]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def run(*arguments):
+    with mock.patch.object(sys, "argv", ["plot_sweep.py", *map(str, arguments)]), \
+            mock.patch.object(sys, "stderr"):
+        return plot_sweep.main()
 
 
 class ReadLog(unittest.TestCase):
@@ -40,13 +49,34 @@ class ReadLog(unittest.TestCase):
 
 
 class Plot(unittest.TestCase):
-    def test_curve_spans_the_axes(self):
+    def test_axes_and_legend(self):
         values = [1.5 * code for code in range(-31, 32)]
-        picture = plot_sweep.mvg([("tt_sample_1", values)], "sweep")
-        self.assertIn("polyline 70.0,", picture)
-        self.assertIn("'tt_sample_1'", picture)
-        self.assertIn("'-50'", picture)
-        self.assertIn("'50'", picture)
+        axes = plot_sweep.sweep_figure([("tt_sample_1", values), ("tt_sample_2", values[::-1])], "sweep").axes[0]
+        self.assertEqual(axes.get_xlim(), (-31, 31))
+        self.assertEqual(axes.get_ylim(), (-50, 50))
+        self.assertEqual([text.get_text() for text in axes.get_legend().get_texts()], ["tt_sample_1", "tt_sample_2"])
+        self.assertEqual(list(axes.lines[0].get_ydata()), values)
+
+    def test_png_is_written(self):
+        with tempfile.TemporaryDirectory() as folder:
+            first = Path(folder) / "tt_sample_1"
+            second = Path(folder) / "tt_sample_2"
+            first.mkdir()
+            second.mkdir()
+            picture = Path(folder) / "sweep.png"
+            self.assertEqual(run(picture, write_log(first, range(-31, 32)),
+                                 write_log(second, range(-31, 32), lambda code: 1.7 * code - 8),
+                                 "--title", "sweep, tt, 2 mismatch samples"), 0)
+            self.assertEqual(png_size(picture), (640, 420))
+            self.assertLess(picture.stat().st_size, 100_000)
+
+    def test_bad_log_writes_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            picture = Path(folder) / "sweep.png"
+            short = write_log(folder, range(-31, 31))
+            self.assertEqual(run(picture, short), 1)
+            self.assertEqual(run(picture, Path(folder) / "absent" / "run.log"), 1)
+            self.assertFalse(picture.exists())
 
 
 if __name__ == "__main__":

@@ -373,7 +373,7 @@ residual.
 The project needs the `signoff` command, ngspice 45 with the XSPICE d_cosim model,
 Verilator 5 (through `ngspice vlnggen`, and alone for the model), Icarus Verilog,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with the `klayout`
-module, ImageMagick for the plots, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/slicer_core.toml` (DRC, LVS, extraction
+module, matplotlib for the plots (Debian's python3-matplotlib), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/slicer_core.toml` (DRC, LVS, extraction
 and clock-to-Q of the drawn core) and `signoff run signoff/slicer.toml` (every row of the
 specification) each end with one verdict line, and only SIGNOFF PASS is signed off.
 
