@@ -18,8 +18,9 @@ search tests with the half unit, so the last decision of the search has little
 overdrive, and the error of the looser solver is enough to turn it. The search alone
 at reltol 1e-5, 3e-5, 1e-4 and 3e-4 holds -2, and at 1e-3 holds -1. The same happens
 when ngspice keeps its default truncation tolerance trtol of 7 beside the calibration
-logic (`set xtrtol=7`), while 3 holds -2. Loosening both at once (reltol 3e-4 with
-trtol 3) turned two of the 36 residual samples, tt sample 6 and ss_cold sample 2.
+logic (`set xtrtol=7`), while 3 holds -2. Trtol 7 was tried on two samples. Loosening
+both at once (reltol 3e-4 with trtol 3) turned two of the 36 residual samples, tt
+sample 6 and ss_cold sample 2.
 
 Fix
 ---
@@ -29,8 +30,10 @@ when the circuit holds XSPICE A devices, and the core benches run at 7). Over th
 residual samples of the three corners the search then holds the same code as before in
 every sample, with 2975 s of CPU against 4381 s for the 36 searches side by side on
 eight cores. The bisections set the input and the code with `alter` in place of
-`alterparam` and `reset`, which gives the same figures without reading the netlist
-again for every decision.
+`alterparam` and `reset`, which gives the same figures on the trim, steps and delay
+benches at tt without reading the netlist again for every decision. The clean clone's
+``.ci/run`` of commit 6be6385 took 11,407 s of CPU against 17,618 s for that of commit
+4810c33 (note on clean-clone CI runs).
 
 Maximum time step
 -----------------
@@ -68,9 +71,11 @@ of residual tt sample 1 (run folder of ``signoff sim signoff/slicer.toml residua
      - 5,909 and 1,673
      - -2
 
-Loading the device models takes about 1.7 ms of each iteration, so the time follows the
-iterations. A looser absolute current tolerance (abstol 1e-10) cut the iterations by
-2 %, and a looser charge tolerance (chgtol 1e-13) by 58 % but turned the held code to -3.
+Against the committed 10 ps, 20 ps to 100 ps took 12 % to 15 % fewer Newton iterations,
+and 100 ps with trtol 5 27 % fewer. Loading the device models takes about 1.7 ms of each
+iteration, so the time follows the iterations. A looser absolute current tolerance
+(abstol 1e-10) cut the iterations by 2 %, and a looser charge tolerance (chgtol 1e-13)
+by 58 % but turned the held code to -3.
 
 The search alone of all 36 residual samples of the clean clone of commit 9ffcd06, run
 side by side on eight cores, turned two held codes with a maximum step of 100 ps, tt
@@ -81,3 +86,9 @@ trtol 3 and a 5 ps step, but -2 and -3 with trtol 1 and a 100 ps step. The maxim
 step, not the truncation tolerance, turns them. Where in the search the longer steps
 lose the decision was not traced. The 10 ps maximum step stays, so at this accuracy
 the time of a whole-circuit run follows the number of extracted devices.
+
+Other attempts
+--------------
+
+Two more changes were tried before commit 6be6385 and not applied. The KLU solver gave
+the same run time, and a 50 ps maximum time step gained 14 % on the trim bench at tt.

@@ -1,0 +1,161 @@
+Clean-clone CI runs
+===================
+
+The figures of the sign-off are taken from ``.ci/run`` in a clean clone of the project.
+The script prints its wall time and its CPU time on its last lines. The CPU time is the
+user and system time of every process that the script waited for, ngspice included. The
+time of one core per simulated ns compares a run with the plan's budget for the
+extracted whole-circuit transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Conditions
+     - Cores
+     - Wall time
+     - CPU time
+     - Time of one core per simulated ns
+   * - bec7e4b
+     - empty HOME, nothing else running
+     - 8
+     - 2299 s
+     - 15,987 s
+     - about 1.3 s
+   * - 4810c33
+     -
+     -
+     - 2543 s
+     - 17,618 s
+     -
+   * - 6be6385
+     - empty HOME, ``taskset -c 2-7``, beside the two-core clone
+     - 6
+     - 2111 s
+     - 11,407 s
+     - 0.87 s slice, 0.91 s residual and drift, 1.02 s model
+   * - 6be6385
+     - ``taskset -c 0,1 .ci/run``
+     - 2
+     - 5854 s
+     - 11,516 s
+     -
+   * - 9ffcd06 (documents and comments changed)
+     - alone
+     - 8
+     - 1643 s
+     - 11,327 s
+     -
+   * - 1a9aafd (notes and the pending list changed)
+     -
+     - 8
+     - 1734 s
+     - 11,929 s
+     -
+   * - e332e5f (pedestal unit)
+     - beside ``make crossings`` and ``make sweep``
+     - 8
+     - 2744 s
+     - 12,737 s
+     -
+   * - b39e78a (pedestal unit)
+     - nothing else running
+     - 8
+     - 1663 s
+     - 11,579 s
+     -
+   * - 21d00f3 (documents and plots changed)
+     -
+     - 8
+     - 1745 s
+     - 12,055 s
+     -
+   * - 8ba4c60 (the pedestal driver's code tidied, same geometry)
+     -
+     - 8
+     - 1746 s
+     - 11,981 s
+     -
+
+The per-bench figures of 6be6385 are wall time per simulated ns of each single-threaded
+whole-circuit run, taken from the times of the files in its run folder.
+
+Values
+------
+
+The clean clone of commit 4810c33 gave the same value for every row as that of bec7e4b.
+Commit 6be6385 set trtol to 3 beside the calibration logic and the bisections' input and
+code with ``alter`` (note on the looser solver tolerance). Its clean clone on six cores
+ended as before, with slicer_core SIGNOFF PASS, slicer SIGNOFF OPEN with the same rows
+met, faults 3 of 3 caught and exit 0. The spec check of ``signoff/slicer.toml`` took
+1875 s and its faults check 109 s. Every value equals that of 4810c33 except these:
+
+- seven residual offsets by one step of 0.125 mV and two drift shifts by one step of
+  0.25 mV, with the same held codes
+- the bit errors of ss_cold sample 2, 36 against 32
+- the kickback peaks, 40.9, 31.3 and 40.7 mV against 41.4, 32.2 and 41.5 mV
+- the model's parameters at ss_cold and ff_hot, within one step of their bisections, and
+  the regeneration time of ss_cold sample 4, by 0.1 ps
+- the model's yield at ss_cold, 94.35 % against 94.34 %
+
+The clone of 6be6385 pinned to two cores gave the same values for every row. The clone of
+9ffcd06 gave the same values again, and that of 1a9aafd a byte-identical values.csv with
+the same verdicts and exit 0.
+
+Commit e332e5f added the pedestal unit, and its core has 386 extracted transistors
+against 382. The clone of b39e78a, with the same circuit and benches, gave the same
+values.csv as that of e332e5f byte for byte. The sign-off of e332e5f failed only on the
+two pending rows that the pedestal unit had met. The clones of 21d00f3 and 8ba4c60 gave
+the same values.csv as b39e78a byte for byte.
+
+Two cores
+---------
+
+CI must end within 120 minutes on two cores. The clone of 6be6385 pinned to two cores
+took 98 minutes, with 22 minutes to spare. No later clone was run pinned to two cores.
+Their CPU time on 8 cores stayed within 11,327 s to 12,055 s, or 12,737 s beside the
+crossings and the sweep, about that of 6be6385.
+
+Runs pinned to two cores give the time of one core per simulated ns of a single bench.
+Nothing else ran on the two cores of the slice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Wall time
+     - CPU time
+     - Time of one core per simulated ns
+   * - ``taskset -c 0,1 signoff sim signoff/slicer.toml model --corner tt --samples 2 -j 2``
+     - bec7e4b
+     -
+     - 621.7 s
+     - 1.35 s
+   * - ``taskset -c 2,3 signoff sim signoff/slicer.toml slice --corner tt --samples 2 -j 2``
+     - 6be6385
+     - 238 s
+     - 473.1 s of user time for two runs of 244 ns
+     - 0.97 s
+
+The plan's budget is tighter, at 0.7 s of one core per simulated ns on the extracted
+whole-circuit transients, or about 70 minutes of CPU on 2 cores for its 12 us. Both are
+missed by about 1.4 times, because CI takes 11,407 s to 11,516 s of CPU, about 190
+minutes of one core. The miss is listed in ``signoff/pending`` as ci_two_cores.
+
+Where the time goes
+-------------------
+
+The time goes into the device models of the extracted core, which has a device for
+every finger (382 transistors and 8 resistors against 130 devices once LVS merges the
+fingers, and 386 transistors against 136 devices with the pedestal unit). In a 22.5 ns
+transient of the trim bench's circuit at tt, 17.5 s of its 19.3 s went into loading the
+device models, about 1.8 ms for each of its 9806 Newton iterations (ngspice's
+``rusage all``).
+
+A looser tolerance or a longer maximum time step turned held codes (note on the looser
+solver tolerance), so at the accuracy that the search needs the time of a whole-circuit
+run follows the number of extracted devices. The 144 trim fingers of 0.15 um by 0.14 um
+are 37 % of the 386 transistors. Fewer of them would need a unit of one finger, and the
+half unit is one finger of the present two-finger unit (note on the half unit of the
+trim array).

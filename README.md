@@ -40,6 +40,8 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 | slicer_cal | `rtl/slicer_cal.sv` | the search, the held code, flag, done and the tester override |
 | slicer_model | `model/slicer_model.sv` | real-number model of the analog slicer, for the logic bench, the model bench and the yield run |
 
+## Pins
+
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
@@ -72,79 +74,66 @@ every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which C
 
 ## Results
 
-The schematic column comes from the schematics with the drawn loads estimated as wire
-capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim
-bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit). The extracted
-column comes from the clean clone's `.ci/run` of commit b39e78a, whose `signoff run`
-simulated the flat Magic extraction of `slicer_core` for every row. Its core holds the
-pedestal unit (note on the trim of the first drawn core). The clean clone of commit
-e332e5f, the same circuit and benches, gave the same values.csv byte for byte, and its
-sign-off failed only on the two pending rows that the pedestal unit had met. The
-sign-off's table
-labels the rows of `signoff/slicer.toml` "on the schematic" although its runs include
-`slicer_core, extracted by Magic` (the capacitance that the trim bench measures on di
-tells the two apart). After the schematic column was made, the trim drivers, the ckd
-inverter and the transfer pair were resized for the drawn loads and the pedestal unit
-was added (note on the trim of the first drawn core), so the two columns are two designs
-as well as two views. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
-(1.32 V, 105 C), and margins are those of the extracted column. Model rows are labelled
-as such.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C), and a
+cell with three values gives them in that order. The columns come from these runs:
 
-| Row | Limit | Schematic, estimated loads | Extracted core | Margin |
-|---|---|---|---|---|
-| Bit errors after calibration, tt, 3 samples | 0 | 0 | 0 | met |
-| Bit errors after calibration, every corner, 3 samples | 0 | 0 | 0 | met |
-| Bits compared | at least 127 | 127 | 127 | met |
-| Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 0.69 mV tt, -2.19 to 1.69 mV ss_cold, -2.31 to 1.44 mV ff_hot | 0.69 mV |
-| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 53.1, 52.5, 55.8 mV | 12.5 mV |
-| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 53.6, 52.8, 56.3 mV | 12.8 mV |
-| Mean trim step | at most 2 mV | 1.61, 1.59, 1.58 mV | 1.72, 1.70, 1.81 mV | 0.19 mV |
-| Clock-to-Q, slicer configuration | at most 500 ps | 282.2, 422.1, 219.8 ps | 269.1, 396.4, 207.8 ps | 104 ps |
-| Clock-to-Q, slicer_core configuration | at most 500 ps | | 268.5, 395.7, 207.4 ps | 104 ps |
-| Delay penalty at code ±31 | at most 30 ps | 14.6, 8.9, 12.9 ps | 16.3, 10.1, 12.3 ps | 13.7 ps |
-| Power at tt | at most 500 uW | 471.9 uW | 422.3 uW | 78 uW |
-| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | -0.66 to 2.91 mV | -2.13 to 1.63 mV | 2.9 mV |
-| Model held code less transistor held code, 4 samples a corner | ±1 code | | 0 tt, 0 to 1 ss_cold, 0 to 1 ff_hot (model against extracted core) | met |
-| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 tt, -1 to 0 ss_cold, -1 to 0 ff_hot | met |
-| Logic bench failures | 0 | 0 (model and RTL) | | met |
-| Outputs unknown after reset, Icarus | 0 | 0 (RTL) | | met |
-| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | 0, +0.102 ns, +0.086 ns (routed logic) | | 0.086 ns |
-| Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.63, 0.66, 0.65** | not met |
-| Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **3.01, 2.70, 3.09 mV** | not met |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **32.0, 21.7, 33.7 mV** | not met |
-| Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.31, 0.45 mV | 0.55 mV |
-| C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 31.3 to 31.9 fF | 5.4 fF over |
-| Yield within ±3 mV, model, 10,000 draws a corner | | | 100.00 %, 100.00 %, 100.00 % (model) | |
+| Column | Runs |
+|---|---|
+| Schematic, estimated loads | the schematics with the drawn loads estimated as wire capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit) |
+| Extracted core | the clean clone's `.ci/run` of commit b39e78a, whose `signoff run` simulated the flat Magic extraction of `slicer_core`, the core with the pedestal unit, in every row |
+| Model and logic | the model bench and `make yield` of the same run of b39e78a, and for the logic rows, which simulate no circuit, the clean clone's `.ci/run` of commit bec7e4b |
 
-Three values are tt, ss_cold and ff_hot. The core passes DRC and LVS (136 devices after
-netgen merges parallel fingers, 20 ports) in `signoff/slicer_core.toml`, which signs off
-(SIGNOFF PASS). Its planted layout fault (the first unit of the upper row, now the
-pedestal unit, with its drain off di) fails LVS. The planted faults of
-`signoff/slicer.toml` are all caught: eight units of bit 4 left out of their slots
-(trim_range_pos 14.5 mV to 27.1 mV), the ckd inverter drawn at the size of ckb
-(trim_lsb 2.70 mV to 2.91 mV), and a majority of four decisions in the logic (one logic
-bench failure). Before the pedestal unit, one sample at ss_cold held 3.69 mV and made
-36 bit errors, because the step next to code 0 was 4.7 mV there with a half ratio of
-0.69 (note on the trim of the first drawn core). With it the step is 2.7 mV and every
-residual and function row is met. The misses that remain, the half ratio and the stretch
+After the schematic column was made, the trim drivers, the ckd inverter and the transfer
+pair were resized for the drawn loads and the pedestal unit was added (note on the trim
+of the first drawn core), so the first two columns are two designs as well as two views.
+Margins are those of the extracted column where it has a figure.
+
+The noise row and the model's noise take their density from .noise of the first stage
+and its input switches on their schematics, over the integration window of the extracted
+core. The sign-off's own table labels the rows of `signoff/slicer.toml` "on the
+schematic" although their runs simulate `slicer_core, extracted by Magic`, because every
+bench of the core also holds the kit's sg13g2_buf_1 as the load of q. This fault of the
+tool is listed in `signoff/pending`. The C_di row, printed by the trim bench, tells the
+two netlists apart.
+
+| Row | Limit | Schematic, estimated loads | Extracted core | Model and logic | Margin |
+|---|---|---|---|---|---|
+| Bit errors after calibration, tt, 3 samples | 0 | 0 | 0 | | met |
+| Bit errors after calibration, every corner, 3 samples | 0 | 0 | 0 | | met |
+| Bits compared | at least 127 | 127 | 127 | | met |
+| Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 0.69 mV tt, -2.19 to 1.69 mV ss_cold, -2.31 to 1.44 mV ff_hot | | 0.69 mV |
+| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 53.1, 52.5, 55.8 mV | | 12.5 mV |
+| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 53.6, 52.8, 56.3 mV | | 12.8 mV |
+| Mean trim step | at most 2 mV | 1.61, 1.59, 1.58 mV | 1.72, 1.70, 1.81 mV | | 0.19 mV |
+| Clock-to-Q, slicer configuration | at most 500 ps | 282.2, 422.1, 219.8 ps | 269.1, 396.4, 207.8 ps | | 104 ps |
+| Clock-to-Q, slicer_core configuration | at most 500 ps | | 268.5, 395.7, 207.4 ps | | 104 ps |
+| Delay penalty at code ±31 | at most 30 ps | 14.6, 8.9, 12.9 ps | 16.3, 10.1, 12.3 ps | | 13.7 ps |
+| Power at tt | at most 500 uW | 471.9 uW | 422.3 uW | | 78 uW |
+| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | -0.66 to 2.91 mV | -2.13 to 1.63 mV | | 2.9 mV |
+| Model held code less transistor held code, 4 samples a corner | ±1 code | | | 0 tt, 0 to 1 ss_cold, 0 to 1 ff_hot (model against extracted core) | met |
+| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 tt, -1 to 0 ss_cold, -1 to 0 ff_hot | | met |
+| Logic bench failures | 0 | | | 0 (model and RTL) | met |
+| Outputs unknown after reset, Icarus | 0 | | | 0 (RTL) | met |
+| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | | | 0, +0.102 ns, +0.086 ns (routed logic) | 0.086 ns |
+| Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.63, 0.66, 0.65** | | not met |
+| Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **3.01, 2.70, 3.09 mV** | | not met |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **32.0, 21.7, 33.7 mV** | | not met |
+| Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.31, 0.45 mV | | 0.55 mV |
+| C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 31.3 to 31.9 fF | | 5.4 fF over |
+| Yield within ±3 mV, model, 10,000 draws a corner | | | | 100.00 %, 100.00 %, 100.00 % | |
+
+The core passes DRC and LVS (136 devices after netgen merges parallel fingers, 20 ports)
+in `signoff/slicer_core.toml`, which signs off (SIGNOFF PASS). Its planted layout fault
+(the first unit of the upper row, now the pedestal unit, with its drain off di) fails
+LVS. The planted faults of `signoff/slicer.toml` are all caught: eight units of bit 4
+left out of their slots (trim_range_pos 14.5 mV to 27.1 mV), the ckd inverter drawn at
+the size of ckb (trim_lsb 2.70 mV to 2.91 mV), and a majority of four decisions in the
+logic (one logic bench failure). The misses that remain, the half ratio and the stretch
 rows, are listed in `signoff/pending` with their figures.
 
-### Benches that changed
-
-Residual and drift now run one search from power-on, then hold the code from sources
-through a selector in the testbench and bisect the offset, drift at 27 C, -40 C and 105 C
-in the same run. On the same samples at tt (schematic, before the loads were raised) the
-old ramp benches and the new ones agree within one step of their resolution:
-
-| Bench | Sample 1 | Sample 2 | Sample 3 | Resolution |
-|---|---|---|---|---|
-| Residual, ramp | -0.293 mV | -0.918 mV | -0.793 mV | 0.125 mV |
-| Residual, bisection | -0.188 mV | -0.813 mV | -0.813 mV | 0.125 mV |
-| Drift shift, ramp | 3.00 mV | -0.25 mV | | 0.25 mV |
-| Drift shift, bisection | 2.91 mV | -0.09 mV | | 0.19 mV |
-
-Runs: `signoff sim signoff/slicer.toml residual --corner tt --samples 3` (and drift with
-2 samples), against the decks of commit 5591426 in a copy of the configuration.
+The figures of the core before the pedestal unit are kept in the note on the core before
+the pedestal unit, and the comparison of the bisection benches with the ramp benches
+that they replaced in the note on the benches that changed.
 
 ### Crossings
 
@@ -163,9 +152,7 @@ the pedestal unit:
 
 Every crossing meets the range, mean step and delay rows. The mean step is closest to its
 2 mV limit at ff with 1.08 V and 105 C (1.88 mV). The half ratio misses its own row and
-the largest step its stretch row at every crossing, as at the three corners. Before the
-pedestal unit (commit c378613, and again on commit 8b86c9d) the largest step was
-4.65 mV at ss with bcs passives and the clock-to-Q there 414.9 ps.
+the largest step its stretch row at every crossing, as at the three corners.
 
 The slice bench at ss with 1.32 V and -40 C gave no bit error in its three samples (held
 codes -1, 4 and -2), and at ff with 1.08 V and 105 C none either (held codes 0, 5 and
@@ -185,10 +172,7 @@ The sweep under mismatch on the extracted core with the pedestal unit (`make swe
 samples at tt, on a clean clone of commit e332e5f) is not monotonic. In every sample the
 threshold steps back at both carries, from -24 to -23 and from 23 to 24, by 0.05 mV to
 0.80 mV, against a bisection resolution of 0.03 mV, because with bit 4 on
-the seven units of bits 0 to 2 inject more than the eight units of bit 3. The four
-samples' thresholds at code 0 differ from those of the core before the pedestal unit
-(commit 0f8d811), so their mismatch draws differ too. That sweep stepped back by 0.17 mV
-to 0.70 mV at the same carries.
+the seven units of bits 0 to 2 inject more than the eight units of bit 3.
 
 | Sample | Threshold at code 0 | Mean step | Smallest step | Largest step |
 |---|---|---|---|---|
@@ -201,9 +185,8 @@ to 0.70 mV at the same carries.
 
 Under mismatch the largest steps, 4.2 mV to 5.2 mV, still lie within four codes of
 code 0 (not traced further), while the steps next to code 0 without mismatch are 2.5 mV
-to 2.9 mV (steps bench). The trim
-compresses towards both ends. The step back at 23 to 24 is listed in `signoff/pending`
-as trim_monotonic.
+to 2.9 mV (steps bench). The trim compresses towards both ends. The step back at 23 to 24
+is listed in `signoff/pending` as trim_monotonic.
 
 ## Model and screening
 
@@ -253,12 +236,8 @@ other three, and the screened code was within one code in all twelve:
 | ff_hot | 3 | 12.70 mV | 12.6 mV | -4 | -4 | -4 |
 | ff_hot | 4 | -9.57 mV | -10.2 mV | 3 | 3 | 3 |
 
-The ramp and the bisection agree within the ramp's 1.2 mV step in every sample. Before
-the pedestal unit (commits bec7e4b and 6be6385, other mismatch draws) the ramp read
-1.5 mV to 2.7 mV higher than the bisection in all four samples at ss_cold, whose
-decisions then seemed to carry some memory of the last ones. That cause was not
-simulated apart, and it no longer shows. The screened code stays within one code of the
-held code.
+The ramp and the bisection agree within the ramp's 1.2 mV step in every sample. The
+screened code stays within one code of the held code.
 
 The model's parameters (means of the four samples, from the clean-clone run of commit b39e78a):
 
@@ -288,10 +267,7 @@ sign-off.
 
 These come from `make yield` in the clean clone's `.ci/run` of commit b39e78a, with
 offset sigmas of 7.98, 7.36 and 11.22 mV (the spread of the four samples, above the
-pair's 3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %. Before the
-pedestal unit (commit 6be6385) the yield at ss_cold was 94.35 %: the half unit was then
-0.86 of the model's first step there, so the residual leaned positive and 5.65 % of the
-draws ended above 3 mV, as one of the twelve transistor samples did.
+pair's 3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %.
 
 ![residual](doc/yield_residual.png)
 
@@ -359,14 +335,20 @@ sign-off, which includes the model bench, the logic bench, the reset test and th
 `.ci/run` runs the Icarus test of the logic, the tests of the tools and the layout rules
 before it, and `make yield` after it.
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner. `make logic-test`, `make
-logic-bench`, `make logic-reset` and `make flow` run the logic's own checks alone. `make
-gds` draws the core, `make layout-rules` measures LU.b and the wide-metal spacing on it,
-`make layout-picture` writes the picture above, `make crossings` runs the trim, steps,
-delay and slice benches at the crossings of the ranges, `make sweep` runs the 63-code
-sweep under mismatch, `make out-of-range` runs the search beyond the trim range, and
-`make yield` and `make yield-plot` run the model over 10,000 draws a corner and plot the
-residual.
+Other targets run one part alone:
+
+| Target | What it runs |
+|---|---|
+| `make BENCH CORNER=ss_cold` | one bench at one corner |
+| `make logic-test`, `make logic-bench`, `make logic-reset`, `make flow` | the logic's own checks |
+| `make tool-test` | the tests of the tools |
+| `make gds` | the drawing of the core |
+| `make layout-rules` | LU.b and the wide-metal spacing on the drawn core |
+| `make layout-picture` | the picture above |
+| `make crossings` | the trim, steps, delay and slice benches at the crossings of the ranges |
+| `make sweep` | the 63-code sweep under mismatch |
+| `make out-of-range` | the search beyond the trim range |
+| `make yield`, `make yield-plot` | the model over 10,000 draws a corner, and the plot of the residual |
 
 ## Tools
 
@@ -395,98 +377,5 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | noise | 3 | 4 ns | 0.01 us |
 | all | | | 11.93 us |
 
-The trim bench was split in two so that the circuit faults, which rerun it at every
-corner, rerun only the thresholds at codes 0 and ±31. The steps next to code 0, at the
-carries and of the half unit moved into the steps bench, with the same brackets and
-one fewer bisection step in some of them.
-
-Before commit 6be6385 the clean clone's `.ci/run` of commit bec7e4b, with an empty HOME
-on the machine's 8 cores and nothing else running, took 2299 s of wall time and 15,987 s
-of CPU time (user and system of every process that it waited for, printed on its last
-lines), and that of commit 4810c33 2543 s and 17,618 s with the same values for every
-row. Two extracted model runs pinned to two cores took 1.35 s of one core per simulated
-ns (`taskset -c 0,1 signoff sim signoff/slicer.toml model --corner tt --samples 2 -j 2`
-on commit bec7e4b). Three changes were tried first and not applied: the KLU solver gave
-the same time, a 50 ps maximum time step gave 14 % on the trim bench at tt, and a looser
-reltol of 1e-3 ran the search 1.7 times faster but moved a held code (note on the
-looser solver tolerance).
-
-Commit 6be6385 changes two things, with reltol still 1e-4:
-
-- ngspice cuts its truncation tolerance trtol from 7 to 1 when the circuit holds XSPICE
-  A devices, here the calibration logic and its bridges, so the whole-circuit benches
-  ran their time steps seven times tighter than the core benches. They now set trtol
-  to 3 (`set xtrtol=3`). The search alone of every residual sample at every corner,
-  36 runs side by side on eight cores, held the same code as before in all 36 and took
-  2975 s of CPU against 4381 s. Trtol 7 turned the held code of tt sample 6, one of
-  the two samples tried, and trtol 3 with reltol 3e-4 those of two of the 36.
-- The bisections set the input and the code with `alter` on the sources instead of
-  `alterparam` and `reset`, so ngspice no longer reads the netlist again for each
-  decision. On the trim, steps and delay benches at tt this gave the same figures.
-
-The clean clone's `.ci/run` of commit 6be6385, with an empty HOME on 6 of the machine's
-cores (`taskset -c 2-7`, beside a second clean clone on the other two), ended as before:
-slicer_core SIGNOFF PASS, slicer SIGNOFF OPEN with the same rows met, faults 3 of 3
-caught, exit 0. It took 2111 s of wall time and 11,407 s of CPU against 17,618 s, the
-sign-off spec check of `signoff/slicer.toml` 1875 s and its faults check 109 s. Every
-value equals that of commit 4810c33 except these: seven residual offsets by one step
-of 0.125 mV and two drift shifts by one step of 0.25 mV (the same held codes), the bit
-errors of ss_cold sample 2, 36 against 32, and the kickback peaks, 40.9, 31.3 and
-40.7 mV against 41.4, 32.2 and 41.5 mV. The model's parameters at ss_cold and ff_hot
-moved within one step of their bisections, the regeneration time of ss_cold sample 4 by
-0.1 ps, and the model's yield at ss_cold from 94.34 % to 94.35 %. Each single-threaded
-whole-circuit run of that CI took 0.87 s (slice), 0.91 s (residual and drift) and 1.02 s
-(model) of wall time per simulated ns, from the times of its run folder's files, and two extracted
-slice runs pinned to two cores with nothing else on those cores 0.97 s (473 s of user
-time for two runs of 244 ns, `taskset -c 2,3 signoff sim signoff/slicer.toml slice
---corner tt --samples 2 -j 2` on commit 6be6385). The second clean clone, pinned to two cores (`taskset -c 0,1 .ci/run`),
-took 5854 s of wall time (98 minutes) and 11,516 s of CPU, with the same
-values for every row. A third clean clone, of commit 9ffcd06 (documents and comments
-changed), alone on all 8 cores, gave the same values again in 1643 s of wall time and
-11,327 s of CPU, and a fourth, of commit 1a9aafd (notes and the pending list changed),
-gave a byte-identical values.csv in 1734 s of wall time and 11,929 s of CPU, the same
-verdicts and exit 0. The core with the pedestal unit has 386 extracted transistors
-against 382, and its clean clone of commit b39e78a took 1663 s of wall time and
-11,579 s of CPU on all 8 cores with nothing else running, within the figures of the
-core before it. A last clean clone, of commit 21d00f3 (documents and plots changed), gave
-the same values.csv byte for byte in 1745 s and 12,055 s of CPU, and one of commit
-8ba4c60, whose layout script draws the same geometry, in 1746 s and 11,981 s. None was
-run pinned to two cores.
-
-| Run | Cores | Wall time | CPU time | Time of one core per simulated ns |
-|---|---|---|---|---|
-| `.ci/run`, clean clone of bec7e4b | 8 | 2299 s | 15,987 s | about 1.3 s |
-| `.ci/run`, clean clone of 6be6385 | 6 | 2111 s | 11,407 s | 0.87 s slice, 0.91 s residual and drift, 1.02 s model |
-| `.ci/run`, clean clone of 6be6385 | 2 | 5854 s | 11,516 s | |
-| `.ci/run`, clean clone of 9ffcd06 | 8 | 1643 s | 11,327 s | |
-| `.ci/run`, clean clone of 1a9aafd | 8 | 1734 s | 11,929 s | |
-| `.ci/run`, clean clone of e332e5f, pedestal unit, beside `make crossings` and `make sweep` | 8 | 2744 s | 12,737 s | |
-| `.ci/run`, clean clone of b39e78a, pedestal unit | 8 | 1663 s | 11,579 s | |
-| `.ci/run`, clean clone of 21d00f3 (documents changed) | 8 | 1745 s | 12,055 s | |
-| `.ci/run`, clean clone of 8ba4c60 (the pedestal driver's code tidied, same geometry) | 8 | 1746 s | 11,981 s | |
-| Two model runs at tt, bec7e4b | 2 | | 621.7 s | 1.35 s |
-| Two slice runs at tt, 6be6385 | 2 | 238 s | 473.1 s | 0.97 s |
-
-CI on two cores thus ended within its 120 minutes, with 22 minutes to spare, for the core
-before the pedestal unit, whose CI took about the same CPU time as that of the present one. The plan's
-budget is tighter: 0.7 s of one core per simulated ns on the extracted whole-circuit
-transients, about 70 minutes of CPU on 2 cores for its 12 us. Both are still missed, by
-about 1.4 times: CI takes 11,407 s to 11,516 s of CPU, about 190 minutes of one core.
-This is listed in `signoff/pending` as ci_two_cores. The time goes into the device models of the
-extracted core, which has a device for every finger (382 transistors and 8 resistors
-against 130 devices once LVS merges the fingers, 386 transistors and 136 devices with
-the pedestal unit): in a 22.5 ns transient of the trim bench's circuit at tt, 17.5 s
-of its 19.3 s went into loading the device models, about 1.8 ms for each of its 9806
-Newton iterations (ngspice's `rusage all`).
-
-A longer maximum time step was tried after commit 4fa5bb4 and not applied (note on the
-looser solver tolerance). The benches' `tran 10p` makes 10 ps the maximum step. On the
-search of one residual sample at tt, 20 ps to 100 ps took 12 % to 15 % fewer Newton
-iterations, and 100 ps with trtol 5 27 % fewer, but over the 36 residual samples a
-100 ps maximum step turned the held codes of tt samples 7 and 8, with trtol 3 and with
-trtol 5, and those two searches with a 2 ps or 5 ps maximum step, or with reltol 1e-5,
-hold the codes of the committed benches. At the accuracy that the search needs, the time of a
-whole-circuit run thus follows the number of extracted devices. The 144 trim fingers
-of 0.15 um by 0.14 um are 37 % of the 386 transistors. Fewer of them would need a unit of one
-finger, and the half unit is one finger of the present two-finger unit (note on the
-half unit of the trim array).
+The latest clean clone's `.ci/run`, of commit 8ba4c60 on the machine's 8 cores, took
+1746 s of wall time and 11,981 s of CPU (note on clean-clone CI runs).
