@@ -45,8 +45,8 @@ def replace(text, old, new, source):
 
 
 def testbench():
-    # the whole slicer of the residual bench, with the half unit and the input sources
-    # taken apart so that the half unit and a ramp or pulse can be set alone
+    # the whole slicer of the residual bench, with the half units and the input sources
+    # taken apart so that the n-side half unit and a ramp or pulse can be set alone
     source = "benches/held_testbench.spice"
     text = (ROOT / source).read_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
@@ -63,10 +63,18 @@ def testbench():
                    "vinn_step inn_step inn_ramp pulse({overdrive/2} {-overdrive/2} 0.7n 60p 60p 1.19n 2.5n)\n"
                    "binn_ramp vcm inn_ramp v = {ramp_rate}*time/2",
                    source)
-    text = replace(text, "xcore vdd 0 inp inn vcm clk cal cal ",
-                   "bhalf half 0 v = v(held_select) > 0.5 ? v(code_half) : v(logic_cal)\n"
-                   "ehalf code_half 0 vdd 0 {h}\n"
-                   "xcore vdd 0 inp inn vcm clk cal half ", source)
+    # once the code is held, half_p is low and half_n follows the source ehalf
+    core = re.search(r"^xcore (.*) slicer_core$", text, re.MULTILINE)
+    pins = core.group(1).split() if core else []
+    if len(pins) != 21:
+        fail(f"{source} has changed: no xcore line with the 21 pins of slicer_core")
+    half_p, half_n = pins[7:9]
+    pins[7:9] = ["model_half_p", "model_half_n"]
+    text = text.replace(core.group(0), "\n".join([
+        f"bhalf_p model_half_p 0 v = v(held_select) > 0.5 ? 0 : v({half_p})",
+        f"bhalf_n model_half_n 0 v = v(held_select) > 0.5 ? v(code_half) : v({half_n})",
+        "ehalf code_half 0 vdd 0 {h}",
+        f"xcore {' '.join(pins)} slicer_core"]))
     logic = (ROOT / "spice/slicer_cal_logic.spice").read_text().replace("$ROOT", str(ROOT))
     return logic + "\n" + text
 
@@ -183,6 +191,12 @@ def main():
         fail("a trim shift is not positive (see slicer.log)")
     unit_p_mv, knee_p_units = trim_law(shift_p_3_mv, range_p_mv)
     unit_n_mv, knee_n_units = trim_law(shift_n_3_mv, range_n_mv)
+
+    # half unit as the fraction of an n-side unit that moves the fitted trim law by the measured
+    # half step, which the model takes for the half units of both sides
+    half_fraction = half_mv / (unit_n_mv - half_mv / knee_n_units)
+    if half_fraction <= 0:
+        fail(f"the half step of {half_mv:.3f} mV lies beyond the trim law of the n side")
     regeneration_ps = (transient["delay_5mv_ps"] - transient["delay_20mv_ps"]) / math.log(4)
     parameters = {
         "offset_mv": offset_mv,
@@ -190,7 +204,7 @@ def main():
         "unit_n_mv": unit_n_mv,
         "knee_p_units": knee_p_units,
         "knee_n_units": knee_n_units,
-        "half_mv": half_mv,
+        "half_fraction": half_fraction,
         "noise_mv": noise["input_rms_mv"],
         "delay_5mv_ps": transient["delay_5mv_ps"],
         "regeneration_ps": regeneration_ps,
@@ -216,7 +230,7 @@ def main():
         screen_offset_mv = screen.ramp_offset(screen.read_decisions(ramp_file))
     except (OSError, ValueError) as error:
         fail(f"screening: {error}")
-    screen_code = screen.held_code(screen_offset_mv, unit_p_mv, unit_n_mv, half_mv,
+    screen_code = screen.held_code(screen_offset_mv, unit_p_mv, unit_n_mv, half_fraction,
                                    parameters["knee_p_units"], parameters["knee_n_units"])
 
     held_code = int(round(transient["held_code"]))
@@ -239,6 +253,7 @@ def main():
     print(f"shift_p_3_mv = {shift_p_3_mv:.3f}")
     print(f"shift_n_3_mv = {shift_n_3_mv:.3f}")
     print(f"half_mv = {half_mv:.3f}")
+    print(f"half_fraction = {half_fraction:.4f}")
     print(f"noise_mv = {noise['input_rms_mv']:.3f}")
     print(f"delay_5mv_ps = {transient['delay_5mv_ps']:.1f}")
     print(f"delay_20mv_ps = {transient['delay_20mv_ps']:.1f}")

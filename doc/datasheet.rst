@@ -17,9 +17,11 @@ The input switches pass inp and inn to the sampler inputs xp and xn in normal op
 and tie both to vcm while cal is high. The first stage integrates the input difference
 onto di_p and di_n, the second stage regenerates it, and a NAND SR latch holds q from one
 rising clock edge to the next. The trim arrays sit on di_p (positive codes) and di_n
-(negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units. A half unit on di_n
-is enabled while cal is high, so that the search, which keeps the largest code whose
-threshold lies below zero, ends within half a step of zero. One more unit on each side,
+(negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units. Each array also has
+a half unit. While cal is high, a positive trial code c enables c - 1 units and the half
+unit on di_p, and any other trial its magnitude and the half unit on di_n. The search,
+which keeps the largest trial code whose threshold lies below zero, then ends within half
+a step of zero once cal falls and both half units are off. One more unit on each side,
 the pedestal, is enabled on every cycle. It leaves the threshold unchanged and starts
 every code past the steep first unit of the trim curve, which keeps the step next to
 code 0 near the others at the slow cold corner.
@@ -327,10 +329,12 @@ Model
 `model/slicer_model.sv` is the real-number model that the calibration logic is run
 against. It decides at each rising clock edge on
 
-    threshold = offset + shift_p(units_p) - shift_n(units_n) - half x half_mv,
+    threshold = offset + shift_p(units_p + half_fraction x half_p)
+                       - shift_n(units_n + half_fraction x half_n),
     shift(n) = unit x n / (1 + n / knee),
 
-where units_p and units_n are the enabled units of each array. The hyperbola through
+where units_p and units_n are the enabled units of each array and half_fraction is the
+half unit in units of its own array (0.5 by default). The hyperbola through
 codes 3 and 31 carries the compression of the trim at larger codes. q follows the sign of
 the input plus a Gaussian noise sample less the threshold, after a clock-to-Q of
 delay_5mv + regeneration x ln(5 mV / |overdrive|). The model bench takes every parameter

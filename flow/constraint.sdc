@@ -41,6 +41,6 @@ set_multicycle_path -hold 2 -from [get_cells {bit_mask*}] -to [get_cells {en_*}]
 set_multicycle_path -setup 3 -from [get_cells {code*}] -to [get_cells {en_*}]
 set_multicycle_path -hold 2 -from [get_cells {code*}] -to [get_cells {en_*}]
 
-# en_p, en_n and cal must settle at the analog core, and code, flag and done at the tester, 250 ps before the next clk edge.
+# en_p, en_n, half_p, half_n and cal must settle at the analog core, and code, flag and done at the tester, 250 ps before the next clk edge.
 set_output_delay -clock clk -max 0.25 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

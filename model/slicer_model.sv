@@ -4,7 +4,8 @@ module slicer_model (
   input  logic       ck,
   input  real        input_mv,
   input  logic       cal,
-  input  logic       half,
+  input  logic       half_p,
+  input  logic       half_n,
   input  logic [4:0] en_p,
   input  logic [4:0] en_n,
   output logic       q
@@ -16,7 +17,7 @@ module slicer_model (
   real unit_n_mv       = 1.6;
   real knee_p_units    = 1.0e9;
   real knee_n_units    = 1.0e9;
-  real half_mv         = 0.8;
+  real half_fraction   = 0.5;
   real noise_mv        = 0.0;
   real delay_5mv_ps    = 260.0;
   real regeneration_ps = 20.0;
@@ -50,10 +51,10 @@ module slicer_model (
 
   // decision at the rising clock edge with the trim set during precharge
   always @(posedge ck) begin
+    // a half unit counts as half_fraction of a unit of its own side, and is compressed with it
     threshold_mv = offset_mv
-                 + shift_mv(units(en_p, 1'b0), unit_p_mv, knee_p_units)
-                 - shift_mv(units(en_n, 1'b1), unit_n_mv, knee_n_units)
-                 - (half ? half_mv : 0.0);
+                 + shift_mv(units(en_p, 1'b0) + half_fraction * half_p, unit_p_mv, knee_p_units)
+                 - shift_mv(units(en_n, 1'b1) + half_fraction * half_n, unit_n_mv, knee_n_units);
     overdrive_mv = (cal ? 0.0 : input_mv) + noise_mv * gaussian() - threshold_mv;
     decision = overdrive_mv > 0.0;
 

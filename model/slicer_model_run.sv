@@ -7,6 +7,8 @@ module slicer_model_run;
   logic       q;
   logic [4:0] en_p;
   logic [4:0] en_n;
+  logic       half_p;
+  logic       half_n;
   logic       cal;
   logic [5:0] code;
   logic       flag;
@@ -22,6 +24,8 @@ module slicer_model_run;
     .force_code   (6'd0),
     .en_p         (en_p),
     .en_n         (en_n),
+    .half_p       (half_p),
+    .half_n       (half_n),
     .cal          (cal),
     .code         (code),
     .flag         (flag),
@@ -32,7 +36,8 @@ module slicer_model_run;
     .ck       (clk),
     .input_mv (0.0),
     .cal      (cal),
-    .half     (cal),
+    .half_p   (half_p),
+    .half_n   (half_n),
     .en_p     (en_p),
     .en_n     (en_n),
     .q        (q)
@@ -53,7 +58,7 @@ module slicer_model_run;
     required("unit_n_mv", value);       model.unit_n_mv = value;
     required("knee_p_units", value);    model.knee_p_units = value;
     required("knee_n_units", value);    model.knee_n_units = value;
-    required("half_mv", value);         model.half_mv = value;
+    required("half_fraction", value);   model.half_fraction = value;
     required("noise_mv", value);        model.noise_mv = value;
     required("delay_5mv_ps", value);    model.delay_5mv_ps = value;
     required("regeneration_ps", value); model.regeneration_ps = value;

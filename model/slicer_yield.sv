@@ -9,6 +9,8 @@ module slicer_yield;
   logic       q;
   logic [4:0] en_p;
   logic [4:0] en_n;
+  logic       half_p;
+  logic       half_n;
   logic       cal;
   logic [5:0] code;
   logic       flag;
@@ -25,6 +27,8 @@ module slicer_yield;
     .force_code(6'd0),
     .en_p,
     .en_n,
+    .half_p,
+    .half_n,
     .cal,
     .code,
     .flag,
@@ -35,7 +39,8 @@ module slicer_yield;
     .ck(clk),
     .input_mv,
     .cal,
-    .half(cal),
+    .half_p,
+    .half_n,
     .en_p,
     .en_n,
     .q
@@ -86,7 +91,7 @@ module slicer_yield;
     model.unit_n_mv       = required("unit_n_mv");
     model.knee_p_units    = required("knee_p_units");
     model.knee_n_units    = required("knee_n_units");
-    model.half_mv         = required("half_mv");
+    model.half_fraction   = required("half_fraction");
     model.noise_mv        = required("noise_mv");
     model.delay_5mv_ps    = required("delay_5mv_ps");
     model.regeneration_ps = required("regeneration_ps");
@@ -130,7 +135,7 @@ module slicer_yield;
           $fatal(1, "draw %0d: done did not rise within %0d cycles", draw, TIMEOUT_CYCLES);
       end
 
-      // the model has decided once more with the held code and the half unit off
+      // the model has decided once more with the held code and the half units off
       @(negedge clk);
       held = int'($signed(code));
       residual = model.threshold_mv;

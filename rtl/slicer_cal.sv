@@ -6,6 +6,8 @@ module slicer_cal (
   input  logic [5:0] force_code,
   output logic [4:0] en_p,
   output logic [4:0] en_n,
+  output logic       half_p,
+  output logic       half_n,
   output logic       cal,
   output logic [5:0] code,
   output logic       flag,
@@ -28,14 +30,14 @@ module slicer_cal (
   logic       searching;
   logic       finished;
 
-  logic       keep;
-  logic [9:0] keep_drive;
-  logic [9:0] reject_drive;
-  logic [9:0] after_drive;
-  logic [5:0] keep_code;
-  logic [5:0] reject_code;
-  logic       keep_flag;
-  logic       reject_flag;
+  logic        keep;
+  logic [11:0] keep_drive;
+  logic [11:0] reject_drive;
+  logic [11:0] after_drive;
+  logic [5:0]  keep_code;
+  logic [5:0]  reject_code;
+  logic        keep_flag;
+  logic        reject_flag;
 
   // logic cycles and decision count
   always_ff @(posedge clk or negedge rst_n) begin
@@ -125,15 +127,18 @@ module slicer_cal (
     .reject_flag  (reject_flag)
   );
 
+  // the trial code at reset is 0, with the n-side half unit
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      en_p <= 5'd0;
-      en_n <= 5'd0;
+      en_p   <= 5'd0;
+      en_n   <= 5'd0;
+      half_p <= 1'b0;
+      half_n <= 1'b1;
     end else begin
-      {en_p, en_n} <= {10{select_keep}} & keep_drive
-                    | {10{select_reject}} & reject_drive
-                    | {10{select_hold}} & {en_p, en_n}
-                    | {10{finished}} & after_drive;
+      {en_p, en_n, half_p, half_n} <= {12{select_keep}} & keep_drive
+                                    | {12{select_reject}} & reject_drive
+                                    | {12{select_hold}} & {en_p, en_n, half_p, half_n}
+                                    | {12{finished}} & after_drive;
     end
   end
 
@@ -143,18 +148,18 @@ endmodule
 // clk cycle, are not merged into the one-cycle selects of the array, code and flag registers.
 (* keep_hierarchy *)
 module slicer_cal_candidates (
-  input  logic [5:0] kept,
-  input  logic [5:0] bit_mask,
-  input  logic [5:0] code,
-  input  logic       force_enable,
-  input  logic [5:0] force_code,
-  output logic [9:0] keep_drive,
-  output logic [9:0] reject_drive,
-  output logic [9:0] after_drive,
-  output logic [5:0] keep_code,
-  output logic [5:0] reject_code,
-  output logic       keep_flag,
-  output logic       reject_flag
+  input  logic [5:0]  kept,
+  input  logic [5:0]  bit_mask,
+  input  logic [5:0]  code,
+  input  logic        force_enable,
+  input  logic [5:0]  force_code,
+  output logic [11:0] keep_drive,
+  output logic [11:0] reject_drive,
+  output logic [11:0] after_drive,
+  output logic [5:0]  keep_code,
+  output logic [5:0]  reject_code,
+  output logic        keep_flag,
+  output logic        reject_flag
 );
 
   localparam logic [5:0] CODE_MIN = 6'b100001;
@@ -169,8 +174,24 @@ module slicer_cal_candidates (
     return b ^ 6'b100000;
   endfunction
 
-  function automatic logic [9:0] drive(input logic [5:0] value);
-    return value[5] ? {5'd0, 5'd1 + ~value[4:0]} : {value[4:0], 5'd0};
+  // held code on the arrays, half units off
+  function automatic logic [11:0] drive(input logic [5:0] value);
+    return value[5] ? {5'd0, 5'd1 + ~value[4:0], 2'b00} : {value[4:0], 5'd0, 2'b00};
+  endfunction
+
+  // every bit under a one-hot mask
+  function automatic logic [5:0] below(input logic [5:0] mask);
+    return {1'b0, mask[5], |mask[5:4], |mask[5:3], |mask[5:2], |mask[5:1]};
+  endfunction
+
+  // a trial enables the half unit of the side that it trims, so the search compares the
+  // threshold at code - 1/2. The lowest set bit of a trial is the one just under bit_mask,
+  // so flipping every bit under bit_mask gives code - 1 without a carry, and its complement
+  // gives the magnitude of a negative code. b = 32 is a trial only at reset.
+  function automatic logic [11:0] trial_drive(input logic [5:0] b, input logic [5:0] under);
+    logic [4:0] less;
+    less = b[4:0] ^ under[4:0];
+    return b[5] ? {less, 5'd0, 2'b10} : {5'd0, ~less, 2'b01};
   endfunction
 
   assign keep_code    = signed_code(kept | 6'd1);
@@ -179,9 +200,9 @@ module slicer_cal_candidates (
   assign reject_flag  = reject_code == CODE_MIN;
 
   assign keep_drive   = bit_mask[0] ? drive(keep_code)
-                                    : drive(signed_code(kept | bit_mask | bit_mask >> 1));
+                                    : trial_drive(kept | bit_mask | bit_mask >> 1, below(bit_mask));
   assign reject_drive = bit_mask[0] ? drive(reject_code)
-                                    : drive(signed_code(kept | bit_mask >> 1));
+                                    : trial_drive(kept | bit_mask >> 1, below(bit_mask));
   assign after_drive  = force_enable ? drive(limited(force_code)) : drive(code);
 
 endmodule

@@ -87,10 +87,20 @@ def threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, knee_p_units=math.inf, k
     return offset_mv
 
 
-def held_code(offset_mv, unit_p_mv, unit_n_mv, half_mv, knee_p_units=math.inf, knee_n_units=math.inf):
-    # the search keeps a bit while q is high, so it ends at the largest code still below zero
+# a trial enables the half unit of the side that it trims, so a positive trial holds code - 1
+# units and a half on the p side, and any other trial its magnitude and a half on the n side
+def trial_threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, half_fraction,
+                       knee_p_units=math.inf, knee_n_units=math.inf):
+    if code > 0:
+        return offset_mv + shift_mv(code - 1 + half_fraction, unit_p_mv, knee_p_units)
+    return offset_mv - shift_mv(-code + half_fraction, unit_n_mv, knee_n_units)
+
+
+def held_code(offset_mv, unit_p_mv, unit_n_mv, half_fraction, knee_p_units=math.inf, knee_n_units=math.inf):
+    # the search keeps a bit while q is high, so it ends at the largest trial still below zero
     for code in range(CODE_HIGH, CODE_LOW - 1, -1):
-        if threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, knee_p_units, knee_n_units) - half_mv < 0:
+        if trial_threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, half_fraction,
+                              knee_p_units, knee_n_units) < 0:
             return code
     return CODE_LOW
 
@@ -103,14 +113,16 @@ def main():
     parser.add_argument("--unit-n", type=float, help="threshold step of one negative unit (mV)")
     parser.add_argument("--knee-p", type=float, default=math.inf, help="compression knee of the positive array (units)")
     parser.add_argument("--knee-n", type=float, default=math.inf, help="compression knee of the negative array (units)")
-    parser.add_argument("--half", type=float, help="threshold step of the half unit (mV)")
+    parser.add_argument("--half-fraction", type=float, help="half unit as a fraction of a unit")
     arguments = parser.parse_args()
 
-    trim = [arguments.unit_p, arguments.unit_n, arguments.half]
+    trim = [arguments.unit_p, arguments.unit_n, arguments.half_fraction]
     if any(value is not None for value in trim) and any(value is None for value in trim):
-        parser.error("--unit-p, --unit-n and --half go together")
+        parser.error("--unit-p, --unit-n and --half-fraction go together")
     if arguments.knee_p <= 0 or arguments.knee_n <= 0:
         parser.error("knees must be positive")
+    if arguments.half_fraction is not None and not 0 <= arguments.half_fraction <= 1:
+        parser.error("--half-fraction must lie between 0 and 1")
 
     try:
         offset_mv = ramp_offset(read_decisions(arguments.decisions))
@@ -120,7 +132,7 @@ def main():
     print(f"screen_offset_mv = {offset_mv:.4f}")
 
     if arguments.unit_p is not None:
-        code = held_code(offset_mv, arguments.unit_p, arguments.unit_n, arguments.half,
+        code = held_code(offset_mv, arguments.unit_p, arguments.unit_n, arguments.half_fraction,
                          arguments.knee_p, arguments.knee_n)
         print(f"screen_code = {code}")
     return 0

@@ -15,6 +15,9 @@ module slicer_cal_bench;
   localparam real SWEEP_STEP_MV  = 0.13;
   localparam int  SWEEP_POINTS   = 924;
 
+  // en_p, en_n, half_p and half_n as one vector, and its value at reset (trial code 0)
+  localparam logic [11:0] RESET_DRIVE = 12'b00000_00000_01;
+
   logic       running = 1'b1;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -24,28 +27,28 @@ module slicer_cal_bench;
   logic       q;
   logic [4:0] en_p;
   logic [4:0] en_n;
+  logic       half_p;
+  logic       half_n;
   logic       cal;
   logic [5:0] code;
   logic       flag;
   logic       done;
 
-  int   array_trace [0:EDGES];
-  int   code_trace [0:EDGES];
-  logic cal_trace [0:EDGES];
-  logic done_trace [0:EDGES];
-  logic flag_trace [0:EDGES];
-  logic half_trace [0:EDGES];
-  logic clean_trace [0:EDGES];
-  logic forced [0:EDGES];
+  logic [11:0] array_trace [0:EDGES];
+  int          code_trace [0:EDGES];
+  logic        cal_trace [0:EDGES];
+  logic        done_trace [0:EDGES];
+  logic        flag_trace [0:EDGES];
+  logic        clean_trace [0:EDGES];
+  logic        forced [0:EDGES];
 
-  int   reference_arrays [0:EDGES];
-  int   reference_codes [0:EDGES];
-  logic reference_flags [0:EDGES];
+  logic [11:0] reference_arrays [0:EDGES];
+  int          reference_codes [0:EDGES];
+  logic        reference_flags [0:EDGES];
 
   int    trials [6];
   int    sweep_held [SWEEP_POINTS];
   real   sweep_residual [SWEEP_POINTS];
-  int    half_mismatches = 0;
   int    failures = 0;
   int    errors = 0;
   string first_error;
@@ -58,6 +61,8 @@ module slicer_cal_bench;
     .force_code   (force_code),
     .en_p         (en_p),
     .en_n         (en_n),
+    .half_p       (half_p),
+    .half_n       (half_n),
     .cal          (cal),
     .code         (code),
     .flag         (flag),
@@ -68,7 +73,8 @@ module slicer_cal_bench;
     .ck       (clk),
     .input_mv (input_mv),
     .cal      (cal),
-    .half     (cal),
+    .half_p   (half_p),
+    .half_n   (half_n),
     .en_p     (en_p),
     .en_n     (en_n),
     .q        (q)
@@ -81,37 +87,57 @@ module slicer_cal_bench;
 
   // reference threshold
 
+  // arrays at the held code, half units off
+  function automatic logic [11:0] held_drive(input int trim);
+    logic [4:0] magnitude = 5'(trim < 0 ? -trim : trim);
+    return trim > 0 ? {magnitude, 5'd0, 2'b00} : {5'd0, magnitude, 2'b00};
+  endfunction
+
+  // arrays at a trial code, with the half unit of the side that it trims
+  function automatic logic [11:0] trial_drive(input int trim);
+    return trim > 0 ? {5'(trim - 1), 5'd0, 2'b10} : {5'd0, 5'(-trim), 2'b01};
+  endfunction
+
+  function automatic string describe(input logic [11:0] drive);
+    return $sformatf("en_p %0d en_n %0d half_p %b half_n %b", drive[11:7], drive[6:2], drive[1], drive[0]);
+  endfunction
+
   function automatic real shift_mv(input real count, input real unit_mv, input real knee);
     return unit_mv * count / (1.0 + count / knee);
   endfunction
 
-  function automatic real threshold_mv(input real offset, input int trim, input logic half);
-    real units_p = 0.0;
-    real units_n = 0.0;
-    int  magnitude = trim < 0 ? -trim : trim;
-    for (int i = 0; i < 5; i++)
-      if (magnitude[i]) begin
-        if (trim > 0)
-          units_p += model.weight_p[i];
-        else
-          units_n += model.weight_n[i];
-      end
+  function automatic real threshold_mv(input real offset, input logic [11:0] drive);
+    real units_p = model.half_fraction * drive[1];
+    real units_n = model.half_fraction * drive[0];
+    for (int i = 0; i < 5; i++) begin
+      if (drive[7 + i])
+        units_p += model.weight_p[i];
+      if (drive[2 + i])
+        units_n += model.weight_n[i];
+    end
     return offset
          + shift_mv(units_p, model.unit_p_mv, model.knee_p_units)
-         - shift_mv(units_n, model.unit_n_mv, model.knee_n_units)
-         - (half ? model.half_mv : 0.0);
+         - shift_mv(units_n, model.unit_n_mv, model.knee_n_units);
+  endfunction
+
+  function automatic real held_threshold(input real offset, input int trim);
+    return threshold_mv(offset, held_drive(trim));
+  endfunction
+
+  function automatic real trial_threshold(input real offset, input int trim);
+    return threshold_mv(offset, trial_drive(trim));
   endfunction
 
   function automatic int limited(input int trim);
     return trim < -31 ? -31 : trim;
   endfunction
 
-  // the search over b, with a bit kept while the threshold with the half unit is below zero
+  // the search over b, with a bit kept while the threshold of the trial is below zero
   function automatic int expected_search(input real offset);
     int b = 0;
     for (int i = 5; i >= 0; i--) begin
       trials[5 - i] = (b | (1 << i)) - 32;
-      if (threshold_mv(offset, trials[5 - i], 1'b1) < 0.0)
+      if (trial_threshold(offset, trials[5 - i]) < 0.0)
         b = b | (1 << i);
     end
     return limited(b - 32);
@@ -121,7 +147,7 @@ module slicer_cal_bench;
     real margin = 1.0e9;
     real distance;
     for (int trim = -31; trim <= 31; trim++) begin
-      distance = threshold_mv(offset, trim, 1'b1);
+      distance = trial_threshold(offset, trim);
       distance = distance < 0.0 ? -distance : distance;
       if (distance < margin)
         margin = distance;
@@ -129,9 +155,33 @@ module slicer_cal_bench;
     return margin;
   endfunction
 
-  // offset that puts the threshold with the half unit halfway between trim and trim + 1
+  // offset that puts the trial thresholds of trim and trim + 1 either side of zero, equally far
   function automatic real offset_between(input int trim);
-    return -(threshold_mv(0.0, trim, 1'b1) + threshold_mv(0.0, trim + 1, 1'b1)) / 2.0;
+    return -(trial_threshold(0.0, trim) + trial_threshold(0.0, trim + 1)) / 2.0;
+  endfunction
+
+  // offset at which the trial threshold of trim is zero
+  function automatic real offset_at(input int trim);
+    return -trial_threshold(0.0, trim);
+  endfunction
+
+  function automatic logic in_range(input real offset);
+    return held_threshold(offset, -31) <= 0.0 && held_threshold(offset, 31) >= 0.0;
+  endfunction
+
+  // half of the larger step next to the held code
+  function automatic real half_step(input real offset, input int trim);
+    real larger = 0.0;
+    real step;
+    for (int side = -1; side <= 1; side += 2) begin
+      if (trim + side < -31 || trim + side > 31)
+        continue;
+      step = held_threshold(offset, trim + side) - held_threshold(offset, trim);
+      step = step < 0.0 ? -step : step;
+      if (step > larger)
+        larger = step;
+    end
+    return larger / 2.0;
   endfunction
 
   function automatic logic end_code(input int trim);
@@ -162,29 +212,26 @@ module slicer_cal_bench;
 
   // stimulus and traces
 
-  function automatic int array_value();
-    return int'(en_p) - int'(en_n);
+  function automatic logic [11:0] arrays();
+    return {en_p, en_n, half_p, half_n};
   endfunction
 
   task automatic record(input int index);
-    array_trace[index] = array_value();
+    array_trace[index] = arrays();
     code_trace[index]  = int'($signed(code));
     cal_trace[index]   = cal;
     done_trace[index]  = done;
     flag_trace[index]  = flag;
-    half_trace[index]  = model.half;
-    clean_trace[index] = !$isunknown({en_p, en_n, cal, code, flag, done});
-    if (model.half !== cal)
-      half_mismatches++;
+    clean_trace[index] = !$isunknown({en_p, en_n, half_p, half_n, cal, code, flag, done});
   endtask
 
   task automatic check_reset_state(input string when);
-    if ($isunknown({en_p, en_n, cal, code, flag, done}))
+    if ($isunknown({en_p, en_n, half_p, half_n, cal, code, flag, done}))
       fail($sformatf("%s: unknown output", when));
     else if (cal !== 1'b1 || code !== 6'd0 || done !== 1'b0 || flag !== 1'b0)
       fail($sformatf("%s: cal %b code %0d done %b flag %b", when, cal, $signed(code), done, flag));
-    else if (en_p !== 5'd0 || en_n !== 5'd0)
-      fail($sformatf("%s: arrays %0d and %0d", when, en_p, en_n));
+    else if (arrays() !== RESET_DRIVE)
+      fail($sformatf("%s: arrays at %s", when, describe(arrays())));
   endtask
 
   function automatic logic force_at(input int index, input int force_from, input int force_until);
@@ -211,8 +258,10 @@ module slicer_cal_bench;
 
   // outputs at every recorded edge against the reference search
   task automatic check_trace(input real offset, input string label);
-    int held = expected_search(offset);
-    int wanted;
+    int          held = expected_search(offset);
+    int          trial;
+    logic [1:0]  halves;
+    logic [11:0] wanted;
     for (int index = 0; index <= EDGES; index++) begin
       if (!clean_trace[index]) begin
         fail($sformatf("%s, edge %0d: unknown output", label, index));
@@ -220,16 +269,22 @@ module slicer_cal_bench;
       end
       if (cal_trace[index] !== (index < CAL_FALL) || done_trace[index] !== (index >= DONE_RISE))
         fail($sformatf("%s, edge %0d: cal %b done %b", label, index, cal_trace[index], done_trace[index]));
-      if (half_trace[index] !== cal_trace[index])
-        fail($sformatf("%s, edge %0d: half %b with cal %b", label, index, half_trace[index], cal_trace[index]));
+      trial = index < CAL_FALL ? trials[index / BIT_EDGES] : held;
       if (index < CAL_FALL)
-        wanted = trials[index / BIT_EDGES];
+        wanted = trial_drive(trial);
       else if (forced[index] && index - 1 >= DONE_RISE)
-        wanted = limited(int'($signed(force_code)));
+        wanted = held_drive(limited(int'($signed(force_code))));
       else
-        wanted = held;
-      if (array_trace[index] != wanted)
-        fail($sformatf("%s, edge %0d: arrays at %0d, expected %0d", label, index, array_trace[index], wanted));
+        wanted = held_drive(held);
+
+      // half_p and half_n follow the sign of the trial while cal is high
+      halves = index < CAL_FALL ? {trial > 0, trial <= 0} : 2'b00;
+      if (array_trace[index][1:0] !== halves)
+        fail($sformatf("%s, edge %0d: half_p %b half_n %b with cal %b and trial code %0d", label, index,
+                       array_trace[index][1], array_trace[index][0], cal_trace[index], trial));
+      if (array_trace[index] !== wanted)
+        fail($sformatf("%s, edge %0d: arrays at %s, expected %s", label, index,
+                       describe(array_trace[index]), describe(wanted)));
       if (code_trace[index] != (index < CAL_FALL ? 0 : held))
         fail($sformatf("%s, edge %0d: code pins %0d, held %0d", label, index, code_trace[index], held));
       if (flag_trace[index] !== (index >= CAL_FALL && end_code(held)))
@@ -254,32 +309,55 @@ module slicer_cal_bench;
     end_case("search over offsets from -60 to 60 mV in 0.13 mV steps");
   endtask
 
-  // the half unit is off after the search, which moves the held threshold up by half a unit step
+  // the model's threshold at the held code, decided with the half units off
+  task automatic check_residual(input real offset, input int held, input real residual);
+    real expected = held_threshold(offset, held);
+    real bound = half_step(offset, held);
+    if (residual > expected + 1.0e-6 || residual < expected - 1.0e-6)
+      fail($sformatf("offset %.3f mV: model threshold %.4f mV, equation %.4f mV", offset, residual, expected));
+    else if (residual > bound || residual < -bound)
+      fail($sformatf("offset %.3f mV: residual %.4f mV at code %0d, outside %.4f mV", offset, residual, held, bound));
+  endtask
+
   task automatic residual_case;
     real offset;
-    real expected;
-    real bound;
     int  checked = 0;
     begin_case;
     for (int point = 0; point < SWEEP_POINTS; point++) begin
       offset = SWEEP_FIRST_MV + point * SWEEP_STEP_MV;
-      if (threshold_mv(offset, -31, 1'b0) > 0.0 || threshold_mv(offset, 31, 1'b0) < 0.0)
+      if (!in_range(offset))
         continue;
       checked++;
-      expected = threshold_mv(offset, sweep_held[point], 1'b0);
-      bound = (sweep_held[point] >= 0 ? model.unit_p_mv : model.unit_n_mv) / 2.0;
-      if (sweep_residual[point] > expected + 1.0e-6 || sweep_residual[point] < expected - 1.0e-6)
-        fail($sformatf("offset %.3f mV: model threshold %.4f mV, equation %.4f mV",
-                       offset, sweep_residual[point], expected));
-      else if (sweep_residual[point] > bound || sweep_residual[point] < -bound)
-        fail($sformatf("offset %.3f mV: residual %.4f mV at code %0d, outside %.2f mV",
-                       offset, sweep_residual[point], sweep_held[point], bound));
+      check_residual(offset, sweep_held[point], sweep_residual[point]);
     end
     if (checked < 500)
       fail($sformatf("only %0d offsets within the trim range", checked));
-    if (half_mismatches != 0)
-      fail($sformatf("model half differs from cal at %0d recorded edges", half_mismatches));
-    end_case("residual within half a unit step, half unit following cal");
+    end_case("residual within half of the larger step next to the held code");
+  endtask
+
+  // offsets 0.05 mV either side of the one that puts the trial threshold of upper at zero, and
+  // one 5 mV beyond it, where the search ends at -32, for the boundary at -31
+  task automatic boundary_case(input string name, input int upper);
+    real offsets [3];
+    int  codes [3];
+    int  runs = upper == -30 ? 3 : 2;
+    offsets[0] = offset_at(upper) - 0.05;
+    codes[0] = upper;
+    offsets[1] = offset_at(upper) + 0.05;
+    codes[1] = upper - 1;
+    offsets[2] = offset_at(upper) + 5.0;
+    codes[2] = -31;
+    begin_case;
+    for (int i = 0; i < runs; i++) begin
+      if (expected_search(offsets[i]) != codes[i])
+        fail($sformatf("offset %.3f mV gives code %0d in the reference, not %0d",
+                       offsets[i], expected_search(offsets[i]), codes[i]));
+      run_search(offsets[i], NEVER, NEVER);
+      check_trace(offsets[i], $sformatf("offset %.3f mV", offsets[i]));
+      if (in_range(offsets[i]))
+        check_residual(offsets[i], code_trace[EDGES], model.threshold_mv);
+    end
+    end_case(name);
   endtask
 
   task automatic flag_case;
@@ -326,9 +404,9 @@ module slicer_cal_bench;
           model.offset_mv = keep ? 5.0 : -5.0;
         @(negedge clk);
       end
-      if (array_value() != (keep ? 16 : -16))
-        fail($sformatf("decisions %b, %0d of 8 high: arrays at %0d, expected %0d",
-                       patterns[p], ones, array_value(), keep ? 16 : -16));
+      if (arrays() !== trial_drive(keep ? 16 : -16))
+        fail($sformatf("decisions %b, %0d of 8 high: arrays at %s, expected %s",
+                       patterns[p], ones, describe(arrays()), describe(trial_drive(keep ? 16 : -16))));
     end
     end_case("top bit is a majority of eight decisions, four of eight rejects");
   endtask
@@ -355,10 +433,10 @@ module slicer_cal_bench;
       if (code_trace[index] != reference_codes[index] || flag_trace[index] !== reference_flags[index])
         fail($sformatf("edge %0d: code %0d flag %b, without force %0d %b", index, code_trace[index],
                        flag_trace[index], reference_codes[index], reference_flags[index]));
-      if (index < CAL_FALL && array_trace[index] != reference_arrays[index])
-        fail($sformatf("edge %0d: arrays at %0d during the search, without force %0d",
-                       index, array_trace[index], reference_arrays[index]));
-      if (array_trace[index] == limited(int'($signed(forced_code))))
+      if (index < CAL_FALL && array_trace[index] !== reference_arrays[index])
+        fail($sformatf("edge %0d: arrays at %s during the search, without force %s",
+                       index, describe(array_trace[index]), describe(reference_arrays[index])));
+      if (array_trace[index] === held_drive(limited(int'($signed(forced_code)))))
         seen++;
     end
     if (force_until > DONE_RISE + 1 && seen == 0)
@@ -392,9 +470,9 @@ module slicer_cal_bench;
                      cal_fall, done_rise));
     else
       for (int index = cal_fall; index <= done_rise; index++)
-        if (array_trace[index] != held || code_trace[index] != held)
-          fail($sformatf("edge %0d: arrays %0d, code pins %0d, held %0d",
-                         index, array_trace[index], code_trace[index], held));
+        if (array_trace[index] !== held_drive(held) || code_trace[index] != held)
+          fail($sformatf("edge %0d: arrays at %s, code pins %0d, held %0d",
+                         index, describe(array_trace[index]), code_trace[index], held));
     end_case("cal falls two clk periods before done, arrays hold the code between");
   endtask
 
@@ -409,7 +487,7 @@ module slicer_cal_bench;
     repeat (reset_after) @(negedge clk);
     if (reset_after == CAL_FALL + 1 && (cal !== 1'b0 || done !== 1'b0))
       fail($sformatf("not between cal and done: cal %b done %b", cal, done));
-    if (reset_after < CAL_FALL && (cal !== 1'b1 || array_value() == 0))
+    if (reset_after < CAL_FALL && (cal !== 1'b1 || arrays() === RESET_DRIVE))
       fail("search not under way");
     #1 rst_n = 1'b0;
     #1 check_reset_state("at reset");
@@ -428,7 +506,7 @@ module slicer_cal_bench;
     int  held;
     begin_case;
     // 0.05 mV above the boundary between codes 4 and 5, so the last trial is decided by the noise
-    offset = -threshold_mv(0.0, 5, 1'b1) + 0.05;
+    offset = offset_at(5) + 0.05;
     noiseless = expected_search(offset);
     model.noise_mv = 0.4;
     model.noise_seed = 17;
@@ -443,16 +521,21 @@ module slicer_cal_bench;
   endtask
 
   initial begin : run
-    model.unit_p_mv    = 1.6;
-    model.unit_n_mv    = 1.6;
-    model.knee_p_units = 80.0;
-    model.knee_n_units = 80.0;
-    model.half_mv      = 0.8;
-    model.noise_mv     = 0.0;
+    // the sides differ, so that a trial on the wrong side moves the held code
+    model.unit_p_mv     = 1.8;
+    model.unit_n_mv     = 1.6;
+    model.knee_p_units  = 50.0;
+    model.knee_n_units  = 80.0;
+    model.half_fraction = 0.5;
+    model.noise_mv      = 0.0;
 
     search_case_sweep();
     residual_case();
     flag_case();
+    boundary_case("boundary between codes -1 and 0", 0);
+    boundary_case("boundary between codes 0 and +1, trial +1 on the p-side half unit alone", 1);
+    boundary_case("boundary between codes +30 and +31", 31);
+    boundary_case("boundary between codes -31 and -30, and beyond -31", -30);
     majority_case();
 
     force_case("force high from reset through the search, force_code 3", 10.0, 6'd3, 0, NEVER);

@@ -16,14 +16,16 @@ module slicer_cal_reset;
   logic       q;
   logic [4:0] en_p;
   logic [4:0] en_n;
+  logic       half_p;
+  logic       half_n;
   logic       cal;
   logic [5:0] code;
   logic       flag;
   logic       done;
 
-  string      names [6] = '{"en_p", "en_n", "cal", "code", "flag", "done"};
-  logic [5:0] unknown [6];
-  realtime    first_seen [6];
+  string      names [8] = '{"en_p", "en_n", "half_p", "half_n", "cal", "code", "flag", "done"};
+  logic [5:0] unknown [8];
+  realtime    first_seen [8];
 
   // q is unknown while reset is low, and comes from the model after release
   assign q = rst_n === 1'b1 ? decision : 1'bx;
@@ -36,6 +38,8 @@ module slicer_cal_reset;
     .force_code   (force_code),
     .en_p         (en_p),
     .en_n         (en_n),
+    .half_p       (half_p),
+    .half_n       (half_n),
     .cal          (cal),
     .code         (code),
     .flag         (flag),
@@ -46,7 +50,8 @@ module slicer_cal_reset;
     .ck       (clk),
     .input_mv (input_mv),
     .cal      (cal),
-    .half     (cal),
+    .half_p   (half_p),
+    .half_n   (half_n),
     .en_p     (en_p),
     .en_n     (en_n),
     .q        (decision)
@@ -70,14 +75,16 @@ module slicer_cal_reset;
   endfunction
 
   task automatic check_outputs;
-    logic [5:0] found [6];
+    logic [5:0] found [8];
     found[0] = unknown_bits({1'b0, en_p}, 5);
     found[1] = unknown_bits({1'b0, en_n}, 5);
-    found[2] = unknown_bits({5'd0, cal}, 1);
-    found[3] = unknown_bits(code, 6);
-    found[4] = unknown_bits({5'd0, flag}, 1);
-    found[5] = unknown_bits({5'd0, done}, 1);
-    for (int output_index = 0; output_index < 6; output_index++) begin
+    found[2] = unknown_bits({5'd0, half_p}, 1);
+    found[3] = unknown_bits({5'd0, half_n}, 1);
+    found[4] = unknown_bits({5'd0, cal}, 1);
+    found[5] = unknown_bits(code, 6);
+    found[6] = unknown_bits({5'd0, flag}, 1);
+    found[7] = unknown_bits({5'd0, done}, 1);
+    for (int output_index = 0; output_index < 8; output_index++) begin
       if (found[output_index] != 6'd0 && unknown[output_index] == 6'd0)
         first_seen[output_index] = $realtime;
       unknown[output_index] |= found[output_index];
@@ -108,7 +115,7 @@ module slicer_cal_reset;
         force_enable = 1'b1;
     end
 
-    for (int output_index = 0; output_index < 6; output_index++) begin
+    for (int output_index = 0; output_index < 8; output_index++) begin
       total += $countones(unknown[output_index]);
       if (unknown[output_index] != 6'd0)
         $display("unknown %s, bits %s, first at %.0f ps", names[output_index],

@@ -13,6 +13,8 @@ module slicer_cal_test;
   logic [5:0] force_code = 6'd0;
   logic [4:0] en_p;
   logic [4:0] en_n;
+  logic       half_p;
+  logic       half_n;
   logic       cal;
   logic [5:0] code;
   logic       flag;
@@ -28,6 +30,7 @@ module slicer_cal_test;
   logic   flag_trace [0:EDGES];
   logic   done_trace [0:EDGES];
   logic   both_trace [0:EDGES];
+  logic   [1:0] half_trace [0:EDGES];
   logic   force_seen [0:EDGES];
 
   integer passed = 0;
@@ -43,6 +46,8 @@ module slicer_cal_test;
     .force_code   (force_code),
     .en_p         (en_p),
     .en_n         (en_n),
+    .half_p       (half_p),
+    .half_n       (half_n),
     .cal          (cal),
     .code         (code),
     .flag         (flag),
@@ -65,27 +70,33 @@ module slicer_cal_test;
     return result - negative;
   endfunction
 
+  // code that the arrays stand for: a positive trial is code - 1 units and the p-side half unit
+  function automatic integer trial_code();
+    return array_code(en_p, en_n) + half_p;
+  endfunction
+
   function automatic integer limited(input integer value);
     return value < -31 ? -31 : value;
   endfunction
 
-  // largest code that still leaves the threshold below zero
+  // largest code whose trial, half a step below it, still leaves the threshold below zero
   function automatic integer expected_code(input real offset);
     integer candidate;
     integer result;
     result = -32;
     for (candidate = -32; candidate <= 31; candidate = candidate + 1)
-      if (offset + candidate * STEP_MV < 0.0)
+      if (offset + (candidate - 0.5) * STEP_MV < 0.0)
         result = candidate;
     return limited(result);
   endfunction
 
-  // behavioural slicer with tied inputs: the trim raises the threshold by one step per code
-  // it decides at each clk edge with the arrays as they were before it, and a threshold of
-  // exactly zero alternates, so any vote counted with another code tips the majority
+  // behavioural slicer with tied inputs: the trim raises the threshold by one step per unit and
+  // half a step per half unit, it decides at each clk edge with the arrays as they were before
+  // it, and a threshold of exactly zero alternates, so any vote counted with another code tips
+  // the majority
   always @(posedge clk) begin : slicer
     real threshold;
-    threshold = offset_mv + array_code(en_p, en_n) * STEP_MV;
+    threshold = offset_mv + (array_code(en_p, en_n) + 0.5 * half_p - 0.5 * half_n) * STEP_MV;
     if (threshold == 0.0)
       tie = ~tie;
     q <= threshold < 0.0 || (threshold == 0.0 && tie);
@@ -114,19 +125,21 @@ module slicer_cal_test;
   endtask
 
   task automatic record(input integer index);
-    array_trace[index] = array_code(en_p, en_n);
+    array_trace[index] = trial_code();
     code_trace[index]  = signed_value(code);
     cal_trace[index]   = cal;
     flag_trace[index]  = flag;
     done_trace[index]  = done;
-    both_trace[index]  = en_p != 5'd0 && en_n != 5'd0;
+    both_trace[index]  = en_p != 5'd0 && en_n != 5'd0 || half_p && en_n != 5'd0 || half_n && en_p != 5'd0;
+    half_trace[index]  = {half_p, half_n};
   endtask
 
   task automatic check_reset_state(input string when);
-    check((^{en_p, en_n, cal, code, flag, done}) !== 1'bx, {when, ": outputs unknown"});
+    check((^{en_p, en_n, half_p, half_n, cal, code, flag, done}) !== 1'bx, {when, ": outputs unknown"});
     check(cal === 1'b1, {when, ": cal low"});
     check(code === 6'd0 && flag === 1'b0 && done === 1'b0, {when, ": code, flag or done not cleared"});
     check(en_p === 5'd0 && en_n === 5'd0, {when, ": arrays not at code 0"});
+    check(half_p === 1'b0 && half_n === 1'b1, {when, ": half units not at trial code 0"});
   endtask
 
   // reset, then release between clk edges
@@ -169,10 +182,12 @@ module slicer_cal_test;
       check(done_trace[index] === (index >= DONE_RISE), {at, ": done"});
       check(!both_trace[index], {at, ": both arrays driven"});
       if (index < CAL_FALL) begin
+        check(half_trace[index] === (array_trace[index] > 0 ? 2'b10 : 2'b01), {at, ": half units of the trial"});
         check(code_trace[index] == 0 && flag_trace[index] === 1'b0, {at, ": code pins before the end"});
         if (compare_reference)
           check(array_trace[index] == reference[index], {at, ": arrays left the trial code"});
       end else begin
+        check(half_trace[index] === 2'b00, {at, ": half units after the search"});
         check(code_trace[index] == expected, {at, ": held code"});
         check(flag_trace[index] === (expected == 31 || expected == -31), {at, ": flag"});
         // force acts from the first clk edge after done
@@ -221,6 +236,7 @@ module slicer_cal_test;
     @(negedge clk);
     $sformat(at, "force_code %0d", forced);
     check(array_code(en_p, en_n) == limited(forced), {at, ": arrays"});
+    check(half_p === 1'b0 && half_n === 1'b0, {at, ": half units"});
     check(signed_value(code) == expected, {at, ": code pins"});
     check(!(en_p != 5'd0 && en_n != 5'd0), {at, ": both arrays driven"});
   endtask
@@ -243,6 +259,9 @@ module slicer_cal_test;
 
     // searches
     search_case(0.0);
+    search_case(0.75);
+    search_case(-0.75);
+    search_case(-0.8);
     search_case(10.0);
     search_case(-10.0);
     search_case(-4.5);
@@ -256,6 +275,9 @@ module slicer_cal_test;
     search_case(45.0);
     search_case(46.5);
     search_case(60.0);
+    search_case(45.75);
+    search_case(-45.75);
+    search_case(-45.8);
 
     begin_case;
     sweep_errors = 0;
@@ -311,7 +333,7 @@ module slicer_cal_test;
     #1 check_reset_state("reset after done");
     start(-10.0, 1'b0);
     repeat (33) @(negedge clk);
-    check(cal === 1'b1 && array_code(en_p, en_n) != 0, "search not under way");
+    check(cal === 1'b1 && trial_code() != 0, "search not under way");
     #2 rst_n = 1'b0;
     #1 check_reset_state("reset in mid-search");
     search(10.0, NEVER, NEVER);

@@ -20,7 +20,7 @@ vdd = 1.08
 """
 
 
-def sample_log(offset, unit_p, unit_n=1.5):
+def sample_log(offset, unit_p, unit_n=1.5, half_fraction=0.5):
     return "\n".join([
         "parameters measured on slicer_core extracted by Magic",
         "code_difference = 0",
@@ -29,7 +29,8 @@ def sample_log(offset, unit_p, unit_n=1.5):
         f"unit_n_mv = {unit_n}",
         "knee_p_units = 80",
         "knee_n_units = 60",
-        "half_mv = 1.2",
+        "half_mv = 0.8",
+        f"half_fraction = {half_fraction}",
         "noise_mv = 0.4",
         "delay_5mv_ps = 260",
         "regeneration_ps = 22",
@@ -68,6 +69,17 @@ class ModelParametersTest(unittest.TestCase):
         self.assertAlmostEqual(values["offset_sigma_mv"], 20.0)
         self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.042) / 800, places=6)
 
+    def test_half_fraction_is_the_mean(self):
+        self.write("tt_sample_1", sample_log(1.0, 1.6, half_fraction=0.6))
+        self.write("tt_sample_2", sample_log(1.0, 1.6, half_fraction=0.3))
+        self.write("ss_cold_sample_1", sample_log(1.0, 1.6, half_fraction=0.7))
+        result, output = self.run_tool()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = output.read_text()
+        self.assertIn("tt,half_fraction,0.45\n", text)
+        self.assertIn("ss_cold,half_fraction,0.7\n", text)
+        self.assertNotIn("half_mv", text)
+
     def test_pair_sigma_is_the_floor(self):
         self.write("tt_sample_1", sample_log(0.5, 1.6))
         self.write("tt_sample_2", sample_log(-0.5, 1.6))
@@ -84,10 +96,10 @@ class ModelParametersTest(unittest.TestCase):
         self.assertIn("ss_cold,unit_p_mv,1.2", text)
 
     def test_missing_figure_fails(self):
-        self.write("tt_sample_1", sample_log(1.0, 1.6).replace("half_mv = 1.2\n", ""))
+        self.write("tt_sample_1", sample_log(1.0, 1.6).replace("half_fraction = 0.5\n", ""))
         result, _ = self.run_tool()
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("half_mv", result.stderr)
+        self.assertIn("half_fraction", result.stderr)
 
     def test_garbled_figure_fails(self):
         self.write("tt_sample_1", sample_log(1.0, 1.6).replace("noise_mv = 0.4", "noise_mv = nan"))

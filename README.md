@@ -311,9 +311,10 @@ around the model (row logic_bench). Each case prints its own line:
 
 | Case | What is checked |
 |---|---|
-| search sweep | 924 offsets from -60 mV to +60 mV: trial codes, held code, flag and the order of cal and done at every clk edge against the model's threshold equation |
-| residual | the threshold at the held code within half a unit step, and the half unit high exactly while cal is high |
+| search sweep | 924 offsets from -60 mV to +60 mV: trial codes, half units, held code, flag and the order of cal and done at every clk edge against the model's threshold equation |
+| residual | the threshold at the held code within half of the larger step next to it |
 | flag | set at -31 and +31 only, and beyond the range at both ends |
+| boundaries | 0.05 mV either side of the boundaries between codes -1 and 0, 0 and +1, +30 and +31, and -31 and -30, and beyond -31 |
 | majority | 14 decision patterns of the top bit: five of eight keep it, four of eight reject it |
 | force | high from reset, raised in mid-search, raised after done and lowered, force_code -32 limited to -31 |
 | cal and done | cal falls two clk periods before done rises, with the arrays unchanged between |
@@ -325,9 +326,19 @@ register starts unknown, and every output bit is checked for x or z during reset
 for 100 clock cycles after it. The planted logic fault (`tests/faults/logic_majority_four.patch`,
 a majority of four decisions) fails the majority case of the logic bench.
 
+While cal is high, the arrays take the trial code c with the half unit of the side that
+it trims. A positive trial sets en_p to c - 1 and half_p, and any other trial sets en_n
+to the magnitude of c and half_n, so the search keeps the largest code whose threshold at
+c - 1/2 lies below zero. From the edge at which cal falls, the arrays take the held code
+with both half units off. A half unit is compressed with the units of its own array, so
+with a half unit of half a local step the threshold at the held code lies within half a
+local step of zero at every code (residual case of the logic bench, on the model).
+
 The logic advances on every second clk edge with a clock enable. It counts the votes of
 a bit on every clk edge and prepares both outcomes of each bit ahead of the last
 decision, so that the last decision reaches the array registers through two gate levels.
+The lowest set bit of a trial is the one below the bit being decided, so c - 1 is formed
+by inverting every bit below the decided one, without a carry.
 
 ## Flow
 
