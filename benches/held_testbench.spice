@@ -1,6 +1,6 @@
 * whole slicer from power-on, wired as the slicer subcircuit, with a bench-side selector on
-* the array enables and cal: held=0 passes the logic's outputs, held=1 sets the code from
-* the sources ep0..ep4 and en0..en4 with cal low, so later transients start at the held
+* the array enables, the half units and cal: held=0 passes the logic's outputs, held=1 sets
+* the code from the sources ep0..ep4 and en0..en4 with cal and the half units low, so later transients start at the held
 * code without a second search
 * the control sets the selector, the code and vd with alter (hold.control, code_bits.control),
 * which needs no reset and so no second reading of the netlist
@@ -34,12 +34,14 @@ vforce_code4 force_code4 0 0
 vforce_code5 force_code5 0 0
 
 xlogic vdd 0 clk rst_n q force force_code0 force_code1 force_code2 force_code3 force_code4 force_code5
-+ logic_p0 logic_p1 logic_p2 logic_p3 logic_p4 logic_n0 logic_n1 logic_n2 logic_n3 logic_n4 logic_cal
++ logic_p0 logic_p1 logic_p2 logic_p3 logic_p4 logic_n0 logic_n1 logic_n2 logic_n3 logic_n4 logic_half_p logic_half_n logic_cal
 + code0 code1 code2 code3 code4 code5 flag done slicer_cal_logic
 
 * selector, and the code from sources as the supply times a gain of 0 or 1
 vheld held_select 0 dc {held}
 bcal cal 0 v = v(held_select) > 0.5 ? 0 : v(logic_cal)
+bhalf_p half_p 0 v = v(held_select) > 0.5 ? 0 : v(logic_half_p)
+bhalf_n half_n 0 v = v(held_select) > 0.5 ? 0 : v(logic_half_n)
 bp0 en_p0 0 v = v(held_select) > 0.5 ? v(code_p0) : v(logic_p0)
 bp1 en_p1 0 v = v(held_select) > 0.5 ? v(code_p1) : v(logic_p1)
 bp2 en_p2 0 v = v(held_select) > 0.5 ? v(code_p2) : v(logic_p2)
@@ -61,5 +63,5 @@ en2 code_n2 0 vdd 0 {n2}
 en3 code_n3 0 vdd 0 {n3}
 en4 code_n4 0 vdd 0 {n4}
 
-xcore vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xcore vdd 0 inp inn vcm clk cal half_p half_n en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1

@@ -29,14 +29,14 @@ xtie_p vdd 0 inp inp vcm_p cal xp spare_p cm_tie
 xtie_n vdd 0 inn inn vcm_n cal spare_n xn cm_tie
 xclock vdd 0 clk ck ckb ckd clock_buffer
 xfirst vdd 0 xp xn ck di_p di_n first_stage
-xtrim_p vdd 0 ckd di_p en_p0 en_p1 en_p2 en_p3 en_p4 0 trim_array
-xtrim_n vdd 0 ckd di_n en_n0 en_n1 en_n2 en_n3 en_n4 cal trim_array
+xtrim_p vdd 0 ckd di_p en_p0 en_p1 en_p2 en_p3 en_p4 half_p trim_array
+xtrim_n vdd 0 ckd di_n en_n0 en_n1 en_n2 en_n3 en_n4 half_n trim_array
 xsecond vdd 0 ckb di_p di_n out_p out_n second_stage
 xlatch vdd 0 out_p out_n q qb sr_latch
 xload q_load q vdd 0 sg13g2_buf_1
 
 xlogic vdd 0 clk rst_n q force force force force force force force
-+ en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 cal code0 code1 code2 code3 code4 code5 flag done slicer_cal_logic
++ en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 half_p half_n cal code0 code1 code2 code3 code4 code5 flag done slicer_cal_logic
 
 .control
 .include logic_tolerance.control
