@@ -16,8 +16,8 @@ let at_high_end = 0
 let bracket_low = 0
 let bracket_high = 0
 let base = 0
-let half_p = 0
-let half_n = 0
+let use_half_p = 0
+let use_half_n = 0
 let index = 0
 let count = 26
 
@@ -35,10 +35,10 @@ let found = vector(26)
 while index lt count
   let code = codes[index]
 .include code_bits.control
-  let half_p = halves[index] gt 0
-  let half_n = halves[index] lt 0
-  alter ehalfp gain = $&half_p
-  alter ehalfn gain = $&half_n
+  let use_half_p = halves[index] gt 0
+  let use_half_n = halves[index] lt 0
+  alter ehalfp gain = $&use_half_p
+  alter ehalfn gain = $&use_half_n
   let base = 0
   if bases[index] ge 0
     let base = found[bases[index]]
