@@ -22,11 +22,15 @@ LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 WIRE = 0.29
 RAIL = 0.6
 
-# di pins of first_stage and trim_array sit at this height, so the arrays abut the first stage
+# di pins of first_stage sit at this height, and the arrays are placed to meet them
 DI_HEIGHT = 6.85
 
 # units per trim bit
 UNITS = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16}
+
+# trim tile pitch and the lower edge of a tile below the di strap
+TILE = 1.67
+TILE_EDGE = -2.9
 
 
 def load_kit():
@@ -88,6 +92,13 @@ def via(cell, x, y, width=WIRE, height=WIRE):
     cut(cell, VIA1, x, y)
     for layer in (METAL1, METAL2):
         box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def drop(cell, x, y):
+    """Via1 from a vertical 0.16 um Metal1 lane onto a horizontal 0.2 um Metal2 track."""
+    cut(cell, VIA1, x, y)
+    box(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(cell, METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
 def poly_contact(cell, x, y, reach=None, pad=(0.3, 0.31)):
@@ -176,12 +187,12 @@ def finish(cell, pins):
 def draw_first_stage(layout):
     cell = layout.create_cell("first_stage")
     pattern = "ABBABAAB"
-    pair = device(layout, "nmos", w=f"{3 * len(pattern)}u", l="0.2u", ng=2 * len(pattern))
-    dummy = device(layout, "nmos", w="1.5u", l="0.2u", ng=1)
+    pair = device(layout, "nmos", w=f"{1.5 * len(pattern)}u", l="0.4u", ng=2 * len(pattern))
+    dummy = device(layout, "nmos", w="0.75u", l="0.4u", ng=1)
     tail = device(layout, "nmos", w="1.5u", l="0.13u", ng=2)
     precharge = device(layout, "pmos", w="1u", l="0.13u", ng=2)
 
-    width, height = 12.92, 8.92
+    width, height = 16.52, 8.92
     mid = width / 2
     y_row, y_tail, y_precharge = 3.91, 2.5, 7.1
     y_pin = DI_HEIGHT
@@ -207,10 +218,10 @@ def draw_first_stage(layout):
     box(cell, METAL1, metal[0][0], y_row - 0.48, metal[-1][1], y_row - 0.18)
     for k, (a, b) in enumerate(gates):
         if pattern[k // 2] == "A":
-            box(cell, GATPOLY, a, y_row + 1.6, b, y_row + 2.3)
+            box(cell, GATPOLY, a, y_row + 0.85, b, y_row + 2.3)
             poly_contact(cell, (a + b) / 2, y_row + 2.335)
         else:
-            box(cell, GATPOLY, a, y_row + 1.6, b, y_row + 2.8)
+            box(cell, GATPOLY, a, y_row + 0.85, b, y_row + 2.8)
             poly_contact(cell, (a + b) / 2, y_row + 2.825)
     xp_gates = [(a + b) / 2 for k, (a, b) in enumerate(gates) if pattern[k // 2] == "A"]
     xn_gates = [(a + b) / 2 for k, (a, b) in enumerate(gates) if pattern[k // 2] == "B"]
@@ -232,6 +243,9 @@ def draw_first_stage(layout):
         same = di_p if first in di_p else di_n
         for k in {first, last} | {k for k in same if first < k < last}:
             via(cell, centres[k], y, width=0.21)
+            # a drain on the upper bus runs on above its short finger
+            if y > high - 0.1:
+                box(cell, METAL1, centres[k] - 0.08, y_row + 0.5, centres[k] + 0.08, y)
 
     # dummies, every terminal on vss
     for x0 in (x_row - 0.21 - dummy.dbbox().width(), x_row + pair.dbbox().width() + 0.21):
@@ -285,194 +299,84 @@ def draw_first_stage(layout):
         pins[name] = [(METAL2, box(cell, METAL2, outer, y_pin - 0.2, outer + inward * 0.4, y_pin + 0.2))]
 
     # gate pins
-    for name, x, y in (("xp", 4.0, y_row + 2.335), ("xn", width - 4.0, y_row + 2.825)):
+    for name, x, y in (("xp", mid - 2.46, y_row + 2.335), ("xn", mid + 2.46, y_row + 2.825)):
         via(cell, x, y, width=0.21)
         pins[name] = [(METAL2, box(cell, METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2))]
     return cell, pins
 
 
-def draw_driver(cell, layout, x, x_line, y_pmos, y_rail, finger, bit):
-    """nand of en and ckd for one bit with its pmos at x, output bus reaching x_line"""
-    double = bit == 4
-    count = 8 if double else 4
-    pmos = device(layout, "pmos", w=f"{count * finger:.2f}u", l="0.13u", ng=count)
-    nmos = device(layout, "nmos", w=f"{count // 2 * finger:.2f}u", l="0.13u", ng=count // 2)
-    tall = max(finger, 0.3)
-    y_nmos = y_pmos - 1.3 - tall
-    place(cell, pmos, x, y_pmos)
-    place(cell, nmos, x, y_nmos)
-    p_columns, p_gates = columns(pmos, x, y_pmos)
-    n_columns, n_gates = columns(nmos, x, y_nmos)
-    p_centres = [(a + b) / 2 for a, b in p_columns]
-    gate_centres = [(a + b) / 2 for a, b in p_gates]
-    y_clock, y_enable = y_pmos - 0.43, y_pmos - 0.96
+def draw_trim_tile(layout, variant):
+    """unit and its own nand below the di strap at y = 0, the unit's diffusion from x = 0; the half
+    tile's second finger has its drain on vdd, and the pedestal tile is driven by an inverter of ckd"""
+    cell = layout.create_cell("trim_tile" if variant == "unit" else f"trim_tile_{variant}")
 
-    # gates run straight from nmos to pmos
-    for a, b in p_gates[:len(n_gates)]:
-        box(cell, GATPOLY, a, y_nmos + tall, b, y_pmos)
-    if double:
-        clock, out, stack = [0, 3, 4, 5, 6, 7], [1, 3, 5, 7], [1, 3]
-        box(cell, GATPOLY, p_gates[3][0], y_clock - 0.15, p_gates[7][1], y_clock + 0.15)
-        for k in (0, 4, 5, 6):
-            poly_contact(cell, p_centres[k] if k else gate_centres[0], y_clock)
-        box(cell, GATPOLY, p_gates[1][0], y_enable - 0.15, p_gates[2][1], y_enable + 0.15)
-        poly_contact(cell, p_centres[2], y_enable)
-        x_enable = p_centres[2] - 0.45
-        box(cell, METAL1, x_enable - 0.105, y_enable - 0.155, p_centres[2], y_enable + 0.155)
-        x_output, n_output = p_centres[2], 2
-        a, b = n_columns[1][0], n_columns[3][1]
-        box(cell, METAL1, a, y_nmos - 0.34, b, y_nmos - 0.18)
-        for k in stack:
-            box(cell, METAL1, n_columns[k][0], y_nmos - 0.34, n_columns[k][1], y_nmos + 0.05)
-        vss = [0, 4]
+    # unit, drain up to the strap
+    place(cell, device(layout, "pmos", w="0.3u", l="0.14u", ng=2), 0, -0.66)
+    x_di = 0.15 if variant == "half" else 0.73
+    box(cell, METAL1, x_di - 0.08, -0.64, x_di + 0.08, 0)
+
+    # gate net: the fingers joined under the unit, straight down to the drains of the nand
+    box(cell, GATPOLY, 0.37, -1.115, 1.09, -0.76)
+    box(cell, CONT, 0.65, -1.045, 0.81, -0.885)
+    box(cell, METAL1, 0.64, -2.62, 0.81, -0.835)
+
+    # vdd lanes on both sides of the gate net, joined by the vdd rail
+    box(cell, METAL1, 0.07, -1.395 if variant == "pedestal" else -1.7, 0.23, -1.105 if variant == "half" else -0.38)
+    box(cell, METAL1, 1.21, -1.7, 1.39, -0.38)
+    for x in (0.15, 1.3):
+        cut(cell, VIA1, x, -1.25)
+        box(cell, METAL1, x - 0.105, -1.395, x + 0.105, -1.105)
+    box(cell, METAL2, 0, -1.35, TILE, -1.15)
+    if variant == "half":
+        # the middle column is the source of the finger on di and the drain of the one on vdd
+        cut(cell, VIA1, 0.73, -0.5)
+        box(cell, METAL1, 0.57, -0.645, 0.89, -0.355)
+        box(cell, METAL2, 0.63, -1.3, 0.83, -0.355)
+
+    # nand: keeper and clocked pmos about one drain, clocked nmos into the foot
+    if variant == "pedestal":
+        place(cell, device(layout, "pmos", w="0.15u", l="0.13u", ng=1), 0.57, -1.72)
     else:
-        clock, out = [1, 2, 3], [1, 3]
-        box(cell, GATPOLY, p_gates[1][0], y_clock - 0.15, p_gates[3][1], y_clock + 0.15)
-        for k in (2, 3):
-            poly_contact(cell, p_centres[k], y_clock)
-        poly_contact(cell, gate_centres[0], y_enable)
-        x_enable = gate_centres[0] + 0.35
-        box(cell, METAL1, gate_centres[0], y_enable - 0.155, x_enable + 0.105, y_enable + 0.155)
-        x_output, n_output = p_centres[0], 0
-        vss = [2]
-        box(cell, METAL1, n_columns[1][0], y_nmos - 0.3, n_columns[1][1], y_nmos + tall)
+        place(cell, device(layout, "pmos", w="0.3u", l="0.13u", ng=2), 0, -1.72)
+    place(cell, device(layout, "nmos", w="0.15u", l="0.13u", ng=1), 0.57, -2.64)
+    box(cell, PSD, -0.18, -1.2, 1.64, -0.88)
+    box(cell, PSD, -0.18, -0.2, 1.64, 0)
 
-    for k in clock:
-        box(cell, GATPOLY, p_gates[k][0], y_clock, p_gates[k][1], y_pmos)
+    # ckd through both clocked gates, contacted between the devices
+    box(cell, GATPOLY, 0.94, -2.24, 1.07, -1.82)
+    box(cell, GATPOLY, 0.94, -2.18, 1.46, -1.88)
+    box(cell, CONT, 1.23, -2.11, 1.39, -1.95)
+    box(cell, METAL1, 1.09, -2.135, 1.53, -1.925)
+    cut(cell, VIA1, 1.31, -2.03)
+    box(cell, METAL2, 0, -2.13, TILE, -1.93)
 
-    # enable to the bottom edge
-    via(cell, x_enable, y_enable, width=0.21)
-    box(cell, METAL2, x_enable - 0.1, 0, x_enable + 0.1, y_enable)
-
-    # output: pmos drains, nmos drain, bus
-    for k in out:
-        box(cell, METAL1, p_centres[k] - 0.15, y_pmos, p_centres[k] + 0.15, y_pmos + 0.31)
-        via(cell, p_centres[k], y_pmos + 0.15, height=0.21)
-    n_centre = (n_columns[n_output][0] + n_columns[n_output][1]) / 2
-    y_drain = y_nmos + tall / 2
-    box(cell, METAL1, n_centre - 0.15, y_drain - 0.155, n_centre + 0.15, y_drain + 0.155)
-    via(cell, n_centre, y_drain, width=0.21)
-    box(cell, METAL2, x_output - 0.1, y_drain, x_output + 0.1, y_pmos + 0.255)
-
-    # supplies
-    for k in range(0, count + 1, 2):
-        box(cell, METAL1, p_columns[k][0], y_pmos + tall - 0.05, p_columns[k][1], y_rail + 0.06)
-    for k in vss:
-        box(cell, METAL1, n_columns[k][0], 0.3, n_columns[k][1], y_nmos + 0.05)
-    bus = (min(p_centres[out[0]], x_output, x_line) - 0.1, max(p_centres[out[-1]], x_line) + 0.1)
-    box(cell, METAL2, bus[0], y_pmos + 0.045, bus[1], y_pmos + 0.255)
-    right = x + count * (p_columns[1][0] - p_columns[0][0]) + 0.3
-    box(cell, PSD, x - 0.3, y_pmos - 0.3, right + 0.3, y_pmos + tall + 0.3)
-    return bus, x_enable, right
+    # enable and foot lanes down to the tile's lower edge
+    if variant != "pedestal":
+        box(cell, GATPOLY, 0.37, -2.18, 0.5, -1.82)
+        box(cell, GATPOLY, 0.05, -2.18, 0.5, -1.88)
+        box(cell, CONT, 0.12, -2.11, 0.28, -1.95)
+        box(cell, METAL1, 0.12, TILE_EDGE, 0.28, -1.9)
+    box(cell, METAL1, 1.21, TILE_EDGE, 1.37, -2.36)
+    return cell
 
 
-def draw_unit_driver(cell, layout, x, y_pmos, y_rail, finger, side):
-    """nand of en and ckd for a single unit with its pmos at x, output towards side (1 right, -1 left)"""
-    pmos = device(layout, "pmos", w=f"{4 * finger:.2f}u", l="0.13u", ng=4)
-    nmos = device(layout, "nmos", w=f"{2 * finger:.2f}u", l="0.13u", ng=2)
-    tall = max(finger, 0.3)
-    # no clock bus runs between the devices here, so the nmos sits at the well spacing
-    y_nmos = y_pmos - 0.65 - tall
-    place(cell, pmos, x, y_pmos)
-    p_columns, p_gates = columns(pmos, x, y_pmos)
-    pitch = p_columns[1][0] - p_columns[0][0]
-    place(cell, nmos, x + pitch, y_nmos)
-    n_columns, _ = columns(nmos, x + pitch, y_nmos)
-    p_centres = [(a + b) / 2 for a, b in p_columns]
-    gate_centres = [(a + b) / 2 for a, b in p_gates]
-    y_clock, y_enable = y_pmos - 0.43, y_nmos - 0.75
-
-    def column(k):
-        return p_centres[k if side > 0 else 4 - k]
-
-    def gate(k):
-        return gate_centres[k if side > 0 else 3 - k]
-
-    def n_column(k):
-        return n_columns[k if side > 0 else 2 - k]
-
-    # enable and clock gates run on from the nmos; the clock gates join over the pmos
-    for k in (1, 2):
-        box(cell, GATPOLY, gate(k) - 0.065, y_nmos + tall, gate(k) + 0.065, y_pmos)
-    y_top = y_pmos + pmos.dbbox_per_layer(layout.layer(*GATPOLY)).top
-    y_bar = y_top + 0.205
-    for k in (0, 2, 3):
-        box(cell, GATPOLY, gate(k) - 0.065, y_top - 0.01, gate(k) + 0.065, y_bar + 0.15)
-    box(cell, GATPOLY, min(gate(0), gate(3)) - 0.065, y_bar, max(gate(0), gate(3)) + 0.065, y_bar + 0.15)
-
-    # clock contact beside gate 0, at the end of the clock bus
-    x_clock = column(1) - side * 0.5
-    box(cell, GATPOLY, gate(0) - 0.065, y_clock, gate(0) + 0.065, y_pmos)
-    poly_contact(cell, x_clock, y_clock)
-    box(cell, GATPOLY, min(x_clock, gate(0)), y_clock - 0.15, max(x_clock, gate(0)), y_clock + 0.15)
-
-    # enable contacted under the nmos and taken down in Metal2
-    x_enable = gate(1)
-    box(cell, GATPOLY, x_enable - 0.065, y_enable, x_enable + 0.065, y_nmos)
-    poly_contact(cell, x_enable, y_enable)
-    via(cell, x_enable, y_enable, width=0.21)
-    box(cell, METAL2, x_enable - 0.1, 0, x_enable + 0.1, y_enable)
-
-    # output: the nmos sits one pitch in, so its drain runs straight up into the inner pmos drain
-    # and joins the outer one under the pmos in Metal1, clear of the clock bus
-    x_inner, x_outer = column(1), column(3)
-    y_join = y_pmos - 0.32
-    box(cell, METAL1, x_inner - 0.08, y_nmos + 0.02, x_inner + 0.08, y_pmos + 0.02)
-    box(cell, METAL1, min(x_inner, x_outer) - 0.08, y_join, max(x_inner, x_outer) + 0.08, y_join + 0.16)
-    box(cell, METAL1, x_outer - 0.105, y_join, x_outer + 0.105, y_pmos + 0.02)
-    via(cell, x_outer, y_pmos + 0.15, width=0.21)
-
-    # stack node and ground down, supplies up
-    a, b = n_column(1)
-    box(cell, METAL1, a, y_nmos - 0.3, b, y_nmos + 0.28)
-    a, b = n_column(2)
-    box(cell, METAL1, a, 0.3, b, y_nmos + 0.05)
-    for k in (0, 2, 4):
-        box(cell, METAL1, p_columns[k][0], y_pmos + tall - 0.05, p_columns[k][1], y_rail + 0.06)
-    right = x + 4 * pitch + 0.3
-    box(cell, PSD, x - 0.3, y_pmos - 0.3, right + 0.3, y_pmos + tall + 0.3)
-    return x_outer, x_enable, x_clock
-
-
-def draw_pedestal_driver(cell, layout, x_pad, y_pad, top_rail, x_clock):
-    """inverter of ckd over the outer end of the upper row, driving the pedestal unit's gate at x_pad;
-    ckd and vss come up Metal4 risers at the outer edge from the ckd pin and the vss rail"""
-    y_p, y_n = 9.4, 10.85
-    pmos = Mos(cell, "pmos", 0.45, 1, x_pad - 0.31, y_p)
-    nmos = Mos(cell, "nmos", 0.15, 1, x_pad - 0.31, y_n)
-    # the nmos contact columns sit 0.03 um further out than the pmos ones; the drain strap covers both
-    x_gate, x_source, x_drain = pmos.gates[0], pmos.columns[0], nmos.columns[1]
-    box(cell, NWELL, 0, 8.9, x_pad + 0.9, pmos.top + 0.35)
-    box(cell, PSD, x_source - 0.4, y_p - 0.3, x_drain + 0.4, pmos.top + 0.3)
-    # one gate through both devices, contacted between them on the left
-    box(cell, GATPOLY, x_gate - 0.065, pmos.top, x_gate + 0.065, y_n)
-    y_in = (pmos.top + y_n) / 2
-    x_ckd, x_vss = 0.95, 0.35
-    box(cell, GATPOLY, x_ckd, y_in - 0.15, x_gate + 0.065, y_in + 0.15)
-    poly_contact(cell, x_ckd, y_in)
-    # output: both drains to the pad in Metal2
-    box(cell, METAL1, x_drain - 0.145, y_p, x_drain + 0.145, pmos.top)
-    box(cell, METAL1, x_drain - 0.145, y_n - 0.07, x_drain + 0.145, y_n + 0.24)
-    via(cell, x_drain, y_p + 0.225, width=0.21)
-    via(cell, x_drain, y_n + 0.075, width=0.21)
-    box(cell, METAL2, x_drain - 0.1, y_pad, x_drain + 0.1, y_n + 0.075)
-    box(cell, METAL2, min(x_pad, x_drain) - 0.1, y_pad - 0.1, max(x_pad, x_drain) + 0.1, y_pad + 0.1)
-    # pmos source down to the vdd rail, nmos source out to the vss riser
-    box(cell, METAL1, x_source - 0.08, top_rail[1] - 0.05, x_source + 0.08, pmos.top)
-    y_vss = y_n + 0.55
-    box(cell, METAL1, nmos.columns[0] - 0.08, y_n, nmos.columns[0] + 0.08, y_vss + 0.145)
-    hwire(cell, METAL1, x_vss, nmos.columns[0], y_vss)
-    for x, y_low, y_high in ((x_vss, 0.3, y_vss), (x_ckd, 1.0, y_in)):
-        vwire(cell, METAL4, x, y_low, y_high)
-        for y in (y_low, y_high):
-            cut(cell, VIA3, x, y)
-            box(cell, METAL3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-    # vias down to Metal1 at the vss rail, the vss line and the ckd contact; ckd along Metal3 from its pin
-    for x, y in ((x_vss, 0.3), (x_vss, y_vss), (x_ckd, y_in)):
-        cut(cell, VIA2, x, y)
-        via(cell, x, y)
-        box(cell, METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    hwire(cell, METAL3, x_ckd, x_clock, 1.0)
+def draw_foot(cell, layout, x, y_top, width, fingers, x_gate, x_drain, y_rail):
+    """nmos of one bit from its foot to vss, gates joined above it and contacted at x_gate, drains out to x_drain"""
+    nmos = device(layout, "nmos", w=f"{width:g}u", l="0.13u", ng=fingers)
+    tall = max(width / fingers, 0.3)
+    place(cell, nmos, x, y_top - tall)
+    metal, gates = columns(nmos, x, y_top - tall)
+    box(cell, GATPOLY, min(x_gate - 0.15, gates[0][0]), y_top + 0.07, gates[-1][1], y_top + 0.37)
+    box(cell, CONT, x_gate - 0.08, y_top + 0.14, x_gate + 0.08, y_top + 0.3)
+    box(cell, METAL1, x_gate - 0.105, y_top + 0.075, x_gate + 0.105, y_top + 0.365)
+    for a, b in metal[0::2]:
+        box(cell, METAL1, a, y_rail, b, y_top - tall + 0.02)
+    drains = metal[1::2]
+    if x_drain > drains[-1][1]:
+        for a, b in drains:
+            box(cell, METAL1, a, y_top, b, y_top + 0.77)
+        box(cell, METAL1, drains[0][0], y_top + 0.57, x_drain + 0.08, y_top + 0.77)
+    return y_top + 0.22
 
 
 def units_row(upper):
@@ -491,159 +395,133 @@ def units_row(upper):
 
 def draw_trim_array(layout):
     cell = layout.create_cell("trim_array")
-    width = 22.2
-    finger = {"h": 0.19, 0: 0.15, 1: 0.3, 2: 0.48, 3: 0.72, 4: 0.48}
-    enable = {"h": 1.185, 4: 4.1, 2: 8.915, 1: 11.655, 3: 14.395, 0: 18.885}
+    tiles = {variant: draw_trim_tile(layout, variant) for variant in ("unit", "half", "pedestal")}
+    rows = {False: units_row(False), True: units_row(True)}
     names = {"h": "half", 0: "en0", 1: "en1", 2: "en2", 3: "en3", 4: "en4"}
-    x_centre, x_clock = 11.09, 16.22
-    y_pmos = 3.66
-    # the di strap runs between the unit rows, below the di pin to leave room for three gate tracks on top;
-    # the gap keeps the source columns 0.26 um from the strap and the gate pads 0.23 um from the drain columns
-    y_strap, gap = DI_HEIGHT - 0.36, 0.72
-    y_low, y_up = y_strap - gap / 2 - 0.3, y_strap + gap / 2
-    y_pad_low, y_pad_up = y_low - 0.315, y_up + 0.615
-    mid_rail, top_rail = (y_pad_low - 0.465, y_pad_low - 0.285), (8.06, 8.66)
     pins = {}
 
-    # rails, ties, well
-    box(cell, METAL1, 0, 0, width, 0.6)
-    box(cell, METAL1, 0.1, mid_rail[0], width - 0.3, mid_rail[1])
-    box(cell, METAL1, 0, top_rail[0], width, top_rail[1])
-    box(cell, METAL1, 0.1, mid_rail[0], 0.3, top_rail[1])
-    place(cell, device(layout, "ptap1", w=f"{width - 1:.2f}u", l="0.3u"), 0.5, 0.15)
-    place(cell, device(layout, "ntap1", w="15.6u", l="0.52u"), 3.0, 8.16)
-    box(cell, NWELL, 0, y_pmos - 0.31, width, 8.92)
-    pins["vss"] = [(METAL1, kdb.Box(0, 0, um(width), um(0.6)))]
-    pins["vdd"] = [(METAL1, kdb.Box(0, um(top_rail[0]), um(width), um(top_rail[1])))]
+    # across: jumpers and the outer well tie, 17 tile slots, the inner well tie; up: the di strap at y_strap
+    shared = [(bit, kind) for bit in (1, 2, 3, 4) for kind in ("en", "foot")]
+    x_vss = 0.35
+    jumpers = {net: x_vss + 0.42 * (k + 1) for k, net in enumerate(shared)}
+    x_tiles = 5.6
+    slot_x = [x_tiles + TILE * slot for slot in range(len(rows[False]))]
+    x_inner = slot_x[-1] + 1.46
+    width = x_inner + 1.54
+    y_strap = 8.97
+    bottom_rail, top_rail = (0, 0.6), (y_strap + 6.4, y_strap + 7.0)
+    # the lower channel starts a track lower, so that the feet's lanes rising to it end clear of the gate nets
+    tracks = {(upper, net): y_strap + (3.1 + 0.42 * k if upper else -3.52 - 0.42 * k)
+              for upper in (False, True) for k, net in enumerate(shared)}
 
-    # unit rows facing each other across the di strap; sources and gates leave on the outer sides
-    rows = {False: units_row(False), True: units_row(True)}
-    size = len(rows[False])
-    row = device(layout, "pmos", w=f"{0.15 * (2 * size + 2):.2f}u", l="0.14u", ng=2 * size + 2)
-    x_row = round(x_centre - (row.dbbox().width() - 0.62) / 2, 2)
-    runs = {}
-    for up, slots in rows.items():
-        y_active = y_up if up else y_low
-        place(cell, row, x_row, y_active)
-        metal, gates = columns(row, x_row, y_active)
-        drain = [False] * len(metal)
-        gate = ["vdd"] * len(gates)
-        for slot, bit in enumerate(slots):
-            if bit == "h":
-                drain[0] = True
-                gate[0:2] = [bit, bit]
-            elif bit is not None:
-                drain[2 * slot + 2] = True
-                gate[2 * slot + 1:2 * slot + 3] = [bit, bit]
-        side = 1 if up else -1
-        inner, outer = (y_active, y_active + 0.3) if up else (y_active + 0.3, y_active)
-        rail = top_rail[0] + 0.05 if up else mid_rail[1] - 0.05
-        y_pad = y_pad_up if up else y_pad_low
-        for (a, b), is_drain in zip(metal, drain):
-            if is_drain:
-                box(cell, METAL1, a, inner + side * 0.1, b, y_strap)
-            else:
-                box(cell, METAL1, a, outer - side * 0.1, b, rail)
-        for (a, b), name in zip(gates, gate):
-            # dummy gates tie to the source columns on either side
-            if name == "vdd":
-                box(cell, GATPOLY, a, outer, b, y_pad)
-                poly_contact(cell, (a + b) / 2, y_pad, pad=(0.58, 0.21))
-        start = 0
-        for end in range(1, len(slots) + 1):
-            if end < len(slots) and slots[end] == slots[start]:
-                continue
-            bit = slots[start]
+    # tiles, the upper row mirrored about the strap
+    for upper, row in rows.items():
+        for slot, bit in enumerate(row):
             if bit is not None:
-                span = list(range(start, end))
-                fingers = gates[0:2] if bit == "h" else gates[2 * span[0] + 1:2 * span[-1] + 3]
-                contact = span[-1] if start < len(slots) // 2 else span[0]
-                column = metal[0] if bit == "h" else metal[2 * contact + 2]
-                # the half unit's pad sits off its drain column, clear of the vdd strip at the edge
-                x_pad = (column[0] + column[1]) / 2 + (0.07 if bit == "h" else 0)
-                box(cell, GATPOLY, min(fingers[0][0], x_pad - 0.15), outer + side * 0.07,
-                    max(fingers[-1][1], x_pad + 0.15), outer + side * 0.2)
-                poly_contact(cell, x_pad, y_pad, pad=(0.45, 0.21))
-                via(cell, x_pad, y_pad, height=0.21)
-                runs[up, span[0]] = (bit, x_pad)
-            start = end
+                tile = tiles[{"h": "half", "q": "pedestal"}.get(bit, "unit")]
+                mirror = kdb.Trans.M0 if upper else kdb.Trans.R0
+                cell.insert(kdb.CellInstArray(tile.cell_index(), kdb.Trans(mirror, um(slot_x[slot]), um(y_strap))))
 
-    box(cell, PSD, x_row - 0.18, y_low + 0.3, metal[-1][1] + 0.25, y_up)
+    # well, well ties at both ends and vdd; the inner tie stays below the strap, because its buried
+    # layer must keep 1.5 um from the one under the first stage's tie
+    box(cell, NWELL, x_tiles - 1.54, y_strap - 2.03, width, y_strap + 2.03)
+    x_outer_tie, x_inner_tie = x_tiles - 1.3, x_inner + 0.78
+    for x, y_low, y_high in ((x_outer_tie, y_strap - 1.5, y_strap + 1.5), (x_inner_tie, y_strap - 1.5, y_strap - 0.24)):
+        place(cell, device(layout, "ntap1", w="0.52u", l=f"{y_high - y_low:.2f}u"), x, y_low)
+        box(cell, METAL1, x, y_low, x + 0.52, y_high)
+    # the upper vdd rail meets the first stage's vdd rail at the edge, above the di pin
+    box(cell, METAL1, x_inner_tie, y_strap + 0.9, x_inner_tie + 0.52, y_strap + 2.17)
+    box(cell, METAL1, x_inner_tie, y_strap + 1.57, width, y_strap + 2.17)
+    for side in (-1, 1):
+        y = y_strap + side * 1.25
+        box(cell, METAL2, x_outer_tie, y - 0.1, x_inner_tie + 0.52, y + 0.1)
+        for x in (x_outer_tie + 0.26, x_inner_tie + 0.26):
+            via(cell, x, y, width=0.21)
+    pins["vdd"] = [(METAL1, box(cell, METAL1, 0, y_strap - 0.3, x_outer_tie + 0.26, y_strap + 0.3))]
 
-    # di strap and pin
-    box(cell, METAL1, metal[0][0], y_strap - 0.08, width - 0.1, y_strap + 0.08)
-    via(cell, width - 0.2, y_strap, height=0.21)
-    box(cell, METAL2, width - 0.345, y_strap - 0.105, width, DI_HEIGHT)
-    pins["di"] = [(METAL2, box(cell, METAL2, width - 0.45, DI_HEIGHT - 0.2, width, DI_HEIGHT + 0.2))]
+    # vss rails with substrate ties, joined at the outer edge and at the inner edge to the first stage's rail
+    box(cell, METAL1, 0, bottom_rail[0], width, bottom_rail[1])
+    box(cell, METAL1, 0.05, top_rail[0], width - 0.6, top_rail[1])
+    place(cell, device(layout, "ptap1", w=f"{width - 1:.2f}u", l="0.3u"), 0.5, 0.15)
+    place(cell, device(layout, "ptap1", w=f"{width - 1.6:.2f}u", l="0.3u"), 0.5, top_rail[0] + 0.15)
+    box(cell, METAL1, width - 0.6, 0, width, y_strap - 5.89)
+    vwire(cell, METAL3, x_vss, 0.3, top_rail[0] + 0.3, width=0.2)
+    for y in (0.3, top_rail[0] + 0.3):
+        via(cell, x_vss, y)
+        cut(cell, VIA2, x_vss, y)
+        box(cell, METAL2, x_vss - 0.2, y - 0.2, x_vss + 0.2, y + 0.2)
+        box(cell, METAL3, x_vss - 0.1, y - 0.145, x_vss + 0.1, y + 0.145)
+    pins["vss"] = [(METAL1, kdb.Box(0, 0, um(width), um(0.6)))]
 
-    # each run pair joined across the strap at the source column beside its contacts
-    groups = {}
-    x_middle = (metal[0][0] + metal[-1][1]) / 2
-    for (up, first), (bit, x_pad) in runs.items():
-        groups.setdefault((bit, first), {})[up] = x_pad
-    for pads in groups.values():
-        if True in pads and False in pads:
-            x_up, x_low = pads[True], pads[False]
-            x_cross = x_low + (0.58 if x_low > x_middle + 0.1 else -0.58)
-            box(cell, METAL2, min(x_up, x_cross) - 0.1, y_pad_up - 0.1, max(x_up, x_cross) + 0.1, y_pad_up + 0.1)
-            box(cell, METAL2, min(x_low, x_cross) - 0.1, y_pad_low - 0.1, max(x_low, x_cross) + 0.1, y_pad_low + 0.1)
-            box(cell, METAL2, x_cross - 0.1, y_pad_low - 0.1, x_cross + 0.1, y_pad_up + 0.1)
+    # di strap between the rows, to the pin in Metal2
+    box(cell, METAL1, x_tiles + 0.07, y_strap - 0.08, x_inner + 0.445, y_strap + 0.08)
+    via(cell, x_inner + 0.3, y_strap)
+    box(cell, METAL2, x_inner + 0.155, y_strap - 0.105, width, y_strap + 0.105)
+    box(cell, METAL2, width - 0.4, y_strap - 0.105, width, y_strap + 0.56)
+    pins["di"] = [(METAL2, kdb.Box(um(width - 0.4), um(y_strap + 0.16), um(width), um(y_strap + 0.56)))]
 
-    # bits split into several groups joined by nested tracks over the top rail, the narrowest lowest
-    split = {}
-    for (bit, _), pads in groups.items():
-        if bit != "q":
-            split.setdefault(bit, []).append(pads.get(True, pads[False]))
-    tracks = sorted((bit for bit in split if len(split[bit]) > 1), key=lambda bit: max(split[bit]) - min(split[bit]))
-    for level, bit in enumerate(tracks):
-        y_track = y_pad_up + 0.415 + 0.41 * level
-        if y_track + 0.1 > 8.92 - 0.105:
-            raise RuntimeError("trim gate tracks do not fit over the top rail")
-        for x in split[bit]:
-            box(cell, METAL2, x - 0.1, y_pad_up, x + 0.1, y_track + 0.1)
-        box(cell, METAL2, min(split[bit]) - 0.1, y_track - 0.1, max(split[bit]) + 0.1, y_track + 0.1)
+    # ckd: both straps fed from their middle by one riser, itself fed from the inner edge
+    y_feed = y_strap - 5.49
+    x_riser = slot_x[len(slot_x) // 2] - 0.105
+    hwire(cell, METAL3, x_riser, width - 0.145, y_feed)
+    vwire(cell, METAL4, x_riser, y_feed, y_strap + 2.03)
+    cut(cell, VIA3, x_riser, y_feed)
+    for y in (y_strap - 2.03, y_strap + 2.03):
+        cut(cell, VIA2, x_riser, y)
+        cut(cell, VIA3, x_riser, y)
+        box(cell, METAL3, x_riser - 0.19, y - 0.19, x_riser + 0.19, y + 0.19)
+    pins["ckd"] = [(METAL3, box(cell, METAL3, width - 0.4, y_feed - 0.2, width, y_feed + 0.2))]
 
-    # drivers under the rows, each fed from the lower pad nearest to its enable pin;
-    # a line that misses its driver's output columns jogs over the middle rail;
-    # the single-unit drivers sit right under their units at the row ends
-    buses, clock_ends = [], []
-    for level, bit in enumerate(sorted(enable, key=enable.get)):
-        y_jog = mid_rail[0] - 0.5 * (level % 2)
-        lower = [pads[False] for (other, _), pads in groups.items() if other == bit]
-        x_line = min(lower, key=lambda x: abs(x - enable[bit]))
-        count = 8 if bit == 4 else 4
-        probe = device(layout, "pmos", w=f"{count * finger[bit]:.2f}u", l="0.13u", ng=count)
-        p_columns, p_gates = columns(probe, 0, 0)
-        p_centres = [(a + b) / 2 for a, b in p_columns]
-        if bit == "h" or UNITS[bit] == 1:
-            side = 1 if x_line > x_middle else -1
-            x = max(0.4, x_line - p_centres[3 if side > 0 else 1])
-            x_out, x_enable, clock_end = draw_unit_driver(
-                cell, layout, x, y_pmos, mid_rail[0], finger[bit], side)
-            clock_ends.append(clock_end)
-            buses.append((min(x_out, x_line) - 0.1, max(x_out, x_line) + 0.1))
-            box(cell, METAL2, min(x_out, x_line) - 0.105, y_pmos + 0.005, max(x_out, x_line) + 0.105, y_pmos + 0.295)
-            box(cell, METAL2, x_line - 0.1, y_pmos + 0.005, x_line + 0.1, y_pad_low)
-        else:
-            offset = p_columns[2][0] + 0.08 - 0.45 if bit == 4 else (p_gates[0][0] + p_gates[0][1]) / 2 + 0.35
-            x = enable[bit] - offset
-            x_bus = min(max(x_line, x + p_centres[1 if bit == 4 else 0]), x + p_centres[-2])
-            bus, x_enable, _ = draw_driver(cell, layout, x, x_bus, y_pmos, mid_rail[0], finger[bit], bit)
-            buses.append(bus)
-            box(cell, METAL2, x_bus - 0.1, y_pmos + 0.15, x_bus + 0.1, y_jog + 0.1)
-            box(cell, METAL2, min(x_bus, x_line) - 0.1, y_jog - 0.1, max(x_bus, x_line) + 0.1, y_jog + 0.1)
-            box(cell, METAL2, x_line - 0.1, y_jog - 0.1, x_line + 0.1, y_pad_low)
-        pins[names[bit]] = [(METAL2, box(cell, METAL2, x_enable - 0.2, 0, x_enable + 0.2, 0.4))]
-    if any(b[0] - a[1] < 0.21 for a, b in zip(buses, buses[1:])):
-        raise RuntimeError("trim driver buses overlap")
+    # feet under the lower channel; the single-tile bits have theirs under the tile, the others
+    # between the tile lanes, each with a gate lane and a drain lane up to its tracks
+    y_top = y_strap - 7.57
+    gates = {}
+    for bit, slot in (("h", 0), (0, len(slot_x) - 1)):
+        x = slot_x[slot]
+        y_gate = draw_foot(cell, layout, x + 0.57, y_top, 0.15, 1, x + 0.2, x + 1.29, bottom_rail[1] - 0.05)
+        box(cell, METAL1, x + 0.12, y_gate, x + 0.28, y_strap + TILE_EDGE)
+        box(cell, METAL1, x + 1.21, y_top - 0.05, x + 1.37, y_strap + TILE_EDGE)
+        gates[bit] = (x + 0.2, y_gate)
+    ends = {}
+    for bit, gate_slot, drain_slot, fingers, finger in ((4, 1, 3, 4, 0.6), (3, 4, 5, 2, 0.6), (2, 6, 7, 1, 0.6), (1, 8, 9, 1, 0.3)):
+        x_gate, x_drain = slot_x[gate_slot] + 0.745, slot_x[drain_slot] + 0.745
+        y_gate = draw_foot(cell, layout, x_gate + 0.3, y_top, finger * fingers, fingers, x_gate, x_drain, bottom_rail[1] - 0.05)
+        gates[bit] = (x_gate, y_gate)
+        for kind, x, y in (("en", x_gate, y_gate), ("foot", x_drain, y_top + 0.67)):
+            y_track = tracks[False, (bit, kind)]
+            box(cell, METAL1, x - 0.08, y, x + 0.08, y_track)
+            drop(cell, x, y_track)
+            ends.setdefault((False, (bit, kind)), []).append(x)
 
-    draw_pedestal_driver(cell, layout, groups[("q", 0)][True], y_pad_up, top_rail, x_clock)
+    # enable pins at the lower edge, under the gate contacts
+    for bit, (x, y) in gates.items():
+        via(cell, x, y, width=0.21)
+        box(cell, METAL2, x - 0.1, 0, x + 0.1, y + 0.145)
+        pins[names[bit]] = [(METAL2, kdb.Box(um(x - 0.2), 0, um(x + 0.2), um(0.4)))]
 
-    # clock bus across the drivers
-    box(cell, METAL1, min(clock_ends), y_pmos - 0.585, max(clock_ends), y_pmos - 0.275)
-    via(cell, x_clock, y_pmos - 0.43, width=0.21)
-    box(cell, METAL2, x_clock - 0.1, 0, x_clock + 0.1, y_pmos - 0.43)
-    pins["ckd"] = [(METAL2, box(cell, METAL2, x_clock - 0.2, 0, x_clock + 0.2, 0.4))]
+    # tile lanes to the channel tracks; the pedestal's foot lane runs on to the upper vss rail
+    for upper, row in rows.items():
+        side = 1 if upper else -1
+        edge = y_strap - side * TILE_EDGE
+        for slot, bit in enumerate(row):
+            if bit == "q":
+                x = slot_x[slot] + 1.29
+                box(cell, METAL1, x - 0.08, edge, x + 0.08, top_rail[0] + 0.05)
+            if bit not in (1, 2, 3, 4):
+                continue
+            for kind, offset in (("en", 0.2), ("foot", 1.29)):
+                x, y_track = slot_x[slot] + offset, tracks[upper, (bit, kind)]
+                box(cell, METAL1, x - 0.08, edge, x + 0.08, y_track)
+                drop(cell, x, y_track)
+                ends.setdefault((upper, (bit, kind)), []).append(x)
+
+    # tracks out to the jumpers at the outer edge, which join the two channels
+    for (upper, net), xs in ends.items():
+        y = tracks[upper, net]
+        box(cell, METAL2, jumpers[net] - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+        cut(cell, VIA2, jumpers[net], y)
+    for net, x in jumpers.items():
+        box(cell, METAL3, x - 0.1, tracks[False, net] - 0.145, x + 0.1, tracks[True, net] + 0.145)
     return cell, pins
 
 
@@ -813,38 +691,42 @@ def draw_sr_latch(layout):
 def draw_clock_buffer(layout):
     cell = layout.create_cell("clock_buffer")
     pins = {}
-    n_top = 2.3
+    # the transmission gate's fingers are the tallest: 2.25 um nmos over the vss rail, 4.5 um pmos
+    n_top = 3.05
     tracks = [n_top + 0.325 + 0.5 * k for k in range(4)]
     p_bottom = tracks[3] + 0.325
-    vdd_y = p_bottom + 3.36
+    vdd_y = p_bottom + 4.86
     top = vdd_y + 0.8
 
     def x(k):
         return 0.51 * k
 
-    # devices as (first column, fingers, nmos width, pmos width)
+    # devices as (first column, nmos fingers, pmos fingers, nmos width, pmos width)
     stages = {
-        "ck": (0, 4, 4, 8),
-        "ck_n": (5, 2, 2, 4),
-        "clk_pass": (8, 2, 3, 6),
-        "ckb": (11, 4, 2, 4),
-        "ckd": (16, 4, 3.9, 7.8),
+        "ck": (0, 4, 4, 4, 8),
+        "ck_n": (5, 2, 2, 2, 4),
+        "clk_pass": (8, 2, 2, 4.5, 9),
+        "ckb": (11, 4, 4, 2, 4),
+        "ckd": (16, 3, 6, 5.85, 11.7),
     }
     devices = {}
-    for name, (first, fingers, width_n, width_p) in stages.items():
-        centre = x(first + fingers / 2)
-        nmos = Mos(cell, "nmos", width_n, fingers, centre, n_top - width_n / fingers)
-        pmos = Mos(cell, "pmos", width_p, fingers, centre, p_bottom)
+    for name, (first, n_fingers, p_fingers, width_n, width_p) in stages.items():
+        nmos = Mos(cell, "nmos", width_n, n_fingers, x(first + n_fingers / 2), n_top - width_n / n_fingers)
+        pmos = Mos(cell, "pmos", width_p, p_fingers, x(first + p_fingers / 2), p_bottom)
         devices[name] = (nmos, pmos)
-        for k in range(fingers + 1):
+        for k in range(p_fingers + 1):
             if name == "clk_pass" or k % 2:
                 strip(cell, METAL1, x(first + k), n_top, p_bottom, 0.16)
             else:
-                nmos.column(cell, k, 0.3)
+                if k <= n_fingers:
+                    nmos.column(cell, k, 0.3)
                 pmos.column(cell, k, vdd_y + 0.3)
         if name != "clk_pass":
             for gate in nmos.gates:
                 strip(cell, GATPOLY, gate, n_top, p_bottom, 0.13)
+            # pmos fingers beyond the nmos reach down to the input bar
+            for gate in pmos.gates[len(nmos.gates):]:
+                strip(cell, GATPOLY, gate, tracks[0] - 0.15, p_bottom, 0.13)
 
     # inverter gates
     gate_bar(cell, devices["ck"][0], 0, 3, tracks[2], [x(4)], reach=False)
@@ -852,7 +734,7 @@ def draw_clock_buffer(layout):
     gate_bar(cell, devices["ck_n"][0], 0, 1, tracks[1], [x(5)], reach=False)
     gate_bar(cell, devices["ckb"][0], 0, 3, tracks[0], [x(15)], reach=False)
     # one clk_pass contact for both inverters
-    box(cell, GATPOLY, x(15), tracks[0] - 0.15, devices["ckd"][0].gates[3] + 0.065, tracks[0] + 0.15)
+    box(cell, GATPOLY, x(15), tracks[0] - 0.15, devices["ckd"][1].gates[-1] + 0.065, tracks[0] + 0.15)
 
     # transmission gate, nmos gate to vdd and pmos gate to vss through neighbouring source columns
     gate_bar(cell, devices["clk_pass"][0], 0, 1, tracks[0], [x(11) - 0.17], pads=False)
@@ -877,14 +759,14 @@ def draw_clock_buffer(layout):
 
     # outputs to the top edge, the same route for each
     for name, first in (("ck", 0), ("ckb", 11), ("ckd", 16)):
-        hwire(cell, METAL1, x(first + 1), x(first + 3), tracks[3])
+        hwire(cell, METAL1, x(first + 1), x(first + stages[name][2] - 1), tracks[3])
         via(cell, x(first + 2), tracks[3])
         vwire(cell, METAL2, x(first + 2), tracks[3], top - 0.145)
         box(cell, METAL2, x(first + 2) - 0.2, top - 0.4, x(first + 2) + 0.2, top)
         pins[name] = [(METAL2, pin_box(x(first + 2), top - 0.2))]
 
     # wells and rails
-    box(cell, NWELL, x(0) - 0.46, p_bottom - 0.31, x(20) + 0.46, vdd_y + 0.6)
+    box(cell, NWELL, x(0) - 0.46, p_bottom - 0.31, x(22) + 0.46, vdd_y + 0.6)
     rails(cell, pins, vdd_y, 0.0, vdd_y + 0.04, 0.15)
     return cell, finish(cell, pins)
 
@@ -1092,27 +974,31 @@ def draw_slicer_core(layout):
 
     # floorplan: the arrays abut the first stage on di, the latch sits on the second stage's vss rail
     row = frames["tie"].height() + 0.5
+    trim_y = row + leaves["first"][1]["di_p"][0][1].center().y / 1000 - leaves["trim"][1]["di"][0][1].center().y / 1000
     tie = put(core, leaves["tie"], mid - frames["tie"].width() / 2, 0)
-    trim_p = put(core, leaves["trim"], 0, row)
+    trim_p = put(core, leaves["trim"], 0, trim_y)
     first = put(core, leaves["first"], frames["trim"].width(), row)
-    trim_n = put(core, leaves["trim"], width - frames["trim"].width(), row, mirror="x")
+    trim_n = put(core, leaves["trim"], width - frames["trim"].width(), trim_y, mirror="x")
     second = put(core, leaves["second"], mid - frames["second"].width() / 2, row + frames["first"].height())
     # a gap of 0.1 um keeps the pSD of the two substrate ties apart
     joint = second["vss"].top
     latch = put(core, leaves["latch"], mid - frames["latch"].width() / 2, joint + 0.1)
     # 1.6 um keeps the buried layer under the clock buffer's well clear of its neighbours'
     clock_x = mid + frames["second"].width() / 2 + 1.6
-    clock = put(core, leaves["clock"], clock_x, row + frames["first"].height() + 1.6, mirror="y")
+    trim_top = trim_y + frames["trim"].height()
+    clock = put(core, leaves["clock"], clock_x, trim_top + 1.6, mirror="y")
     top = joint + 0.1 + frames["latch"].height()
 
     # supplies: vdd rails joined on the left edge, vss rails on the right edge
     left, right = -1.8, width + 1.8
-    # rail bridges over the first stage
-    for lower, upper in ((first["vdd"], second["vdd"]), (first["vdd"], clock["vdd"]), (second["vss"], latch["vss"])):
+    # rail bridges over the first stage, and up beside the clock buffer
+    for lower, upper in ((first["vdd"], second["vdd"]), (second["vss"], latch["vss"])):
         span = (max(upper.left, first["vdd"].left), min(upper.right, first["vdd"].right))
         box(core, METAL1, span[0], lower.bottom, span[1], upper.top)
-    box(core, METAL1, clock_x, clock["vss"].bottom, clock_x + 1.0, second["vss"].top)
-    reach(core, second["vss"], clock_x + 1.0)
+    box(core, METAL1, mid + 6.0, first["vdd"].bottom, mid + 6.4, clock["vdd"].top)
+    box(core, METAL1, clock_x - 0.9, second["vss"].bottom, clock_x - 0.1, clock["vss"].top)
+    box(core, METAL1, clock_x - 0.9, clock["vss"].bottom, clock_x, clock["vss"].top)
+    box(core, METAL1, second["vss"].right, second["vss"].bottom, clock_x - 0.1, latch["vss"].top)
     vdd_rails, vss_rails = [tie["vdd"], trim_p["vdd"], latch["vdd"]], [tie["vss"], trim_n["vss"], clock["vss"]]
     for x, rails in ((left, vdd_rails), (right, vss_rails)):
         for rail in rails:
@@ -1138,26 +1024,27 @@ def draw_slicer_core(layout):
         cut(core, VIA2, x_latch, joint + 0.2)
         box(core, METAL3, min(x_second, x_latch) - 0.145, joint - 0.2, max(x_second, x_latch) + 0.145, joint + 0.3)
 
-    # clocks, ckd from the middle of one bar to both arrays
-    for name, pins in (("ck", first), ("ckb", second)):
-        (x_clock, y_clock), (x_pin, y_pin) = centre(clock[name]), centre(pins[name])
-        route(core, [(x_clock, y_clock), (x_clock, y_pin), (x_pin, y_pin)])
-    (x_left, y_pin), x_right = centre(trim_p["ckd"]), trim_n["ckd"].center().x
-    bar, feed = row + 1.0, row + 3.0
-    route(core, [(x_left, y_pin), (x_left, bar), (x_right, bar), (x_right, y_pin)])
+    # clocks: ckb and ckd step in to drop beside trim_n's edge, ckd enters the first stage well clear
+    # of the di_n trunk and feeds one bar between the arrays' feeds from its middle
+    (x_clock, y_clock), (x_pin, y_pin) = centre(clock["ck"]), centre(first["ck"])
+    route(core, [(x_clock, y_clock), (x_clock, y_pin), (x_pin, y_pin)])
+    (x_clock, y_clock), (x_pin, y_pin) = centre(clock["ckb"]), centre(second["ckb"])
+    route(core, [(x_clock, y_clock), (x_clock, trim_top + 0.45), (mid + 6.75, trim_top + 0.45), (mid + 6.75, y_pin),
+                 (x_pin, y_pin)])
+    (x_left, bar), x_right = centre(trim_p["ckd"]), trim_n["ckd"].center().x
+    hwire(core, METAL3, x_left, x_right, bar)
     x_clock, y_clock = centre(clock["ckd"])
-    route(core, [(x_clock, y_clock), (x_clock, feed), (mid, feed), (mid, bar)], end=METAL3)
+    step, feed = row + 8.4, row + 3.0
+    route(core, [(x_clock, y_clock), (x_clock, trim_top + 1.2), (mid + 7.75, trim_top + 1.2), (mid + 7.75, step),
+                 (mid + 4.4, step), (mid + 4.4, feed), (mid, feed), (mid, bar)], end=METAL3)
 
-    # trim enables to the side edges, the p-side half input on vss
+    # trim enables and half inputs to the side edges
     for side, pins, edge in (("p", trim_p, left + 0.145), ("n", trim_n, right - 0.145)):
         for k, name in enumerate(("en0", "en1", "en2", "en3", "en4", "half")):
             x, y = centre(pins[name])
-            if side == "p" and name == "half":
-                via(core, x, y)
-                continue
-            track = row - 1.0 - 0.6 * k
+            track = trim_y - 1.0 - 0.6 * k
             route(core, [(x, y), (x, track), (edge, track)], end=None)
-            label(core, METAL3, "half" if name == "half" else f"en_{side}{name[-1]}", edge, track)
+            label(core, METAL3, f"half_{side}" if name == "half" else f"en_{side}{name[-1]}", edge, track)
 
     # clk to the top edge
     x_clock, y_clock = centre(clock["clk"])
