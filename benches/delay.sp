@@ -27,7 +27,7 @@ en2 en_n2 0 vdd 0 {neg}
 en3 en_n3 0 vdd 0 {neg}
 en4 en_n4 0 vdd 0 {neg}
 
-xdut vdd 0 inp inn vcm clk cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
+xdut vdd 0 inp inn vcm clk cal cal cal en_p0 en_p1 en_p2 en_p3 en_p4 en_n0 en_n1 en_n2 en_n3 en_n4 q qb slicer_core
 xload q_load q vdd 0 sg13g2_buf_1
 
 .control
