@@ -1004,7 +1004,7 @@ def draw_slicer_core(layout):
     joint = second["vss"].top
     latch = put(core, leaves["latch"], mid - frames["latch"].width() / 2, joint + 0.1)
     # 1.6 um keeps the buried layer under the clock buffer's well clear of its neighbours'
-    clock_x = mid + frames["second"].width() / 2 + 1.6
+    clock_x = mid + max(frames["second"].width(), frames["latch"].width()) / 2 + 1.6
     trim_top = trim_y + frames["trim"].height()
     clock = put(core, leaves["clock"], clock_x, trim_top + 1.6, mirror="y")
     top = joint + 0.1 + frames["latch"].height()
@@ -1016,6 +1016,7 @@ def draw_slicer_core(layout):
         span = (max(upper.left, first["vdd"].left), min(upper.right, first["vdd"].right))
         box(core, METAL1, span[0], lower.bottom, span[1], upper.top)
     box(core, METAL1, mid + 6.0, first["vdd"].bottom, mid + 6.4, clock["vdd"].top)
+    box(core, METAL1, mid + 6.0, clock["vdd"].bottom, clock["vdd"].left + 0.5, clock["vdd"].top)
     box(core, METAL1, clock_x - 0.9, second["vss"].bottom, clock_x - 0.1, clock["vss"].top)
     box(core, METAL1, clock_x - 0.9, clock["vss"].bottom, clock_x, clock["vss"].top)
     box(core, METAL1, second["vss"].right, second["vss"].bottom, clock_x - 0.1, latch["vss"].top)
