@@ -306,13 +306,14 @@ def draw_first_stage(layout):
 
 
 def draw_trim_tile(layout, variant):
-    """unit and its own nand below the di strap at y = 0, the unit's diffusion from x = 0; the half
-    tile's second finger has its drain on vdd, and the pedestal tile is driven by an inverter of ckd"""
+    """unit and its own nand below the di strap at y = 0, the unit's diffusion from x = 0; a unit's
+    second finger has its drain on vdd, and the pedestal tile has both fingers on di and is driven
+    by an inverter of ckd"""
     cell = layout.create_cell("trim_tile" if variant == "unit" else f"trim_tile_{variant}")
 
     # unit, drain up to the strap
     place(cell, device(layout, "pmos", w="0.3u", l="0.14u", ng=2), 0, -0.66)
-    x_di = 0.15 if variant == "half" else 0.73
+    x_di = 0.73 if variant == "pedestal" else 0.15
     box(cell, METAL1, x_di - 0.08, -0.64, x_di + 0.08, 0)
 
     # gate net: the fingers joined under the unit, straight down to the drains of the nand
@@ -321,13 +322,13 @@ def draw_trim_tile(layout, variant):
     box(cell, METAL1, 0.64, -2.62, 0.81, -0.835)
 
     # vdd lanes on both sides of the gate net, joined by the vdd rail
-    box(cell, METAL1, 0.07, -1.395 if variant == "pedestal" else -1.7, 0.23, -1.105 if variant == "half" else -0.38)
+    box(cell, METAL1, 0.07, -1.395 if variant == "pedestal" else -1.7, 0.23, -0.38 if variant == "pedestal" else -1.105)
     box(cell, METAL1, 1.21, -1.7, 1.39, -0.38)
     for x in (0.15, 1.3):
         cut(cell, VIA1, x, -1.25)
         box(cell, METAL1, x - 0.105, -1.395, x + 0.105, -1.105)
     box(cell, METAL2, 0, -1.35, TILE, -1.15)
-    if variant == "half":
+    if variant != "pedestal":
         # the middle column is the source of the finger on di and the drain of the one on vdd
         cut(cell, VIA1, 0.73, -0.5)
         box(cell, METAL1, 0.57, -0.645, 0.89, -0.355)
@@ -395,7 +396,7 @@ def units_row(upper):
 
 def draw_trim_array(layout):
     cell = layout.create_cell("trim_array")
-    tiles = {variant: draw_trim_tile(layout, variant) for variant in ("unit", "half", "pedestal")}
+    tiles = {variant: draw_trim_tile(layout, variant) for variant in ("unit", "pedestal")}
     rows = {False: units_row(False), True: units_row(True)}
     names = {"h": "half", 0: "en0", 1: "en1", 2: "en2", 3: "en3", 4: "en4"}
     pins = {}
@@ -418,7 +419,7 @@ def draw_trim_array(layout):
     for upper, row in rows.items():
         for slot, bit in enumerate(row):
             if bit is not None:
-                tile = tiles[{"h": "half", "q": "pedestal"}.get(bit, "unit")]
+                tile = tiles["pedestal" if bit == "q" else "unit"]
                 mirror = kdb.Trans.M0 if upper else kdb.Trans.R0
                 cell.insert(kdb.CellInstArray(tile.cell_index(), kdb.Trans(mirror, um(slot_x[slot]), um(y_strap))))
 
@@ -1047,17 +1048,29 @@ def draw_slicer_core(layout):
 
     # clocks: ckb and ckd step in to drop beside trim_n's edge, ckd enters the first stage well clear
     # of the di_n trunk and feeds one bar between the arrays' feeds from its middle
+    # each clock route has a mirror image about the centre line, joined to it, so that ck, ckb
+    # and ckd couple alike to di_p and di_n: an extra 0.2 fF from ckb to one di alone is an offset
+    # of about 1 mV and lengthens that side's steps
+    def mirrored(points):
+        return [(round(2 * mid - x, 4), y) for x, y in points]
+
     (x_clock, y_clock), (x_pin, y_pin) = centre(clock["ck"]), centre(first["ck"])
-    route(core, [(x_clock, y_clock), (x_clock, y_pin), (x_pin, y_pin)])
+    ck_path = [(x_clock, y_clock), (x_clock, y_pin), (x_pin, y_pin)]
+    route(core, ck_path)
+    route(core, mirrored(ck_path[:-1]) + [(x_pin, y_pin)], start=None, end=None)
     (x_clock, y_clock), (x_pin, y_pin) = centre(clock["ckb"]), centre(second["ckb"])
-    route(core, [(x_clock, y_clock), (x_clock, trim_top + 0.45), (mid + 6.75, trim_top + 0.45), (mid + 6.75, y_pin),
-                 (x_pin, y_pin)])
+    ckb_path = [(x_clock, y_clock), (x_clock, trim_top + 0.45), (mid + 6.75, trim_top + 0.45), (mid + 6.75, y_pin),
+                (x_pin, y_pin)]
+    route(core, ckb_path)
+    route(core, mirrored(ckb_path[:-1]) + [(x_pin, y_pin)], start=None, end=None)
     (x_left, bar), x_right = centre(trim_p["ckd"]), trim_n["ckd"].center().x
     hwire(core, METAL3, x_left, x_right, bar)
     x_clock, y_clock = centre(clock["ckd"])
     step, feed = row + 8.4, row + 3.0
-    route(core, [(x_clock, y_clock), (x_clock, trim_top + 1.2), (mid + 7.75, trim_top + 1.2), (mid + 7.75, step),
-                 (mid + 4.4, step), (mid + 4.4, feed), (mid, feed), (mid, bar)], end=METAL3)
+    ckd_path = [(x_clock, y_clock), (x_clock, trim_top + 1.2), (mid + 7.75, trim_top + 1.2), (mid + 7.75, step),
+                (mid + 4.4, step), (mid + 4.4, feed), (mid, feed)]
+    route(core, ckd_path + [(mid, bar)], end=METAL3)
+    route(core, mirrored(ckd_path), start=None, end=None)
 
     # trim enables and half inputs to the side edges
     for side, pins, edge in (("p", trim_p, left + 0.145), ("n", trim_n, right - 0.145)):

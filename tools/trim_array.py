@@ -26,6 +26,12 @@ def device(name, drain, gate, source, body, kind, width, length="0.13u", shared_
 
 
 def unit(name, gate, length):
+    """One finger on di beside a finger whose drain is on vdd, which gives the gate a unit's load."""
+    return [device(name, "di", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length),
+            device(f"{name}_dummy", "vdd", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length)]
+
+
+def pedestal(name, gate, length):
     """Two fingers about a shared drain on di, sources on vdd."""
     finger = DIFFUSION * FINGER_WIDTH
     edge = 2 * (DIFFUSION + FINGER_WIDTH)
@@ -52,6 +58,7 @@ def netlist(length=UNIT_LENGTH):
         "* every unit has a tile of its own: a nand of its bit's enable and ckd drives the unit's",
         "* gate alone, so every unit sees the same gate edge whatever its bit, and a unit injects",
         "* the same charge; the series nmos on enable is one foot for the bit, as wide as its tiles",
+        "* a unit is one minimum finger on di, because two gave steps of 4 mV next to code 0",
     ]
     for bit in range(5):
         count = 2 ** bit
@@ -61,22 +68,21 @@ def netlist(length=UNIT_LENGTH):
         for index in range(count):
             gate, devices = driver(f"{bit}_{index}", f"en{bit}", foot)
             lines += devices
-            lines.append(unit(f"xm_u{bit}_{index}", gate, length))
+            lines += unit(f"xm_u{bit}_{index}", gate, length)
     gate, devices = driver("h", "half", "foot_h")
     lines += [
         "",
-        "* half unit, a tile whose second finger has its drain on vdd, so its gate and edge are a",
-        "* unit's and half of its charge reaches di",
+        "* half unit: no smaller device tracks a unit, so this tile is a unit's, enabled while cal is",
+        "* high on the side being trimmed",
         device("xm_fh", "foot_h", "half", "vss", "vss", "nmos", FOOT_WIDTH),
         *devices,
-        device("xm_uh", "di", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length),
-        device("xm_uh_dummy", "vdd", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length),
+        *unit("xm_uh", gate, length),
         "",
-        "* pedestal, a tile always enabled on both arrays: its inverter of ckd is the nand's clocked",
-        "* half, so every code starts past the steep first unit",
+        "* pedestal, always enabled on both arrays: its inverter of ckd is the nand's clocked half,",
+        "* and its two fingers on di start every code past the steep first units",
         device("xm_pq", "gate_q", "ckd", "vdd", "vdd", "pmos", CLOCK_PMOS_WIDTH),
         device("xm_nq", "gate_q", "ckd", "vss", "vss", "nmos", CLOCK_NMOS_WIDTH),
-        unit("xm_uq", "gate_q", length),
+        pedestal("xm_uq", "gate_q", length),
         ".ends trim_array",
     ]
     return "\n".join(lines) + "\n"
