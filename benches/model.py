@@ -153,7 +153,7 @@ def main():
     transient = values(log, "figure")
     need(transient, ["held_code", "threshold_zero_mv", "threshold_pos_3_mv", "threshold_neg_3_mv",
                      "threshold_pos_31_mv", "threshold_neg_31_mv", "threshold_half_mv",
-                     "delay_5mv_ps", "delay_20mv_ps", "window_ps"], "the transistor run")
+                     "threshold_held_mv", "delay_5mv_ps", "delay_20mv_ps", "window_ps"], "the transistor run")
     decisions = values(log, "ramp")
     if len(decisions) != RAMP_DECISIONS:
         fail(f"the ramp gave {len(decisions)} decisions of {RAMP_DECISIONS}")
@@ -216,7 +216,7 @@ def main():
                             capture_output=True, text=True)
     (directory / "model.log").write_text(result.stdout + result.stderr)
     model = values(re.sub(r"^(model_\w+) = ", r"model \1 ", result.stdout, flags=re.MULTILINE), "model")
-    if result.returncode != 0 or "model_code" not in model:
+    if result.returncode != 0 or "model_code" not in model or "model_residual_mv" not in model:
         fail(f"the model run failed (see {directory / 'model.log'})")
 
     # screening at code 0, as a tester would
@@ -237,7 +237,12 @@ def main():
     model_code = int(round(model["model_code"]))
     print("parameters measured on slicer_core extracted by Magic, noise from .noise of the "
           "first_stage schematic over the extracted core's window")
+    transistor_residual_mv = transient["threshold_held_mv"]
+    model_residual_mv = model["model_residual_mv"]
     print(f"code_difference = {model_code - held_code}")
+    print(f"residual_difference_mv = {model_residual_mv - transistor_residual_mv:.3f}")
+    print(f"residual_mv = {transistor_residual_mv:.3f}")
+    print(f"model_residual_mv = {model_residual_mv:.3f}")
     print(f"screen_code_difference = {held_code - screen_code}")
     print(f"held_code = {held_code}")
     print(f"model_code = {model_code}")

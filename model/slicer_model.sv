@@ -49,12 +49,17 @@ module slicer_model (
     return $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
   endfunction
 
+  // a half unit counts as half_fraction of a unit of its own side, and is compressed with it
+  function automatic real trim_threshold_mv(input logic [4:0] p, input logic [4:0] n,
+                                            input logic hp, input logic hn);
+    return offset_mv
+         + shift_mv(units(p, 1'b0) + half_fraction * hp, unit_p_mv, knee_p_units)
+         - shift_mv(units(n, 1'b1) + half_fraction * hn, unit_n_mv, knee_n_units);
+  endfunction
+
   // decision at the rising clock edge with the trim set during precharge
   always @(posedge ck) begin
-    // a half unit counts as half_fraction of a unit of its own side, and is compressed with it
-    threshold_mv = offset_mv
-                 + shift_mv(units(en_p, 1'b0) + half_fraction * half_p, unit_p_mv, knee_p_units)
-                 - shift_mv(units(en_n, 1'b1) + half_fraction * half_n, unit_n_mv, knee_n_units);
+    threshold_mv = trim_threshold_mv(en_p, en_n, half_p, half_n);
     overdrive_mv = (cal ? 0.0 : input_mv) + noise_mv * gaussian() - threshold_mv;
     decision = overdrive_mv > 0.0;
 

@@ -75,6 +75,9 @@ module slicer_model_run;
     join_any
     $display("model_code = %0d", $signed(code));
     $display("model_flag = %0d", flag);
+    // residual offset: the threshold at the held code, without noise, once cal has fallen
+    @(posedge clk);
+    $display("model_residual_mv = %.4f", model.trim_threshold_mv(en_p, en_n, half_p, half_n));
     $finish;
   end
 
