@@ -306,13 +306,18 @@ def draw_first_stage(layout):
 
 
 def draw_trim_tile(layout, variant):
-    """unit and its own nand below the di strap at y = 0, the unit's diffusion from x = 0; a unit's
-    second finger has its drain on vdd, and the pedestal tile has both fingers on di and is driven
-    by an inverter of ckd"""
+    """unit and its own nand below the di strap at y = 0, the unit's diffusion from x = 0; a unit is
+    one finger from di to vdd, and the pedestal tile has two fingers about a drain on di and is
+    driven by an inverter of ckd"""
     cell = layout.create_cell("trim_tile" if variant == "unit" else f"trim_tile_{variant}")
 
     # unit, drain up to the strap
-    place(cell, device(layout, "pmos", w="0.3u", l="0.14u", ng=2), 0, -0.66)
+    if variant == "pedestal":
+        place(cell, device(layout, "pmos", w="0.3u", l="0.14u", ng=2), 0, -0.66)
+    else:
+        place(cell, device(layout, "pmos", w="0.15u", l="0.14u", ng=1), 0, -0.66)
+        # pSD over the whole unit slot, so no sliver is left where a second finger would sit
+        box(cell, PSD, -0.18, -0.97, 1.64, 0)
     x_di = 0.73 if variant == "pedestal" else 0.15
     box(cell, METAL1, x_di - 0.08, -0.64, x_di + 0.08, 0)
 
@@ -329,7 +334,7 @@ def draw_trim_tile(layout, variant):
         box(cell, METAL1, x - 0.105, -1.395, x + 0.105, -1.105)
     box(cell, METAL2, 0, -1.35, TILE, -1.15)
     if variant != "pedestal":
-        # the middle column is the source of the finger on di and the drain of the one on vdd
+        # the right column is the unit's source
         cut(cell, VIA1, 0.73, -0.5)
         box(cell, METAL1, 0.57, -0.645, 0.89, -0.355)
         box(cell, METAL2, 0.63, -1.3, 0.83, -0.355)
@@ -728,7 +733,7 @@ def draw_clock_buffer(layout):
         "ck_n": (5, 2, 2, 2, 4),
         "clk_pass": (8, 2, 2, 4.5, 9),
         "ckb": (11, 4, 4, 2, 4),
-        "ckd": (16, 3, 6, 5.85, 11.7),
+        "ckd": (16, 3, 6, 4.95, 9.9),
     }
     devices = {}
     for name, (first, n_fingers, p_fingers, width_n, width_p) in stages.items():

@@ -26,9 +26,8 @@ def device(name, drain, gate, source, body, kind, width, length="0.13u", shared_
 
 
 def unit(name, gate, length):
-    """One finger on di beside a finger whose drain is on vdd, which gives the gate a unit's load."""
-    return [device(name, "di", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length),
-            device(f"{name}_dummy", "vdd", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length)]
+    """One minimum finger from di to vdd."""
+    return [device(name, "di", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length)]
 
 
 def pedestal(name, gate, length):
@@ -58,7 +57,7 @@ def netlist(length=UNIT_LENGTH):
         "* every unit has a tile of its own: a nand of its bit's enable and ckd drives the unit's",
         "* gate alone, so every unit sees the same gate edge whatever its bit, and a unit injects",
         "* the same charge; the series nmos on enable is one foot for the bit, as wide as its tiles",
-        "* a unit is one minimum finger on di, because two gave steps of 4 mV next to code 0",
+        "* a unit is one minimum finger, because two gave steps of 4 mV next to code 0",
     ]
     for bit in range(5):
         count = 2 ** bit
