@@ -71,8 +71,8 @@ def testbench():
     half_p, half_n = pins[7:9]
     pins[7:9] = ["model_half_p", "model_half_n"]
     text = text.replace(core.group(0), "\n".join([
-        f"bhalf_p model_half_p 0 v = v(held_select) > 0.5 ? 0 : v({half_p})",
-        f"bhalf_n model_half_n 0 v = v(held_select) > 0.5 ? v(code_half) : v({half_n})",
+        f"bmodel_half_p model_half_p 0 v = v(held_select) > 0.5 ? 0 : v({half_p})",
+        f"bmodel_half_n model_half_n 0 v = v(held_select) > 0.5 ? v(code_half) : v({half_n})",
         "ehalf code_half 0 vdd 0 {h}",
         f"xcore {' '.join(pins)} slicer_core"]))
     logic = (ROOT / "spice/slicer_cal_logic.spice").read_text().replace("$ROOT", str(ROOT))
