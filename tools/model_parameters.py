@@ -35,8 +35,8 @@ def pair_area(schematic=ROOT / "spice/first_stage.spice"):
 
 
 def unit_area():
-    """gate area of one trim unit, two fingers as the array's generator writes them"""
-    return 2 * trim_array.FINGER_WIDTH * float(trim_array.UNIT_LENGTH.rstrip("u"))
+    """gate area of one trim unit, one finger as the array's generator writes it"""
+    return trim_array.FINGER_WIDTH * float(trim_array.UNIT_LENGTH.rstrip("u"))
 
 
 def figures_of(path):

@@ -67,7 +67,7 @@ class ModelParametersTest(unittest.TestCase):
         self.assertAlmostEqual(values["unit_p_mv"], 1.5)
         self.assertAlmostEqual(values["unit_n_mv"], 1.5)
         self.assertAlmostEqual(values["offset_sigma_mv"], 20.0)
-        self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.042) / 800, places=6)
+        self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.021) / 800, places=6)
 
     def test_half_fraction_is_the_mean(self):
         self.write("tt_sample_1", sample_log(1.0, 1.6, half_fraction=0.6))
