@@ -84,6 +84,12 @@ sweep:
 		--title "Threshold against trim code, $(CORNER), $(SAMPLES) mismatch samples, extracted core, commit $(COMMIT)" \
 		build/signoff/slicer.sim.sweep/spec/sweep/*/run.log
 
+# a unit's charge spread from the sweeps under mismatch, which the yield run draws, e.g.
+# make unit-spread SOURCE="make sweep at tt, 4 samples, commit 1234567"
+unit-spread:
+	python3 tools/unit_spread.py model/unit_spread.csv --source "$(SOURCE)" \
+		build/signoff/slicer.sim.sweep/spec/sweep/*/run.log
+
 # crossings of the ranges, outside the sign-off
 crossings: logic gds
 	$(SIGNOFF) sim signoff/crossings.toml trim steps delay --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
@@ -125,4 +131,4 @@ test: logic gds model
 clean:
 	rm -rf build
 
-.PHONY: all logic model gds layout-rules layout-picture crossings out-of-range model-parameters yield yield-plot datasheet-plots logic-test logic-bench logic-reset flow tool-test pattern $(BENCHES) sweep trim-corners test clean
+.PHONY: all logic model gds layout-rules layout-picture unit-spread crossings out-of-range model-parameters yield yield-plot datasheet-plots logic-test logic-bench logic-reset flow tool-test pattern $(BENCHES) sweep trim-corners test clean

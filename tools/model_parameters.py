@@ -74,7 +74,24 @@ def supplies(limits):
     return {corner["name"]: corner["vdd"] for corner in table.get("corner", [])}
 
 
-def corner_parameters(samples, vdd):
+def measured_spread(path):
+    """unit_sigma of the sweeps under mismatch, as tools/unit_spread.py writes it"""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        name, _, text = line.partition(",")
+        values[name.strip()] = text.strip()
+    try:
+        sigma = float(values["unit_sigma"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} has no readable unit_sigma") from None
+    if not math.isfinite(sigma) or sigma < 0 or sigma > 1:
+        raise ValueError(f"{path}: unit_sigma {sigma} is out of range")
+    return sigma
+
+
+def corner_parameters(samples, vdd, spread=0.0):
     values = {name: sum(sample[name] for sample in samples) / len(samples) for name in MEANS}
 
     # the pair's share of the offset, or the spread of the samples where that is larger
@@ -82,9 +99,10 @@ def corner_parameters(samples, vdd):
     sample_sigma = math.sqrt(sum(sample["offset_mv"] ** 2 for sample in samples) / len(samples))
     values["offset_sigma_mv"] = max(pair_sigma, sample_sigma)
 
-    # relative charge of one unit, from its threshold mismatch over its gate overdrive
+    # relative charge of one unit, from its threshold mismatch over its gate overdrive, or the
+    # spread that the sweeps under mismatch show where that is larger
     unit_threshold_mv = PMOS_COEFFICIENT / math.sqrt(unit_area())
-    values["unit_sigma"] = 2 * unit_threshold_mv / (1000 * (vdd - PMOS_THRESHOLD))
+    values["unit_sigma"] = max(2 * unit_threshold_mv / (1000 * (vdd - PMOS_THRESHOLD)), spread)
     return values
 
 
@@ -94,15 +112,18 @@ def main():
     parser.add_argument("runs", help="folder of the model bench's runs, such as build/signoff/slicer/spec/model")
     parser.add_argument("output", help="CSV file to write, corner,name,value")
     parser.add_argument("--limits", default="signoff/slicer.limits.toml", help="file with the corners' supplies")
+    parser.add_argument("--spread", default="model/unit_spread.csv",
+                        help="a unit's charge spread from the sweeps under mismatch, by tools/unit_spread.py")
     arguments = parser.parse_args()
     try:
         corners = read_runs(arguments.runs)
         vdd = supplies(arguments.limits)
+        spread = measured_spread(arguments.spread)
         rows = []
         for corner, samples in corners.items():
             if corner not in vdd:
                 raise ValueError(f"corner {corner} is not in {arguments.limits}")
-            for name, value in corner_parameters(samples, vdd[corner]).items():
+            for name, value in corner_parameters(samples, vdd[corner], spread).items():
                 rows.append((corner, name, f"{value:.6g}"))
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)

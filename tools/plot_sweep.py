@@ -2,27 +2,12 @@
 """Plot the thresholds of a trim sweep run as a PNG, from the logs of `make sweep`."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from plotting import COLOURS, legend, new_plot, save  # noqa: E402
-
-LINE = re.compile(r"^code (-?\d+) threshold_mv (-?[\d.]+(?:e[-+]?\d+)?)\s*$")
-CODES = range(-31, 32)
-
-
-def read_log(path):
-    points = {}
-    for line in Path(path).read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            points[int(match.group(1))] = float(match.group(2))
-    if sorted(points) != list(CODES):
-        raise ValueError(f"{path}: expected thresholds for codes -31 to 31, found {len(points)}")
-    return [points[code] for code in CODES]
-
+from sweep_log import CODES, read_log  # noqa: E402
 
 def sweep_figure(curves, title):
     figure, axes = new_plot(title, "trim code", "threshold (mV)")

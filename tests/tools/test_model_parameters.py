@@ -52,10 +52,14 @@ class ModelParametersTest(unittest.TestCase):
         run.mkdir(parents=True)
         (run / "command.log").write_text(text)
 
-    def run_tool(self):
+    def run_tool(self, spread="# sweeps\nname,value\nunit_sigma,0.01\nsweeps,4\n"):
         output = self.root / "parameters.csv"
+        spread_file = self.root / "spread.csv"
+        if spread is not None:
+            spread_file.write_text(spread)
         result = subprocess.run([sys.executable, str(ROOT / "tools/model_parameters.py"),
-                                 str(self.root / "runs"), str(output), "--limits", str(self.limits)],
+                                 str(self.root / "runs"), str(output), "--limits", str(self.limits),
+                                 "--spread", str(spread_file)],
                                 capture_output=True, text=True)
         return result, output
 
@@ -68,6 +72,23 @@ class ModelParametersTest(unittest.TestCase):
         self.assertAlmostEqual(values["unit_n_mv"], 1.5)
         self.assertAlmostEqual(values["offset_sigma_mv"], 20.0)
         self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.021) / 800, places=6)
+
+    def test_measured_spread_wins_where_larger(self):
+        self.write("tt_sample_1", sample_log(1.0, 1.6))
+        device = 2 * 2.2 / math.sqrt(0.021) / 800
+        result, output = self.run_tool("name,value\nunit_sigma,0.09\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("tt,unit_sigma,0.09\n", output.read_text())
+        result, output = self.run_tool("name,value\nunit_sigma,0.001\n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"tt,unit_sigma,{device:.6g}\n", output.read_text())
+
+    def test_missing_or_garbled_spread_fails(self):
+        self.write("tt_sample_1", sample_log(1.0, 1.6))
+        for spread in (None, "name,value\nunit_sigma,lots\n", "name,value\nsweeps,4\n"):
+            (self.root / "spread.csv").unlink(missing_ok=True)
+            result, _ = self.run_tool(spread)
+            self.assertNotEqual(result.returncode, 0)
 
     def test_half_fraction_is_the_mean(self):
         self.write("tt_sample_1", sample_log(1.0, 1.6, half_fraction=0.6))

@@ -15,29 +15,29 @@ the layout versus schematic check compares them with the drawing.
 ## Block diagram
 
 ```
-            cal                en_p[4:0]          en_n[4:0], cal
-             |                     |                   |
+            cal          en_p[4:0], half_p      en_n[4:0], half_n
+             |                   |                    |
 inp ------ cm_tie --- xp --+   trim_array (p)      trim_array (n)
 inn ------   |    --- xn --+       | di_p  ^ ckd       | di_n  ^ ckd
             vcm            |       v       |           v       |
                            +--> first_stage -----> second_stage ---> sr_latch --> q
 clk --> clock_buffer --- ck -------^                   ^ ckb
                      |-- ckb --------------------------+
-                     \-- ckd --> trim drivers
-q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
+                     \-- ckd --> trim tiles
+q --> slicer_cal --> en_p, en_n, half_p, half_n, cal, code[5:0], flag, done
 ```
 
 | Block | File | Function |
 |---|---|---|
 | first_stage | `spice/first_stage.spice` | NMOS input pair into di_p and di_n, clocked tail, PMOS precharge |
-| trim_array | `spice/trim_array.spice` | PMOS bits of 1, 2, 4, 8 and 16 units on di, each gated by a NAND of its enable and ckd, a half-unit bit, and a pedestal unit always enabled through an inverter of ckd; written by `tools/trim_array.py` |
+| trim_array | `spice/trim_array.spice` | bits of 1, 2, 4, 8 and 16 units on di, each unit one PMOS finger in a tile of its own whose NAND of the bit's enable and ckd drives that unit alone, a half tile enabled while cal is high on the side being trimmed, and a pedestal of two fingers always enabled through an inverter of ckd; written by `tools/trim_array.py` |
 | second_stage | `spice/second_stage.spice` | transfer pair on di, cross-coupled inverters on a clocked PMOS tail |
-| sr_latch | `spice/sr_latch.spice` | q pulled up through its own input inverter and down directly by the opposite output of the second stage, with weak keepers that hold q through reset |
-| clock_buffer | `spice/clock_buffer.spice` | ck in phase, ckb inverted with aligned edges, ckd for the trim drivers |
+| sr_latch | `spice/sr_latch.spice` | inverters on out_p and out_n into two cross-coupled NAND2 gates, which hold q while both outputs of the second stage sit low in reset |
+| clock_buffer | `spice/clock_buffer.spice` | ck in phase, ckb inverted with aligned edges, ckd for the trim tiles |
 | cm_tie | `spice/cm_tie.spice` | series gates from the pins in data mode, shunt gates to vcm during calibration, one impedance in both modes |
 | slicer_core | `spice/slicer_core.spice`, `layout/slicer_core.py` | the six blocks above joined, the drawn cell |
 | slicer | `spice/slicer.spice` | the core and the calibration logic joined |
-| slicer_cal | `rtl/slicer_cal.sv` | the search, the held code, flag, done and the tester override |
+| slicer_cal | `rtl/slicer_cal.sv` | the search, the half units of the side being trimmed, the held code, flag, done and the tester override |
 | slicer_model | `model/slicer_model.sv` | real-number model of the analog slicer, for the logic bench, the model bench and the yield run |
 
 ## Pins
@@ -57,16 +57,16 @@ q --> slicer_cal --> en_p, en_n, cal, code[5:0], flag, done
 
 `layout/slicer_core.py` draws the six blocks from the kit's PCells as subcells of
 `slicer_core` and joins them with straight wires (`make gds` writes
-`build/gds/slicer_core.gds`). The core is 60.9 um by 57.7 um.
+`build/gds/slicer_core.gds`). The core is 90.8 um by 57.3 um.
 
 ![slicer_core](doc/slicer_core_layout.png)
 
 | Block | Floorplan and matching |
 |---|---|
-| first_stage | input pair as one common-centroid row of 16 fingers of 1.5 um with a dummy finger at each end, di buses crossing once at the centre, tail below, precharge pair mirrored at the top |
-| trim_array | two rows of units facing each other across a narrow di strap, bits 1 to 4 split about the centre, bit 0 and the half unit at the ends of one row, the pedestal unit at the outer end of the other with its ckd inverter above it; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
+| first_stage | input pair as one common-centroid row of 16 fingers of 0.75 um by 0.4 um with a dummy finger at each end, di buses crossing once at the centre, tail below, precharge pair mirrored at the top |
+| trim_array | one tile cell (a unit finger, its NAND and its gate net) placed 31 times for the units and once each for the half and pedestal tiles, in two rows facing each other across a narrow di strap, bits split about the centre and between the rows; ckd fed to the middle of each row; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
 | second_stage | symmetric about the centre line, pairs on shared diffusion |
-| sr_latch, clock_buffer | compact rows above the second stage, ck and ckb routed alike |
+| sr_latch, clock_buffer | one row each above the second stage; ck, ckb and ckd each routed with a mirror image about the centre line, so that they couple alike to di_p and di_n |
 | cm_tie | series and shunt gates in two mirrored columns, the rppd and rsil resistors with a dummy at each end |
 
 Every N+ area outside a well lies within 6.1 um of a substrate tie, against 20 um, and
