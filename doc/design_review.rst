@@ -1,9 +1,10 @@
 Design review
 =============
 
-The review of the plan found faults R1 to R10 before any circuit existed, and the review
+The review of the plan found faults R1 to R10 before any circuit existed, the review
 of the schematic slicer and of the drawn-core plan found R11 to R17 and the second
-review's case 1. Each fault is answered by a change in the design and by a bench, a row or
+review's case 1, and the review of the drawn slicer and of the receiver plan found R18 to
+R26. Each fault is answered by a change in the design and by a bench, a row or
 a run that shows the change working. The status of R1 to R10 is that of the first
 landing, run with ``signoff sim`` on the schematics of commit 2cd1202 with estimated wire
 loads. The status of R11 to R17 and of case 1 is that of the drawn core, whose figures
@@ -226,6 +227,88 @@ Second review
      - Met. All six leaves are drawn in slicer_core and every row of both
        configurations runs on its flat extraction. Power at tt is 422.3 uW with the
        pedestal unit (400.9 uW before it), and the delay is in the README.
+
+Review of the drawn slicer and of the receiver plan
+---------------------------------------------------
+
+R18 to R22 come from a reading of the drawn slicer at its third landing, R23 to R26 from a
+review of the receiver front end's plan. Their status is that of the present core, in the
+README's extracted column, unless a run is named. R23, R24 and R26 belong to the receiver
+front end, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Fault and change
+     - Test or run
+     - Status
+   * - R18
+     - sr_latch pulled each output down directly by the other second-stage output, while
+       the specification names a NAND SR latch. It is now inverters on out_p and out_n
+       into two cross-coupled NAND2 gates, and the former latch's figures are kept in the
+       note on the output latch.
+     - delay rows in both configurations, and the delay bench at the crossings.
+     - Met. The falling q takes one gate more than the rising one and sets clock-to-Q,
+       481.7 ps at ss_cold on the extracted core against 396.4 ps with the former latch
+       (delay bench on commit 5841e3c, README for the present run). LVS matches the NAND
+       latch.
+   * - R19
+     - The steps were uneven where the search lands (4.0 to 4.1 mV from 1 to 2) and the
+       law compressed. Units now have equal charge (R20), a unit is one minimum finger,
+       the input pair runs at lower gm/Id (6 um by 0.4 um) and the ckd edge is set for
+       the flattest law. The steps bench measures every step from -3 to +3 and the
+       carries from 7, 15 and 23 on both sides.
+     - steps.max_step_mv at every corner (a row of the project's own, no longer
+       stretch), trim rows, make sweep.
+     - Met. The largest step is 1.83, 1.80 and 1.92 mV at tt, ss_cold and ff_hot, with
+       both ranges at least 41.0 mV (steps and trim benches on commit ff1c3bf, README). Every
+       attempt is in the note on the trim law of the drawn core.
+   * - R20
+     - Each bit's NAND was scaled with the bit and its drawn gate net was not, so bit 1
+       injected 2.6 times bit 0 and the carries from 23 stepped back. Every unit now has
+       its own NAND on its own gate net, in one tile cell placed 33 times on each side,
+       with the series NMOS on the enable shared by the bit.
+     - steps bench (carries), make sweep at tt with four samples (trim_monotonic).
+     - Met without mismatch: every carry lies within the steps about it (README). The
+       sweep under mismatch is in the README.
+   * - R21
+     - The half unit sat on the n side, so its share of the local step grew at positive
+       codes. The logic now enables the half unit of the side being trimmed while cal is
+       high, with c - 1 units on the p side for a positive trial c. No device smaller than
+       a one-finger unit keeps a fixed fraction of it, so the half tile is a unit's.
+     - steps.half_ratio at codes -25, 0 and +25, residual.
+     - Not met: 0.96 to 1.08 at every corner, listed with six half tiles that were tried
+       (note on the trim law of the drawn core). The residual then lies within one local
+       step of zero.
+   * - R22
+     - The model's trim law is a smooth fit, so its yield could not show local steps of 4
+       to 5 mV. The model bench now bisects the transistors' residual at their held code
+       beside the model's residual at its own, and the yield draws a unit's charge spread
+       measured by the sweeps under mismatch.
+     - model.residual_difference_mv (a row of the project's own, within 0.5 mV at the
+       model's corners and samples), make yield.
+     - See the README's results and yield sections.
+   * - R23
+     - The three cores of the receiver kick each other's inputs at their clock edges,
+       which the searches never see.
+     - crosstalk bench of the receiver.
+     - Not built yet.
+   * - R24
+     - The receiver's edge test placed its decisions from an assumed 70 ps aperture.
+     - aperture bench, receiver bench.
+     - Not built yet.
+   * - R25
+     - The plan's first trim law took the step from the unit's conduction. The law is
+       rebuilt on the measured mechanism, with the pedestal shown to shorten the range.
+     - none beyond R19.
+     - Met by R19.
+   * - R26
+     - Three corners of the receiver run after the slicer's configuration would break
+       CI's limits on both machines.
+     - .ci/run wall and CPU time.
+     - Not built yet. The slicer's own CI time is in the README.
 
 Design failures
 ---------------

@@ -155,6 +155,42 @@ its bound is one local step, as it would be with no half unit at all.
 Status
 ------
 
-Steps bench and trim bench on the extracted core of the kept design, in the README. The
-largest step stays within 2 mV at every corner and both ranges above 40 mV. The half ratio
-is listed in the pending list with its figure.
+On the extracted core of commit ff1c3bf (steps, trim and delay benches at the three
+corners, ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest step from -3 to +3 and at the carries
+     - 1.83 mV
+     - 1.80 mV
+     - 1.92 mV
+   * - Smallest of those steps
+     - 1.16 mV
+     - 1.16 mV
+     - 1.21 mV
+   * - Range to +31 and to -31
+     - 41.0, 42.1 mV
+     - 43.2, 44.0 mV
+     - 43.5, 44.6 mV
+   * - Mean step
+     - 1.34 mV
+     - 1.41 mV
+     - 1.42 mV
+   * - Half step over the local step at -25, 0 (n and p) and +25
+     - 0.97, 1.02, 1.01, 1.01
+     - 0.97, 1.02, 1.00, 1.02
+     - 1.08, 1.02, 1.00, 0.99
+   * - Clock-to-Q, worst of codes -31, 0 and +31
+     - 315.9 ps
+     - 484.9 ps
+     - 250.9 ps
+
+Every step is within 2 mV and both ranges at least 41.0 mV. The half ratio is listed in the
+pending list with its figure. The threshold at code 0 lies 0.7 mV to 1.2 mV above zero
+without mismatch, and the steps on the n side are about 4 % larger than on the p side:
+the first stage still couples xp, xn, ck and the tail a little unevenly to di_p and di_n.
