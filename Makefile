@@ -124,9 +124,15 @@ out-of-range: logic
 trim-corners:
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
 
+# the core's configuration runs beside the slicer's, which takes far longer; its log is
+# printed once both have ended, and either failing fails the target
 test: logic gds model
-	$(SIGNOFF) run signoff/slicer_core.toml
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run signoff/slicer_core.toml > build/slicer_core.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); slicer=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/slicer_core.signoff.log; \
+	test $$slicer -eq 0 && test $$core_status -eq 0
 
 clean:
 	rm -rf build
