@@ -799,10 +799,13 @@ def draw_clock_buffer(layout):
 
 def draw_cm_tie(layout):
     cell = layout.create_cell("cm_tie")
-    width, height = 12.8, 30.1
-    centre = width / 2
     left = 0.4
     pitch = 0.58
+    # series gate outside, shunt gate 0.26 um beside it, each 2.62 um wide in four fingers, and 1 um
+    # left to the centre column of the cal inverter
+    shunt_x = left + 2.62 + 0.26
+    centre = shunt_x + 2.62 + 1.0
+    width, height = 2 * centre, 30.1
     resistor_pitch = 1.82
     active_x = centre - resistor_pitch / 2 - 0.5
     dummy_x = active_x - resistor_pitch
@@ -820,8 +823,8 @@ def draw_cm_tie(layout):
         if mirror:
             place(cell, pcell, width - x - (pcell.bbox().left + pcell.bbox().right) / 1000, y)
 
-    def column(x):
-        return left + 0.15 + x * pitch
+    def column(x0, k):
+        return x0 + 0.15 + k * pitch
 
     # rails and wells
     vss = (7.3, 8.1)
@@ -830,53 +833,56 @@ def draw_cm_tie(layout):
     draw(METAL1, 0, vdd[0], width, vdd[1], False)
     put(device(layout, "ptap1", w=f"{width - 0.6:.2f}u", l="0.5u"), 0.3, 7.5, False)
     put(device(layout, "ntap1", w=f"{width - 0.6:.2f}u", l="1u"), 0.3, 24.99, False)
-    draw(NWELL, 0.09, 14.53, width - 0.09, 26.23, False)
+    draw(NWELL, 0.09, 13.79, width - 0.09, 26.23, False)
 
-    # series and shunt gates
-    pmos = device(layout, "pmos", w="32u", l="0.2u", ng=8)
-    nmos = device(layout, "nmos", w="16u", l="0.2u", ng=8)
-    rows = [(nmos, 8.84, 2.0, "bottom"), (nmos, 12.1, 2.0, "bottom"),
-            (pmos, 14.84, 4.0, "top"), (pmos, 20.1, 4.0, "top")]
-    for pcell, y, tall, gate_side in rows:
-        put(pcell, left, y)
-        gate = y + tall + 0.22 if gate_side == "top" else y - 0.52
-        source = y - 0.52 if gate_side == "top" else y + tall + 0.22
-        draw(GATPOLY, left + 0.29, min(gate, y + tall + 0.15), left + 4.65, max(gate + 0.3, y - 0.15))
-        draw(METAL1, left + 0.29, gate, centre, gate + 0.3)
-        for finger in range(8):
-            x = left + 0.44 + finger * pitch
-            draw(CONT, x - 0.08, gate + 0.07, x + 0.08, gate + 0.23)
-        draw(METAL1, left - 0.03, source, left + 4.97, source + 0.3)
-        for k in range(0, 9, 2):
-            x = column(k)
-            draw(METAL1, x - 0.08, min(source, y), x + 0.08, max(source + 0.3, y + tall))
-        for k in range(1, 9, 2):
-            x = column(k)
-            draw(METAL1, x - 0.105, y, x + 0.105, y + tall)
-            for step in range(int((tall - 0.39) / 0.42) + 1):
-                via1(x, y + 0.195 + step * 0.42)
+    # series and shunt gates side by side, nmos row below and pmos row above one source bar each;
+    # the series gates take the outer gate track, which passes under the shunt's
+    pmos = device(layout, "pmos", w="32u", l="0.2u", ng=4)
+    nmos = device(layout, "nmos", w="16u", l="0.2u", ng=4)
+    source = 13.58
+    for pcell, y, tall, gate_side in ((nmos, 9.36, 4.0, "bottom"), (pmos, 14.1, 8.0, "top")):
+        for x0, track, out in ((left, 1, 0), (shunt_x, 0, 4)):
+            put(pcell, x0, y)
+            gate = y + tall + 0.22 + 0.52 * track if gate_side == "top" else y - 0.52 - 0.52 * track
+            draw(GATPOLY, x0 + 0.29, min(gate, y + tall + 0.15), x0 + 2.33, max(gate + 0.3, y - 0.15))
+            draw(METAL1, x0 + 0.29, gate, centre, gate + 0.3)
+            for finger in range(4):
+                x = x0 + 0.44 + finger * pitch
+                draw(CONT, x - 0.08, gate + 0.07, x + 0.08, gate + 0.23)
+            # the source bar reaches past column out, where a via drops to inp or tie
+            x1, x2 = column(x0, 0) - 0.08, column(x0, 4) + 0.08
+            draw(METAL1, min(x1, column(x0, out) - 0.18), source, max(x2, column(x0, out) + 0.18), source + 0.3)
+            for k in range(0, 5, 2):
+                x = column(x0, k)
+                draw(METAL1, x - 0.08, min(source, y), x + 0.08, max(source + 0.3, y + tall))
+            for k in (1, 3):
+                x = column(x0, k)
+                draw(METAL1, x - 0.105, y, x + 0.105, y + tall)
+                for step in range(int((tall - 0.39) / 0.42) + 1):
+                    via1(x, y + 0.195 + step * 0.42)
 
     # drains to mid, sources to in and tie
-    for k in range(1, 9, 2):
-        draw(METAL2, column(k) - 0.145, 8.84, column(k) + 0.145, 26.97)
-    draw(METAL2, left + 0.59, 26.67, active_x + 0.9, 26.97)
-    draw(METAL2, column(0) - 0.145, 0, column(0) + 0.145, 14.62)
-    draw(METAL2, column(0) - 0.2, 0, column(0) + 0.2, 0.5)
-    via1(column(0), 14.47)
-    draw(METAL2, column(8) - 0.145, 6.67, column(8) + 0.145, 19.88)
-    via1(column(8), 11.21)
-    via1(column(8), 19.73)
+    for x0 in (left, shunt_x):
+        for k in (1, 3):
+            draw(METAL2, column(x0, k) - 0.145, 9.36, column(x0, k) + 0.145, 26.97)
+    draw(METAL2, column(left, 1) - 0.145, 26.67, active_x + 0.9, 26.97)
+    draw(METAL2, column(left, 0) - 0.145, 0, column(left, 0) + 0.145, source + 0.3)
+    draw(METAL2, column(left, 0) - 0.2, 0, column(left, 0) + 0.2, 0.5)
+    via1(column(left, 0), source + 0.15)
+    tie = column(shunt_x, 4)
+    draw(METAL2, tie - 0.145, 6.67, tie + 0.145, source + 0.3)
+    via1(tie, source + 0.15)
 
-    # cal inverter
-    put(device(layout, "pmos", w="4.8u", l="0.13u", ng=2), centre - 0.66, 16.44, False)
-    put(device(layout, "nmos", w="2.4u", l="0.13u", ng=2), centre - 0.66, 12.74, False)
-    draw(PSD, left + 5.0, 16.14, centre - 0.7, 19.14)  # closes a pSD gap narrower than its spacing rule
+    # cal inverter, below and above the well edge between the rows
+    put(device(layout, "pmos", w="4.8u", l="0.13u", ng=2), centre - 0.66, 15.7, False)
+    put(device(layout, "nmos", w="2.4u", l="0.13u", ng=2), centre - 0.66, 12.0, False)
     for x in (centre - 0.32, centre + 0.19):
-        draw(GATPOLY, x, 13.99, x + 0.13, 16.39, False)
-        draw(GATPOLY, x, 18.9, x + 0.13, 19.36, False)
-    draw(GATPOLY, centre - 0.32, 19.06, centre + 0.32, 19.36, False)
-    draw(CONT, centre - 0.08, 19.13, centre + 0.08, 19.29, False)
-    for bottom, top, bar in ((16.44, 18.84, 15.92), (12.74, 13.94, 12.22)):
+        draw(GATPOLY, x, 13.25, x + 0.13, 15.65, False)
+        draw(GATPOLY, x, 18.16, x + 0.13, 18.62, False)
+    draw(GATPOLY, centre - 0.32, 18.32, centre + 0.32, 18.62, False)
+    draw(CONT, centre - 0.08, 18.39, centre + 0.08, 18.55, False)
+    draw(METAL1, centre - 0.725, 18.32, centre + 0.15, 18.62, False)
+    for bottom, top, bar in ((15.7, 18.1, 15.18), (12.0, 13.2, 11.48)):
         draw(METAL1, centre - 0.59, bar, centre + 0.73, bar + 0.3, False)
         for x in (centre - 0.51, centre + 0.51):
             draw(METAL1, x - 0.08, bar, x + 0.08, bottom, False)
@@ -885,19 +891,20 @@ def draw_cm_tie(layout):
             via1(centre, bottom + 0.195 + step * 0.42, False)
         via1(centre + 0.58, bar + 0.15, False)
 
-    # cal, cal_n, supplies of the inverter
-    draw(METAL2, centre - 0.725, 8.32, centre - 0.435, 19.36, False)
-    via1(centre - 0.58, 8.47, False)
-    via1(centre - 0.58, 19.21, False)
-    draw(METAL2, centre - 0.145, 0, centre + 0.145, 8.62, False)
+    # cal to the inner nmos track, the outer pmos track and the inverter, its pin stepping aside below the
+    # tracks so that cal_n can run down the centre to the outer nmos track; supplies of the inverter
+    draw(METAL2, centre - 0.145, 0, centre + 0.145, 8.0, False)
     draw(METAL2, centre - 0.2, 0, centre + 0.2, 0.5, False)
+    draw(METAL2, centre - 0.725, 7.71, centre + 0.145, 8.0, False)
+    draw(METAL2, centre - 0.725, 7.71, centre - 0.435, 23.14, False)
+    for y in (8.99, 18.47, 22.99):
+        via1(centre - 0.58, y, False)
+    draw(METAL2, centre - 0.145, 8.32, centre + 0.145, 22.62, False)
     via1(centre, 8.47, False)
-    draw(METAL2, centre - 0.145, 11.58, centre + 0.145, 24.62, False)
-    via1(centre, 11.73, False)
-    via1(centre, 24.47, False)
-    draw(METAL2, centre + 0.435, 15.92, centre + 0.725, 26.04, False)
+    via1(centre, 22.47, False)
+    draw(METAL2, centre + 0.435, 15.18, centre + 0.725, 26.04, False)
     via1(centre + 0.58, 25.44, False)
-    draw(METAL2, centre + 0.435, 7.3, centre + 0.725, 12.52, False)
+    draw(METAL2, centre + 0.435, 7.3, centre + 0.725, 11.78, False)
     via1(centre + 0.58, 7.7, False)
 
     # rsil row with dummies, vcm below
@@ -907,8 +914,8 @@ def draw_cm_tie(layout):
     draw(METAL1, active_x + 0.02, 0.27, centre, 0.53)
     via1(centre + resistor_pitch / 2, 0.4, False)
     draw(METAL2, centre + resistor_pitch / 2 - 0.2, 0, centre + resistor_pitch / 2 + 0.2, 0.6, False)
-    draw(METAL1, column(8) - 0.2, 6.67, active_x + 0.5, 6.93)
-    via1(column(8), 6.8)
+    draw(METAL1, tie - 0.2, 6.67, active_x + 0.5, 6.93)
+    via1(tie, 6.8)
     draw(METAL1, dummy_x + 0.02, 6.67, dummy_x + 0.98, vss[0])
     draw(METAL1, dummy_x - 0.6, 0.27, dummy_x - 0.3, vss[0])
     draw(METAL1, dummy_x - 0.6, 0.27, dummy_x + 0.5, 0.53)
@@ -933,8 +940,8 @@ def draw_cm_tie(layout):
     return cell, {
         "vdd": pin(METAL1, 0, vdd[0], width, vdd[1]),
         "vss": pin(METAL1, 0, vss[0], width, vss[1]),
-        "inp": pin(METAL2, column(0) - 0.2, 0, column(0) + 0.2, 0.5),
-        "inn": pin(METAL2, width - column(0) - 0.2, 0, width - column(0) + 0.2, 0.5),
+        "inp": pin(METAL2, column(left, 0) - 0.2, 0, column(left, 0) + 0.2, 0.5),
+        "inn": pin(METAL2, width - column(left, 0) - 0.2, 0, width - column(left, 0) + 0.2, 0.5),
         "cal": pin(METAL2, centre - 0.2, 0, centre + 0.2, 0.5),
         "vcm": pin(METAL2, vcm - 0.2, 0, vcm + 0.2, 0.6),
         "xp": pin(METAL2, active_x + 0.3, 29.5, active_x + 0.7, height),

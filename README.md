@@ -67,7 +67,7 @@ q --> slicer_cal --> en_p, en_n, half_p, half_n, cal, code[5:0], flag, done
 | trim_array | one tile cell (a unit finger, its NAND and its gate net) placed 31 times for the units and once each for the half and pedestal tiles, in two rows facing each other across a narrow di strap, bits split about the centre and between the rows; ckd fed to the middle of each row; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
 | second_stage | symmetric about the centre line, pairs on shared diffusion |
 | sr_latch, clock_buffer | one row each above the second stage; ck, ckb and ckd each routed with a mirror image about the centre line, so that they couple alike to di_p and di_n |
-| cm_tie | series and shunt gates in two mirrored columns, the rppd and rsil resistors with a dummy at each end |
+| cm_tie | series and shunt gates of four fingers side by side, an nmos row under a pmos row, in two mirrored halves about the cal inverter; the rppd and rsil resistors with a dummy at each end |
 
 Every N+ area outside a well lies within 6.1 um of a substrate tie, against 20 um, and
 every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which CI runs).
