@@ -13,9 +13,12 @@ MODEL_BINARY = ROOT / "build" / "model" / "slicer_model_run"
 
 CLOCK_PERIOD = 1.25e-9
 FIRST_EDGE = 0.1e-9
-RAMP_DECISIONS = 41
-RAMP_LOW_MV = -24.0
-RAMP_STEP_MV = 1.2
+# coarse ramp over more than the trim range at code 0, then a fine ramp about its transition
+COARSE_DECISIONS = 21
+COARSE_LOW_MV = -48.0
+COARSE_STEP_MV = 4.8
+FINE_DECISIONS = 15
+FINE_STEP_MV = 1.2
 
 
 def fail(message):
@@ -46,7 +49,7 @@ def replace(text, old, new, source):
 
 def testbench():
     # the whole slicer of the residual bench, with the half units and the input sources
-    # taken apart so that the n-side half unit and a ramp or pulse can be set alone
+    # taken apart so that either half unit and a ramp or pulse can be set alone
     source = "benches/held_testbench.spice"
     text = (ROOT / source).read_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
@@ -71,27 +74,23 @@ def testbench():
     half_p, half_n = pins[7:9]
     pins[7:9] = ["model_half_p", "model_half_n"]
     text = text.replace(core.group(0), "\n".join([
-        f"bmodel_half_p model_half_p 0 v = v(held_select) > 0.5 ? 0 : v({half_p})",
+        f"bmodel_half_p model_half_p 0 v = v(held_select) > 0.5 ? v(code_half_p) : v({half_p})",
         f"bmodel_half_n model_half_n 0 v = v(held_select) > 0.5 ? v(code_half) : v({half_n})",
         "ehalf code_half 0 vdd 0 {h}",
+        "ehalfp code_half_p 0 vdd 0 0",
         f"xcore {' '.join(pins)} slicer_core"]))
     logic = (ROOT / "spice/slicer_cal_logic.spice").read_text().replace("$ROOT", str(ROOT))
     return logic + "\n" + text
 
 
 def control():
-    ramp_times = [FIRST_EDGE + k * CLOCK_PERIOD for k in range(1, RAMP_DECISIONS + 1)]
-    ramp_rate = RAMP_STEP_MV * 1e-3 / CLOCK_PERIOD
-    ramp_start = RAMP_LOW_MV * 1e-3 - ramp_rate * ramp_times[0]
-    ramp_stop = ramp_times[-1] + 0.9e-9
     lines = (ROOT / "benches/model.control").read_text()
     lines = re.sub(r"^\.include (\S+)", rf".include {ROOT}/benches/\1", lines, flags=re.MULTILINE)
-    lines = lines.replace("RAMP_RATE", f"{ramp_rate:.6g}")
-    lines = lines.replace("RAMP_START", f"{ramp_start:.6g}")
-    lines = lines.replace("RAMP_STOP", f"{ramp_stop:.6g}")
-    lines = lines.replace("RAMP_DECISIONS", str(RAMP_DECISIONS))
-    lines = lines.replace("RAMP_FIRST", f"{ramp_times[0] + 0.89e-9:.6g}")
-    return lines, ramp_times, ramp_rate, ramp_start
+    for name, value in (("COARSE_DECISIONS", COARSE_DECISIONS), ("COARSE_LOW", COARSE_LOW_MV * 1e-3),
+                        ("COARSE_STEP", COARSE_STEP_MV * 1e-3), ("FINE_DECISIONS", FINE_DECISIONS),
+                        ("FINE_STEP", FINE_STEP_MV * 1e-3), ("FIRST_EDGE", FIRST_EDGE)):
+        lines = lines.replace(name, f"{value:.6g}")
+    return lines
 
 
 def run_ngspice(deck, name, directory):
@@ -140,7 +139,7 @@ def main():
         fail(f"{MODEL_BINARY} is missing; make model builds it")
 
     # transistors: search, model parameters and screening ramp of one sample
-    commands, ramp_times, ramp_rate, ramp_start = control()
+    commands = control()
     deck = "\n".join([
         "* model parameters, transistor search and screening ramp of one sample",
         f".include {header}",
@@ -152,11 +151,13 @@ def main():
     log = run_ngspice(deck, "slicer", directory)
     transient = values(log, "figure")
     need(transient, ["held_code", "threshold_zero_mv", "threshold_pos_3_mv", "threshold_neg_3_mv",
-                     "threshold_pos_31_mv", "threshold_neg_31_mv", "threshold_half_mv",
-                     "threshold_held_mv", "delay_5mv_ps", "delay_20mv_ps", "window_ps"], "the transistor run")
+                     "threshold_pos_31_mv", "threshold_neg_31_mv", "threshold_half_n_mv",
+                     "threshold_half_p_mv", "threshold_held_mv", "delay_5mv_ps", "delay_20mv_ps",
+                     "window_ps", "fine_low_mv"], "the transistor run")
+    coarse = values(log, "coarse")
     decisions = values(log, "ramp")
-    if len(decisions) != RAMP_DECISIONS:
-        fail(f"the ramp gave {len(decisions)} decisions of {RAMP_DECISIONS}")
+    if len(coarse) != COARSE_DECISIONS or len(decisions) != FINE_DECISIONS:
+        fail(f"the ramps gave {len(coarse)} and {len(decisions)} decisions of {COARSE_DECISIONS} and {FINE_DECISIONS}")
 
     # noise of the first stage over the window of the extracted core
     source = "benches/noise.sp"
@@ -186,17 +187,19 @@ def main():
     shift_n_3_mv = offset_mv - transient["threshold_neg_3_mv"]
     range_p_mv = transient["threshold_pos_31_mv"] - offset_mv
     range_n_mv = offset_mv - transient["threshold_neg_31_mv"]
-    half_mv = offset_mv - transient["threshold_half_mv"]
-    if min(shift_p_3_mv, shift_n_3_mv, range_p_mv, range_n_mv, half_mv) <= 0:
+    half_n_mv = offset_mv - transient["threshold_half_n_mv"]
+    half_p_mv = transient["threshold_half_p_mv"] - offset_mv
+    if min(shift_p_3_mv, shift_n_3_mv, range_p_mv, range_n_mv, half_n_mv, half_p_mv) <= 0:
         fail("a trim shift is not positive (see slicer.log)")
     unit_p_mv, knee_p_units = trim_law(shift_p_3_mv, range_p_mv)
     unit_n_mv, knee_n_units = trim_law(shift_n_3_mv, range_n_mv)
 
-    # half unit as the fraction of an n-side unit that moves the fitted trim law by the measured
-    # half step, which the model takes for the half units of both sides
-    half_fraction = half_mv / (unit_n_mv - half_mv / knee_n_units)
-    if half_fraction <= 0:
-        fail(f"the half step of {half_mv:.3f} mV lies beyond the trim law of the n side")
+    # each half unit as the fraction of a unit of its own side that moves that side's fitted trim
+    # law by its measured half step at code 0; the halves differ by their own mismatch
+    half_fraction_p = half_p_mv / (unit_p_mv - half_p_mv / knee_p_units)
+    half_fraction_n = half_n_mv / (unit_n_mv - half_n_mv / knee_n_units)
+    if half_fraction_p <= 0 or half_fraction_n <= 0:
+        fail(f"a half step ({half_p_mv:.3f} mV p, {half_n_mv:.3f} mV n) lies beyond the trim law of its side")
     regeneration_ps = (transient["delay_5mv_ps"] - transient["delay_20mv_ps"]) / math.log(4)
     parameters = {
         "offset_mv": offset_mv,
@@ -204,7 +207,8 @@ def main():
         "unit_n_mv": unit_n_mv,
         "knee_p_units": knee_p_units,
         "knee_n_units": knee_n_units,
-        "half_fraction": half_fraction,
+        "half_fraction_p": half_fraction_p,
+        "half_fraction_n": half_fraction_n,
         "noise_mv": noise["input_rms_mv"],
         "delay_5mv_ps": transient["delay_5mv_ps"],
         "regeneration_ps": regeneration_ps,
@@ -221,16 +225,20 @@ def main():
 
     # screening at code 0, as a tester would
     ramp_file = directory / "ramp.txt"
-    ramp_lines = ["* input_mv q, one decision a clock edge, code 0"]
-    for index, time in enumerate(ramp_times, start=1):
-        input_mv = 1000 * (ramp_start + ramp_rate * time)
+    ramp_lines = ["* input_mv q, the fine ramp, one decision a clock edge, code 0"]
+    for index in range(FINE_DECISIONS):
+        input_mv = transient["fine_low_mv"] + index * FINE_STEP_MV
         ramp_lines.append(f"{input_mv:.4f} {int(decisions[str(index)])}")
     ramp_file.write_text("\n".join(ramp_lines) + "\n")
+    coarse_lines = ["* input_mv q, the coarse ramp that placed the fine one, code 0"]
+    for index in range(COARSE_DECISIONS):
+        coarse_lines.append(f"{COARSE_LOW_MV + index * COARSE_STEP_MV:.4f} {int(coarse[str(index)])}")
+    (directory / "coarse.txt").write_text("\n".join(coarse_lines) + "\n")
     try:
         screen_offset_mv = screen.ramp_offset(screen.read_decisions(ramp_file))
     except (OSError, ValueError) as error:
         fail(f"screening: {error}")
-    screen_code = screen.held_code(screen_offset_mv, unit_p_mv, unit_n_mv, half_fraction,
+    screen_code = screen.held_code(screen_offset_mv, unit_p_mv, unit_n_mv, half_fraction_p, half_fraction_n,
                                    parameters["knee_p_units"], parameters["knee_n_units"])
 
     held_code = int(round(transient["held_code"]))
@@ -257,8 +265,10 @@ def main():
     print(f"knee_n_units = {parameters['knee_n_units']:.4g}")
     print(f"shift_p_3_mv = {shift_p_3_mv:.3f}")
     print(f"shift_n_3_mv = {shift_n_3_mv:.3f}")
-    print(f"half_mv = {half_mv:.3f}")
-    print(f"half_fraction = {half_fraction:.4f}")
+    print(f"half_p_mv = {half_p_mv:.3f}")
+    print(f"half_n_mv = {half_n_mv:.3f}")
+    print(f"half_fraction_p = {half_fraction_p:.4f}")
+    print(f"half_fraction_n = {half_fraction_n:.4f}")
     print(f"noise_mv = {noise['input_rms_mv']:.3f}")
     print(f"delay_5mv_ps = {transient['delay_5mv_ps']:.1f}")
     print(f"delay_20mv_ps = {transient['delay_20mv_ps']:.1f}")

@@ -17,7 +17,8 @@ module slicer_model (
   real unit_n_mv       = 1.6;
   real knee_p_units    = 1.0e9;
   real knee_n_units    = 1.0e9;
-  real half_fraction   = 0.5;
+  real half_fraction_p = 0.5;
+  real half_fraction_n = 0.5;
   real noise_mv        = 0.0;
   real delay_5mv_ps    = 260.0;
   real regeneration_ps = 20.0;
@@ -49,12 +50,12 @@ module slicer_model (
     return $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
   endfunction
 
-  // a half unit counts as half_fraction of a unit of its own side, and is compressed with it
+  // a half unit counts as its own fraction of a unit of its side, and is compressed with it
   function automatic real trim_threshold_mv(input logic [4:0] p, input logic [4:0] n,
                                             input logic hp, input logic hn);
     return offset_mv
-         + shift_mv(units(p, 1'b0) + half_fraction * hp, unit_p_mv, knee_p_units)
-         - shift_mv(units(n, 1'b1) + half_fraction * hn, unit_n_mv, knee_n_units);
+         + shift_mv(units(p, 1'b0) + half_fraction_p * hp, unit_p_mv, knee_p_units)
+         - shift_mv(units(n, 1'b1) + half_fraction_n * hn, unit_n_mv, knee_n_units);
   endfunction
 
   // decision at the rising clock edge with the trim set during precharge

@@ -13,7 +13,8 @@ import trim_array  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE_FOLDER = re.compile(r"^([A-Za-z0-9_]+?)_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$")
-MEANS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_fraction", "noise_mv",
+MEANS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_fraction_p", "half_fraction_n",
+         "noise_mv",
          "delay_5mv_ps", "regeneration_ps"]
 
 # mismatch of the kit's lv devices, mV um

@@ -89,17 +89,18 @@ def threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, knee_p_units=math.inf, k
 
 # a trial enables the half unit of the side that it trims, so a positive trial holds code - 1
 # units and a half on the p side, and any other trial its magnitude and a half on the n side
-def trial_threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, half_fraction,
+def trial_threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, half_fraction_p, half_fraction_n,
                        knee_p_units=math.inf, knee_n_units=math.inf):
     if code > 0:
-        return offset_mv + shift_mv(code - 1 + half_fraction, unit_p_mv, knee_p_units)
-    return offset_mv - shift_mv(-code + half_fraction, unit_n_mv, knee_n_units)
+        return offset_mv + shift_mv(code - 1 + half_fraction_p, unit_p_mv, knee_p_units)
+    return offset_mv - shift_mv(-code + half_fraction_n, unit_n_mv, knee_n_units)
 
 
-def held_code(offset_mv, unit_p_mv, unit_n_mv, half_fraction, knee_p_units=math.inf, knee_n_units=math.inf):
+def held_code(offset_mv, unit_p_mv, unit_n_mv, half_fraction_p, half_fraction_n, knee_p_units=math.inf,
+              knee_n_units=math.inf):
     # the search keeps a bit while q is high, so it ends at the largest trial still below zero
     for code in range(CODE_HIGH, CODE_LOW - 1, -1):
-        if trial_threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, half_fraction,
+        if trial_threshold_mv(code, offset_mv, unit_p_mv, unit_n_mv, half_fraction_p, half_fraction_n,
                               knee_p_units, knee_n_units) < 0:
             return code
     return CODE_LOW
@@ -113,16 +114,20 @@ def main():
     parser.add_argument("--unit-n", type=float, help="threshold step of one negative unit (mV)")
     parser.add_argument("--knee-p", type=float, default=math.inf, help="compression knee of the positive array (units)")
     parser.add_argument("--knee-n", type=float, default=math.inf, help="compression knee of the negative array (units)")
-    parser.add_argument("--half-fraction", type=float, help="half unit as a fraction of a unit")
+    parser.add_argument("--half-fraction-p", type=float, help="positive half unit as a fraction of a positive unit")
+    parser.add_argument("--half-fraction-n", type=float, help="negative half unit as a fraction of a negative unit")
     arguments = parser.parse_args()
 
-    trim = [arguments.unit_p, arguments.unit_n, arguments.half_fraction]
+    trim = [arguments.unit_p, arguments.unit_n, arguments.half_fraction_p, arguments.half_fraction_n]
     if any(value is not None for value in trim) and any(value is None for value in trim):
-        parser.error("--unit-p, --unit-n and --half-fraction go together")
+        parser.error("--unit-p, --unit-n, --half-fraction-p and --half-fraction-n go together")
     if arguments.knee_p <= 0 or arguments.knee_n <= 0:
         parser.error("knees must be positive")
-    if arguments.half_fraction is not None and not 0 <= arguments.half_fraction <= 1:
-        parser.error("--half-fraction must lie between 0 and 1")
+    # a half unit drawn as a unit measures near 1, so a fraction up to 2 is read
+    for name in ("half_fraction_p", "half_fraction_n"):
+        value = getattr(arguments, name)
+        if value is not None and not 0 <= value <= 2:
+            parser.error(f"--{name.replace('_', '-')} must lie between 0 and 2")
 
     try:
         offset_mv = ramp_offset(read_decisions(arguments.decisions))
@@ -132,8 +137,8 @@ def main():
     print(f"screen_offset_mv = {offset_mv:.4f}")
 
     if arguments.unit_p is not None:
-        code = held_code(offset_mv, arguments.unit_p, arguments.unit_n, arguments.half_fraction,
-                         arguments.knee_p, arguments.knee_n)
+        code = held_code(offset_mv, arguments.unit_p, arguments.unit_n, arguments.half_fraction_p,
+                         arguments.half_fraction_n, arguments.knee_p, arguments.knee_n)
         print(f"screen_code = {code}")
     return 0
 

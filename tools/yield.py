@@ -10,10 +10,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["model/slicer_yield.sv", "model/slicer_model.sv", "rtl/slicer_cal.sv"]
-PARAMETERS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_fraction", "noise_mv",
+PARAMETERS = ["unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units", "half_fraction_p", "half_fraction_n",
+              "noise_mv",
               "delay_5mv_ps", "regeneration_ps", "offset_sigma_mv", "unit_sigma"]
 POSITIVE = {"unit_p_mv", "unit_n_mv", "knee_p_units", "knee_n_units"}
-FRACTIONS = {"half_fraction"}
+# a half unit is drawn as a unit, so its measured fraction lies near 1
+FRACTIONS = {"half_fraction_p", "half_fraction_n"}
 FIGURES = ["draws", "yield", "code_min", "code_max", "code_sigma", "flag_rate",
            "residual_min_mv", "residual_max_mv", "residual_sigma_mv"]
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
@@ -42,7 +44,7 @@ def read_parameters(path):
         except ValueError:
             raise ValueError(f"{path}: row {number}: {name} '{text}' is not a number") from None
         if (not math.isfinite(value) or value < 0 or (name in POSITIVE and value == 0)
-                or (name in FRACTIONS and value > 1)):
+                or (name in FRACTIONS and value > 2)):
             raise ValueError(f"{path}: row {number}: {name} = {text} is out of range")
         values = corners.setdefault(corner, {})
         if name in values:

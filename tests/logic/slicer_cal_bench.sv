@@ -107,8 +107,8 @@ module slicer_cal_bench;
   endfunction
 
   function automatic real threshold_mv(input real offset, input logic [11:0] drive);
-    real units_p = model.half_fraction * drive[1];
-    real units_n = model.half_fraction * drive[0];
+    real units_p = model.half_fraction_p * drive[1];
+    real units_n = model.half_fraction_n * drive[0];
     for (int i = 0; i < 5; i++) begin
       if (drive[7 + i])
         units_p += model.weight_p[i];
@@ -526,7 +526,8 @@ module slicer_cal_bench;
     model.unit_n_mv     = 1.6;
     model.knee_p_units  = 50.0;
     model.knee_n_units  = 80.0;
-    model.half_fraction = 0.5;
+    model.half_fraction_p = 0.5;
+    model.half_fraction_n = 0.5;
     model.noise_mv      = 0.0;
 
     search_case_sweep();

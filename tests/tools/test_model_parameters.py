@@ -20,7 +20,7 @@ vdd = 1.08
 """
 
 
-def sample_log(offset, unit_p, unit_n=1.5, half_fraction=0.5):
+def sample_log(offset, unit_p, unit_n=1.5, half_fraction_p=0.5, half_fraction_n=0.5):
     return "\n".join([
         "parameters measured on slicer_core extracted by Magic",
         "code_difference = 0",
@@ -29,8 +29,10 @@ def sample_log(offset, unit_p, unit_n=1.5, half_fraction=0.5):
         f"unit_n_mv = {unit_n}",
         "knee_p_units = 80",
         "knee_n_units = 60",
-        "half_mv = 0.8",
-        f"half_fraction = {half_fraction}",
+        "half_p_mv = 0.8",
+        "half_n_mv = 0.8",
+        f"half_fraction_p = {half_fraction_p}",
+        f"half_fraction_n = {half_fraction_n}",
         "noise_mv = 0.4",
         "delay_5mv_ps = 260",
         "regeneration_ps = 22",
@@ -91,15 +93,16 @@ class ModelParametersTest(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
 
     def test_half_fraction_is_the_mean(self):
-        self.write("tt_sample_1", sample_log(1.0, 1.6, half_fraction=0.6))
-        self.write("tt_sample_2", sample_log(1.0, 1.6, half_fraction=0.3))
-        self.write("ss_cold_sample_1", sample_log(1.0, 1.6, half_fraction=0.7))
+        self.write("tt_sample_1", sample_log(1.0, 1.6, half_fraction_p=0.6, half_fraction_n=1.1))
+        self.write("tt_sample_2", sample_log(1.0, 1.6, half_fraction_p=0.3, half_fraction_n=0.9))
+        self.write("ss_cold_sample_1", sample_log(1.0, 1.6, half_fraction_p=0.7))
         result, output = self.run_tool()
         self.assertEqual(result.returncode, 0, result.stderr)
         text = output.read_text()
-        self.assertIn("tt,half_fraction,0.45\n", text)
-        self.assertIn("ss_cold,half_fraction,0.7\n", text)
-        self.assertNotIn("half_mv", text)
+        self.assertIn("tt,half_fraction_p,0.45\n", text)
+        self.assertIn("tt,half_fraction_n,1\n", text)
+        self.assertIn("ss_cold,half_fraction_p,0.7\n", text)
+        self.assertNotIn("half_p_mv", text)
 
     def test_pair_sigma_is_the_floor(self):
         self.write("tt_sample_1", sample_log(0.5, 1.6))
@@ -117,10 +120,10 @@ class ModelParametersTest(unittest.TestCase):
         self.assertIn("ss_cold,unit_p_mv,1.2", text)
 
     def test_missing_figure_fails(self):
-        self.write("tt_sample_1", sample_log(1.0, 1.6).replace("half_fraction = 0.5\n", ""))
+        self.write("tt_sample_1", sample_log(1.0, 1.6).replace("half_fraction_n = 0.5\n", ""))
         result, _ = self.run_tool()
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("half_fraction", result.stderr)
+        self.assertIn("half_fraction_n", result.stderr)
 
     def test_garbled_figure_fails(self):
         self.write("tt_sample_1", sample_log(1.0, 1.6).replace("noise_mv = 0.4", "noise_mv = nan"))

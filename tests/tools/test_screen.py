@@ -91,42 +91,42 @@ class RampOffset(unittest.TestCase):
 
 class HeldCode(unittest.TestCase):
     def test_positive_offset_takes_negative_code(self):
-        self.assertEqual(screen.held_code(10.0, 1.6, 1.6, 0.5), -6)
+        self.assertEqual(screen.held_code(10.0, 1.6, 1.6, 0.5, 0.5), -6)
 
     def test_negative_offset_takes_positive_code(self):
-        self.assertEqual(screen.held_code(-10.0, 1.6, 1.6, 0.5), 6)
+        self.assertEqual(screen.held_code(-10.0, 1.6, 1.6, 0.5, 0.5), 6)
 
     def test_unit_scales_the_code(self):
-        self.assertEqual(screen.held_code(10.0, 3.2, 3.2, 0.5), -3)
+        self.assertEqual(screen.held_code(10.0, 3.2, 3.2, 0.5, 0.5), -3)
 
     def test_half_unit_centres_the_search(self):
-        self.assertEqual(screen.held_code(0.5, 1.6, 1.6, 0.5), 0)
-        self.assertEqual(screen.held_code(0.5, 1.6, 1.6, 0.0), -1)
+        self.assertEqual(screen.held_code(0.5, 1.6, 1.6, 0.5, 0.5), 0)
+        self.assertEqual(screen.held_code(0.5, 1.6, 1.6, 0.0, 0.0), -1)
 
     # the trials 0 and +1 sit at -0.8 mV and +0.8 mV from the offset
     def test_boundaries_next_to_code_0(self):
-        self.assertEqual(screen.held_code(-0.79, 1.6, 1.6, 0.5), 0)
-        self.assertEqual(screen.held_code(-0.81, 1.6, 1.6, 0.5), 1)
-        self.assertEqual(screen.held_code(0.79, 1.6, 1.6, 0.5), 0)
-        self.assertEqual(screen.held_code(0.81, 1.6, 1.6, 0.5), -1)
+        self.assertEqual(screen.held_code(-0.79, 1.6, 1.6, 0.5, 0.5), 0)
+        self.assertEqual(screen.held_code(-0.81, 1.6, 1.6, 0.5, 0.5), 1)
+        self.assertEqual(screen.held_code(0.79, 1.6, 1.6, 0.5, 0.5), 0)
+        self.assertEqual(screen.held_code(0.81, 1.6, 1.6, 0.5, 0.5), -1)
 
     # a half unit of the n side, 1.2 mV here, would take code 1
     def test_half_unit_on_the_trimmed_side(self):
-        self.assertEqual(screen.held_code(-0.5, 1.6, 2.4, 0.5), 0)
-        self.assertEqual(screen.held_code(-1.0, 1.6, 2.4, 0.5), 1)
+        self.assertEqual(screen.held_code(-0.5, 1.6, 2.4, 0.5, 0.5), 0)
+        self.assertEqual(screen.held_code(-1.0, 1.6, 2.4, 0.5, 0.5), 1)
 
     # a half unit that is not compressed with the p side would give 25
     def test_positive_knee(self):
-        self.assertEqual(screen.held_code(-30.0, 1.6, 1.6, 0.5, knee_p_units=80), 24)
-        self.assertEqual(screen.held_code(-30.0, 1.6, 1.6, 0.5), 19)
+        self.assertEqual(screen.held_code(-30.0, 1.6, 1.6, 0.5, 0.5, knee_p_units=80), 24)
+        self.assertEqual(screen.held_code(-30.0, 1.6, 1.6, 0.5, 0.5), 19)
 
     def test_negative_side_uses_its_own_unit_and_knee(self):
-        self.assertEqual(screen.held_code(20.0, 1.6, 2.0, 0.5, knee_p_units=80, knee_n_units=40), -13)
-        self.assertEqual(screen.held_code(20.0, 2.0, 1.6, 0.5, knee_p_units=40, knee_n_units=80), -15)
+        self.assertEqual(screen.held_code(20.0, 1.6, 2.0, 0.5, 0.5, knee_p_units=80, knee_n_units=40), -13)
+        self.assertEqual(screen.held_code(20.0, 2.0, 1.6, 0.5, 0.5, knee_p_units=40, knee_n_units=80), -15)
 
     def test_beyond_the_range(self):
-        self.assertEqual(screen.held_code(60.0, 1.6, 1.6, 0.5), -31)
-        self.assertEqual(screen.held_code(-60.0, 1.6, 1.6, 0.5), 31)
+        self.assertEqual(screen.held_code(60.0, 1.6, 1.6, 0.5, 0.5), -31)
+        self.assertEqual(screen.held_code(-60.0, 1.6, 1.6, 0.5, 0.5), 31)
 
     def test_threshold_sign_of_each_side(self):
         self.assertAlmostEqual(screen.threshold_mv(5, 1.0, 1.6, 2.0), 9.0)
@@ -134,26 +134,35 @@ class HeldCode(unittest.TestCase):
         self.assertAlmostEqual(screen.threshold_mv(16, 0.0, 1.6, 1.6, knee_p_units=16), 12.8)
 
     def test_trial_threshold_of_each_side(self):
-        self.assertAlmostEqual(screen.trial_threshold_mv(5, 1.0, 1.6, 2.0, 0.5), 8.2)
-        self.assertAlmostEqual(screen.trial_threshold_mv(1, 1.0, 1.6, 2.0, 0.5), 1.8)
-        self.assertAlmostEqual(screen.trial_threshold_mv(0, 1.0, 1.6, 2.0, 0.5), 0.0)
-        self.assertAlmostEqual(screen.trial_threshold_mv(-3, 1.0, 1.6, 2.0, 0.5), -6.0)
-        self.assertAlmostEqual(screen.trial_threshold_mv(16, 0.0, 1.6, 1.6, 0.5, knee_p_units=15.5), 12.4)
+        self.assertAlmostEqual(screen.trial_threshold_mv(5, 1.0, 1.6, 2.0, 0.5, 0.5), 8.2)
+        self.assertAlmostEqual(screen.trial_threshold_mv(1, 1.0, 1.6, 2.0, 0.5, 0.5), 1.8)
+        self.assertAlmostEqual(screen.trial_threshold_mv(0, 1.0, 1.6, 2.0, 0.5, 0.5), 0.0)
+        self.assertAlmostEqual(screen.trial_threshold_mv(-3, 1.0, 1.6, 2.0, 0.5, 0.5), -6.0)
+        self.assertAlmostEqual(screen.trial_threshold_mv(16, 0.0, 1.6, 1.6, 0.5, 0.5, knee_p_units=15.5), 12.4)
 
 
 class CommandLine(unittest.TestCase):
     def test_offset_and_code(self):
-        result = run(CASES / "screen_ramp_positive.txt", "--unit-p", 1.6, "--unit-n", 1.6, "--half-fraction", 0.5)
+        result = run(CASES / "screen_ramp_positive.txt", "--unit-p", 1.6, "--unit-n", 1.6,
+                     "--half-fraction-p", 0.5, "--half-fraction-n", 0.5)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout.splitlines(), ["screen_offset_mv = 7.2500", "screen_code = -5"])
 
-    def test_half_fraction_beyond_a_unit_fails(self):
-        for value in (1.5, -0.5):
-            with self.subTest(value=value):
+    def test_half_fraction_beyond_two_units_fails(self):
+        for side, value in (("p", 2.5), ("n", 2.5), ("p", -0.5), ("n", -0.5)):
+            with self.subTest(side=side, value=value):
+                fractions = {"p": 0.5, "n": 0.5, side: value}
                 result = run(CASES / "screen_ramp_positive.txt", "--unit-p", 1.6, "--unit-n", 1.6,
-                             "--half-fraction", value)
+                             "--half-fraction-p", fractions["p"], "--half-fraction-n", fractions["n"])
                 self.assertNotEqual(result.returncode, 0)
-                self.assertIn("--half-fraction", result.stderr)
+                self.assertIn(f"--half-fraction-{side}", result.stderr)
+
+    def test_half_fractions_apart(self):
+        # a larger positive half moves the positive trials alone
+        self.assertAlmostEqual(screen.trial_threshold_mv(1, 1.0, 1.6, 2.0, 1.0, 0.5), 2.6)
+        self.assertAlmostEqual(screen.trial_threshold_mv(-1, 1.0, 1.6, 2.0, 1.0, 0.5), -2.0)
+        self.assertEqual(screen.held_code(-2.5, 1.6, 1.6, 1.0, 0.5), 1)
+        self.assertEqual(screen.held_code(-2.5, 1.6, 1.6, 0.5, 0.5), 2)
 
     def test_offset_alone(self):
         result = run(CASES / "screen_ramp_negative.txt")

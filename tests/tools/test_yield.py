@@ -44,10 +44,10 @@ class ReadParameters(unittest.TestCase):
                          ("round,noise_mv,0.4", "round,noise_mv,nan"),
                          ("round,knee_p_units,80", "round,knee_p_units,0"),
                          ("round,noise_mv,0.4", "round,noise_mV,0.4"),
-                         ("round,noise_mv,0.4", "round,half_fraction,0.4"),
-                         ("round,half_fraction,0.5", "round,half_mv,0.8"),
-                         ("round,half_fraction,0.5", "round,half_fraction,1.5"),
-                         ("round,half_fraction,0.5", "round,half_fraction,-0.5"),
+                         ("round,noise_mv,0.4", "round,half_fraction_p,0.4"),
+                         ("round,half_fraction_p,0.5", "round,half_mv,0.8"),
+                         ("round,half_fraction_p,0.5", "round,half_fraction_p,2.5"),
+                         ("round,half_fraction_n,0.5", "round,half_fraction_n,-0.5"),
                          ("corner,name,value", "corner,value,name")]:
             with self.subTest(new=new), tempfile.TemporaryDirectory() as folder:
                 path = Path(folder) / "parameters.csv"
@@ -56,20 +56,21 @@ class ReadParameters(unittest.TestCase):
                     yield_run.read_parameters(path)
 
     def test_half_fraction_read(self):
-        text = (CASES / "yield_parameters.csv").read_text().replace("wide,half_fraction,0.5", "wide,half_fraction,1")
+        text = (CASES / "yield_parameters.csv").read_text().replace("wide,half_fraction_n,0.5", "wide,half_fraction_n,1.2")
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "parameters.csv"
             path.write_text(text)
             corners = yield_run.read_parameters(path)
-        self.assertEqual(corners["round"]["half_fraction"], 0.5)
-        self.assertEqual(corners["wide"]["half_fraction"], 1.0)
+        self.assertEqual(corners["round"]["half_fraction_n"], 0.5)
+        self.assertEqual(corners["wide"]["half_fraction_p"], 0.5)
+        self.assertEqual(corners["wide"]["half_fraction_n"], 1.2)
 
     def test_missing_half_fraction_fails(self):
-        text = (CASES / "yield_parameters.csv").read_text().replace("round,half_fraction,0.5\n", "")
+        text = (CASES / "yield_parameters.csv").read_text().replace("round,half_fraction_p,0.5\n", "")
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "parameters.csv"
             path.write_text(text)
-            with self.assertRaisesRegex(ValueError, "round lacks half_fraction"):
+            with self.assertRaisesRegex(ValueError, "round lacks half_fraction_p"):
                 yield_run.read_parameters(path)
 
     def test_command_fails_on_bad_files(self):
@@ -84,7 +85,8 @@ class ReadParameters(unittest.TestCase):
 class Run(unittest.TestCase):
     # without noise and unit mismatch the search must end exactly where the trim equation says
     def test_held_code_and_residual_follow_the_trim_equation(self):
-        values = dict(unit_p_mv=1.6, unit_n_mv=2.0, knee_p_units=80, knee_n_units=40, half_fraction=0.5,
+        values = dict(unit_p_mv=1.6, unit_n_mv=2.0, knee_p_units=80, knee_n_units=40, half_fraction_p=0.5,
+                      half_fraction_n=0.5,
                       noise_mv=0.0, delay_5mv_ps=260, regeneration_ps=20, offset_sigma_mv=25, unit_sigma=0.0)
         binary = yield_run.build(ROOT / "build" / "yield")
         with tempfile.TemporaryDirectory() as folder:
@@ -101,7 +103,7 @@ class Run(unittest.TestCase):
             def threshold(trim):
                 return screen.threshold_mv(trim, offset_mv, 1.6, 2.0, 80, 40)
 
-            self.assertEqual(code, screen.held_code(offset_mv, 1.6, 2.0, 0.5, 80, 40), row)
+            self.assertEqual(code, screen.held_code(offset_mv, 1.6, 2.0, 0.5, 0.5, 80, 40), row)
             self.assertEqual(int(row["flag"]), int(abs(code) == 31), row)
             self.assertAlmostEqual(residual_mv, threshold(code), delta=1e-4)
             codes.add(code)
