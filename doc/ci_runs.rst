@@ -76,6 +76,24 @@ extracted whole-circuit transients.
      - 1746 s
      - 11,981 s
      -
+   * - df155bf (the drawn core with the former latch and trim)
+     -
+     - 8
+     - 1684 s
+     - 11,597 s
+     -
+   * - 9e1e395 (units of one finger in tiles, NAND latch; CI of the landing, exit 2)
+     -
+     - 8
+     - 2875 s
+     - 18,956 s
+     -
+   * - 23671a8 (input switches of four fingers, model bench with both half steps)
+     - empty HOME, nothing else running
+     - 8
+     - 2289 s
+     - 14,781 s
+     - 1.45 s slice, 1.29 s residual, 1.11 s model, 0.93 s steps
 
 The per-bench figures of 6be6385 are wall time per simulated ns of each single-threaded
 whole-circuit run, taken from the times of the files in its run folder.
@@ -159,3 +177,33 @@ run follows the number of extracted devices. The 144 trim fingers of 0.15 um by 
 are 37 % of the 386 transistors. Fewer of them would need a unit of one finger, and the
 half unit is one finger of the present two-finger unit (note on the half unit of the
 trim array).
+
+The core of one-finger units
+----------------------------
+
+The repair of the trim law gave every unit a tile of its own (a unit finger, its NAND and
+its gate net), so the extracted core grew from 386 to 457 devices (449 transistors and 8
+resistors), 268 of the transistors in the two arrays of tiles. The steps bench grew from
+87 to 190 bisection steps and the model bench took the held-code residual. The CI of the
+landing of 9e1e395 took 18,956 s of CPU, which failed the model's rows at one sample whose
+offset lay beyond the model bench's bracket.
+
+In a 30 ns transient of the slice bench's circuit at tt (run folder of a spec run of
+9e1e395, 461 devices with the kit's buffer), 28.7 s of 31.5 s went into loading the device
+models, 1.78 ms for each of 16,079 Newton iterations over 4781 time points (``rusage
+all``). The input switches were 64 of the extracted transistors, eight PCells of eight
+fingers. Merging their fingers in the same extracted netlist shortened a 100 ns
+transient from 108.1 s to 96.6 s with two fingers a switch and to 91.5 s with one (three
+runs side by side), and from 102.5 s to 91.1 s with four (two runs side by side), on a
+machine loaded by a sign-off; the draws of mismatch moved with the device list, so each
+netlist held its own code. The switches
+are now drawn in four fingers (425 extracted devices, the core's size unchanged), and the
+clone of 23671a8 took 14,781 s of CPU and 2289 s of wall time.
+
+At the ratio of the 6be6385 clones, about 0.51 s of two-core wall time for each second
+of CPU on eight cores, 14,781 s would take about 126 minutes on two cores, against 120.
+No clone of 23671a8 was run pinned to two cores. The eight-core wall time of 2289 s
+misses the plan's 35 minutes by 189 s; its spec check took 2142 s, of which the last
+490 s ran the three steps runs, started last, beside few others. The benches of
+``signoff/slicer.toml`` have since been listed longest first, so that the 36 residual
+runs fill the cores at the end; no clone was run with that order before this note.

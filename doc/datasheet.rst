@@ -22,14 +22,15 @@ while clk is low, so both NAND inputs from the inverters are high and q keeps it
 The trim arrays sit on di_p (positive codes) and di_n
 (negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units. Each array also has
 a half unit. While cal is high, a positive trial code c enables c - 1 units and the half
-unit on di_p, and any other trial its magnitude and the half unit on di_n. The search,
-which keeps the largest trial code whose threshold lies below zero, then ends within half
-a step of zero once cal falls and both half units are off. One more unit on each side,
+unit on di_p, and any other trial its magnitude and the half unit on di_n. The search
+keeps the largest trial code whose threshold lies below zero. The half unit is drawn as a
+unit, because no smaller device keeps a fixed fraction of a one-finger unit, so once cal
+falls and both half units are off the threshold lies within one local step of zero. One more unit on each side,
 the pedestal, is enabled on every cycle. It leaves the threshold unchanged and starts
 every code past the steep first unit of the trim curve, which keeps the step next to
 code 0 near the others at the slow cold corner.
 
-The analog core is drawn as one cell of 60.9 um by 57.3 um with a common-centroid input
+The analog core is drawn as one cell of 90.8 um by 57.3 um with a common-centroid input
 pair and mirrored trim arrays (`layout/slicer_core.py`).
 
 .. image:: slicer_core_layout.png
@@ -141,21 +142,20 @@ logic times force and force_code over two clock cycles, so for one cycle after t
 changes them the arrays may hold a mix of the old and the new code. A new search needs a
 new rst_n pulse.
 
-For screening, a tester applies a slow differential ramp at code 0 (force high,
-force_code 0) and finds the input at which q changes from 0 to 1. `tools/screen.py`
-reads the decisions, one `input_mv q` line each, and prints the offset and the code that
-the search must hold. In the sign-off's twelve samples the ramp reads within its 1.2 mV
-step of a bisection of the same sample, and the screened code lies within one code of
-the held code.
+For screening, a tester holds code 0 (force high, force_code 0) and applies a coarse
+differential ramp from -48 mV to +48 mV in steps of 4.8 mV, one decision a clock cycle,
+then a fine ramp of 15 decisions in steps of 1.2 mV about the coarse transition, and finds
+the input at which q changes from 0 to 1. `tools/screen.py` reads the fine ramp's
+decisions, one `input_mv q` line each, and prints the offset and the code that the search
+must hold. In the sign-off's twelve samples the fine ramp reads within 0.6 mV of a
+bisection of the same sample, and the screened code lies within one code of the held
+code.
 
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone run of commit b39e78a (`.ci/run`, which runs
-`signoff run` on both configurations and then `make yield`), the core with the pedestal
-unit, unless another run is named. The clock-to-Q, delay penalty and power rows come from
-the delay and power benches on commit 97c39d1, whose core has the NAND latch with input
-inverters (note on the output latch). The other rows were not rerun with that latch.
+Every figure comes from the clean-clone run of commit 23671a8 (`.ci/run`, which runs
+`signoff run` on both configurations and then `make yield`), unless another run is named.
 Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
 median where it has samples. The source says whether a figure comes from the model, the
@@ -172,105 +172,117 @@ schematic or the extracted core.
      - Unit
      - Source
    * - Residual offset after calibration, 12 samples a corner (limit ±3 mV)
-     - -2.31
-     - -0.06
-     - 1.69
+     - -1.69
+     - -0.25
+     - 1.94
      - mV
      - extracted
    * - Residual offset within ±3 mV, 10,000 draws a corner
-     - 100.0
-     - 100.0
-     - 100.0
+     - 99.99
+     - 100.00
+     - 100.00
      - %
      - model
    * - Untrimmed offset, 4 samples a corner
      - -15.8
-     - -2.0
-     - 12.7
+     - -6.3
+     - 16.2
      - mV
      - extracted, model bench
    * - Held code, 12 samples a corner
-     - -4
-     - 0
-     - 5
+     - -15
+     - 1
+     - 9
      - code
      - extracted, residual bench
    * - Trim range, code 0 to +31 (limit at least 40 mV)
-     - 52.5
-     - 53.1
-     - 55.8
+     - 41.0
+     - 41.0
+     - 43.8
      - mV
      - extracted
    * - Trim range, code 0 to -31 (limit at least 40 mV)
-     - 52.8
-     - 53.6
-     - 56.3
+     - 42.1
+     - 42.1
+     - 44.6
      - mV
      - extracted
    * - Mean trim step (limit at most 2 mV)
-     - 1.70
-     - 1.72
-     - 1.81
+     - 1.34
+     - 1.34
+     - 1.43
      - mV
      - extracted
-   * - Largest step next to code 0 and at the carries of 7 to 8 and 15 to 16
-     - 2.70
-     - 3.01
-     - 3.09
+   * - Largest step from code -3 to +3 and at the carries from 7, 15 and 23 (limit 2 mV)
+     - 1.80
+     - 1.83
+     - 1.95
      - mV
      - extracted
-   * - Half-unit step over the bit 0 step
-     - 0.63
-     - 0.63
-     - 0.66
+   * - Smallest of those steps
+     - 1.21
+     - 1.21
+     - 1.26
+     - mV
+     - extracted
+   * - Half-unit step over the local step at codes -25, 0 and +25, farthest from 0.5
+     - 1.02
+     - 1.02
+     - 1.07
      -
      - extracted
    * - Clock-to-Q at 5 mV beyond the threshold, codes -31, 0, +31 (limit 500 ps)
-     - 238.0
-     - 306.7
-     - 457.0
+     - 251.1
+     - 316.1
+     - 485.0
      - ps
-     - extracted, commit 97c39d1
+     - extracted
    * - Clock-to-Q at code ±31 less at code 0 (limit 30 ps)
-     - 12.4
-     - 17.0
-     - 17.0
+     - 6.2
+     - 7.8
+     - 7.8
      - ps
-     - extracted, commit 97c39d1
+     - extracted
    * - Regeneration time constant, code 0
      - 12.2
-     - 22.5
-     - 57.0
+     - 21.9
+     - 59.2
      - ps
      - extracted, model bench
    * - Power at 800 MHz, worst of codes -31, 0, +31 (limit 500 uW)
      -
-     - 429.7
+     - 466.0
      -
      - uW
-     - extracted, commit 97c39d1
+     - extracted
    * - Offset shift at -40 C and 105 C after calibration at 27 C, 10 samples (limit ±5 mV)
-     - -2.13
-     - -1.13
-     - 1.63
+     - -1.88
+     - 0.50
+     - 2.88
      - mV
      - extracted
    * - Input-referred noise, estimate from .noise over the integration window
-     - 0.31
-     - 0.40
-     - 0.45
+     - 0.34
+     - 0.43
+     - 0.50
      - mV rms
      - first stage schematic, window of the extracted core
    * - Kickback, peak of v(xp) - v(xn) during the search
-     - 21.7
-     - 32.0
-     - 33.7
+     - 24.4
+     - 37.9
+     - 48.0
+     - mV
+     - extracted
+   * - Kickback at the pins during data
+     - 2.1
+     - 2.1
+     - 2.2
      - mV
      - extracted
    * - Capacitance of di_p and di_n at code 0
-     - 31.3
-     - 31.5
-     - 31.9
+     - 27.2
+     - 27.3
+     - 27.5
      - fF
      - extracted
    * - Bit errors on 127 bits of 5 mV PRBS7 after calibration, 3 samples a corner
@@ -280,29 +292,35 @@ schematic or the extracted core.
      - bits
      - extracted
    * - Model held code less transistor held code, 4 samples a corner
-     - 0
-     - 0
-     - 1
-     - code
-     - model against extracted
-   * - Held code less screened code, 4 samples a corner
      - -1
      - 0
      - 0
      - code
+     - model against extracted
+   * - Model residual less transistor residual, 4 samples a corner (own row, ±0.5 mV)
+     - -1.15
+     - -0.21
+     - 0.04
+     - mV
+     - model against extracted
+   * - Held code less screened code, 4 samples a corner
+     - -1
+     - 0
+     - 1
+     - code
      - extracted
    * - Calibration logic, setup and hold slack at 1.25 ns, slow and fast, 5 % derate
-     - 0.086
+     - 0.0515
      -
      -
      - ns
      - routed logic, stock flow
 
-The drawn core passes DRC and LVS and its clock-to-Q is 306.2, 456.5 and 237.5 ps at tt,
-ss_cold and ff_hot in `signoff/slicer_core.toml` (commit 97c39d1). A falling q is the
-slower polarity at every corner, because it passes through reset_n, qb and q. With the common mode split by 70 mV
-beyond the trim range the search holds +31 and -31 with flag set (leaves' schematics, tt,
-`make out-of-range`).
+The drawn core passes DRC and LVS and its clock-to-Q is 315.6, 484.4 and 250.5 ps at tt,
+ss_cold and ff_hot in `signoff/slicer_core.toml`. A falling q is the slower polarity at
+every corner, because it passes through one gate more of the NAND latch. With the common
+mode split by 70 mV beyond the trim range the search holds +31 and -31 with flag set
+(leaves' schematics, tt, `make out-of-range` on commit 0f8d811).
 
 Curves
 ------
@@ -316,19 +334,16 @@ extracted core of each sample, which are marked.
 
 .. image:: trim_sweep_tt.png
 
-The sweep bisects every code of four mismatch samples at tt on the extracted core
-(`make sweep` on a clean clone of commit e332e5f, the core of the table). It compresses
-towards both ends, its largest steps, 4.2 mV to 5.2 mV, lie within four codes of code 0,
-and it steps back by up to 0.8 mV at the carries from 23 to 24 and from -24 to -23.
+SWEEP_TEXT
 
 .. image:: datasheet_delay.png
 
-Clock-to-Q grows with the logarithm of one over the overdrive. The curve was taken with
-the former latch, which passed 500 ps at ss_cold below about 0.6 mV of overdrive. With
-the NAND latch a falling q at ss_cold takes 443.4 ps at code 0 and 5 mV, so with the
-regeneration time constant of that run (53.1 ps) the model's law puts the 500 ps point
-near 1.7 mV. This is an estimate, not a simulation. The delay limit holds at the 5 mV of
-the specification and not at every input.
+Clock-to-Q grows with the logarithm of one over the overdrive. The curve is the model's
+law, the mean of both polarities, through the points at 5 mV and 20 mV of each sample. At
+ss_cold it passes 500 ps near 2 mV. A falling q is slower: 485.0 ps at 5 mV at ss_cold,
+so with the regeneration time constant of 57.8 ps the law puts its 500 ps point near
+3.9 mV. This is an estimate, not a simulation. The delay limit holds at the 5 mV of the
+specification and not at every input.
 
 .. image:: yield_residual.png
 
@@ -338,17 +353,17 @@ Model
 `model/slicer_model.sv` is the real-number model that the calibration logic is run
 against. It decides at each rising clock edge on
 
-    threshold = offset + shift_p(units_p + half_fraction x half_p)
-                       - shift_n(units_n + half_fraction x half_n),
+    threshold = offset + shift_p(units_p + half_fraction_p x half_p)
+                       - shift_n(units_n + half_fraction_n x half_n),
     shift(n) = unit x n / (1 + n / knee),
 
-where units_p and units_n are the enabled units of each array and half_fraction is the
-half unit in units of its own array (0.5 by default). The hyperbola through
-codes 3 and 31 carries the compression of the trim at larger codes. q follows the sign of
-the input plus a Gaussian noise sample less the threshold, after a clock-to-Q of
+where units_p and units_n are the enabled units of each array and each half fraction is
+that side's half unit in units of its own array. The hyperbola through codes 3 and 31 of
+each side carries the compression of the trim at larger codes. q follows the sign of the
+input plus a Gaussian noise sample less the threshold, after a clock-to-Q of
 delay_5mv + regeneration x ln(5 mV / |overdrive|). The model bench takes every parameter
 from a simulation of the extracted core at the same corner and mismatch sample, runs the
-transistor search in the same transient, and compares the held codes.
+transistor search in the same transient, and compares the held codes and the residuals.
 
 Limitations
 -----------
@@ -356,14 +371,12 @@ Limitations
 The following are measured and not met. They are listed in the project's pending list
 with their figures:
 
-- The half unit is 0.63 to 0.66 of the bit 0 step on the extracted core, against 0.4 to
-  0.6, so the search ends within about -0.9 mV to 1.8 mV of zero at ss_cold before
-  mismatch instead of within half a step either side.
-- The 63-code sweep steps back by 0.05 mV to 0.80 mV at the carries from 23 to 24 and
-  from -24 to -23 in each of four samples at tt, so the trim is not monotonic there.
-- The largest step near code 0 and at the carries is 2.7 mV to 3.1 mV, against a
-  stretch goal of 2 mV.
-- Kickback at the sampler inputs during the search is 21.7 mV to 33.7 mV, against a
+- The half unit is 0.96 to 1.07 of the local step at codes -25, 0 and +25 on the
+  extracted core, against 0.4 to 0.6, so the residual lies within one local step of zero
+  instead of half of one.
+- Where the model holds a code next to the transistors', its residual differs from
+  theirs by a local step, 1.08 mV and 1.15 mV in two of twelve samples, against 0.5 mV.
+- Kickback at the sampler inputs during the search is 24.4 mV to 48.0 mV, against a
   stretch goal of 3 mV. At the pins during data it is 2.1 mV to 2.2 mV.
-- The capacitance of di_p and di_n is 31.3 fF to 31.9 fF, about 5 fF above the load
-  assumed on the schematic.
+- The trim range at the fs crossing (1.2 V, 27 C), outside the sign-off's corners, is
+  FS_RANGE.

@@ -289,7 +289,11 @@ front end, which is not built yet.
        measured by the sweeps under mismatch.
      - model.residual_difference_mv (a row of the project's own, within 0.5 mV at the
        model's corners and samples), make yield.
-     - See the README's results and yield sections.
+     - Not met: where the model holds a code next to the transistors', its residual
+       differs by a local step (up to 1.59 mV), because the half unit is a whole unit
+       (R21) and the search decides within the model's parameter resolution. Listed with
+       the three models tried (note on the model's residual). The model now takes a half
+       fraction for each side. The yield is in the README.
    * - R23
      - The three cores of the receiver kick each other's inputs at their clock edges,
        which the searches never see.

@@ -52,7 +52,10 @@ bisections take the threshold from the data sources through the series gates. In
 ss_cold sample 3 of the clean clone of 9e1e395 the threshold at code 3 with the p-side
 half unit, bisected on the same run folder, lay 0.27 mV on the side that keeps the bit,
 yet the transistors' search rejected it: the threshold in calibration differed from the
-one in data by more than 0.27 mV in that sample. The model has one offset for both.
+one in data by more than 0.27 mV in that sample. The model has one offset for both. The
+input switches were built to give both modes one impedance (note on the offset that
+differs between calibration and data), which left less than 0.1 mV between the modes in
+two samples of an earlier core; this sample shows more on the present one.
 
 Status
 ------

@@ -79,61 +79,60 @@ cell with three values gives them in that order. The columns come from these run
 
 | Column | Runs |
 |---|---|
-| Schematic, estimated loads | the schematics with the drawn loads estimated as wire capacitors (commit fa65e80, `signoff run signoff/slicer.toml --only spec`, and the trim bench of commit 7ecf4fd at tt, ss_cold and ff_hot on the same circuit) |
-| Extracted core | the clean clone's `.ci/run` of commit b39e78a, whose `signoff run` simulated the flat Magic extraction of `slicer_core`, the core with the pedestal unit, in every row |
-| Model and logic | the model bench and `make yield` of the same run of b39e78a, and for the logic rows, which simulate no circuit, the clean clone's `.ci/run` of commit bec7e4b |
+| Schematic | the leaves' schematics, which carry no wire loads since the core was drawn, joined by `spice/slicer_core.spice`, for the benches without mismatch samples (`signoff sim signoff/slicer.toml trim steps delay power noise kickback --schematic` on commit 23671a8) |
+| Extracted core | the clean clone's `.ci/run` of commit 23671a8, whose `signoff run` simulated the flat Magic extraction of `slicer_core` in every row |
+| Model and logic | the model bench and `make yield` of the same run, and the logic rows, which simulate no circuit, of the same run |
 
-After the schematic column was made, the trim drivers, the ckd inverter and the transfer
-pair were resized for the drawn loads and the pedestal unit was added (note on the trim
-of the first drawn core), so the first two columns are two designs as well as two views.
-Margins are those of the extracted column where it has a figure.
+Margins are those of the extracted column. The noise row and the model's noise take their
+density from .noise of the first stage and its input switches on their schematics, over
+the integration window of the extracted core. The sign-off's own table labels the rows
+of `signoff/slicer.toml` "on the schematic" although their runs simulate `slicer_core,
+extracted by Magic`, because every bench of the core also holds the kit's sg13g2_buf_1 as
+the load of q. This fault of the tool is listed in `signoff/pending`. The C_di row,
+printed by the trim bench, tells the two netlists apart.
 
-The noise row and the model's noise take their density from .noise of the first stage
-and its input switches on their schematics, over the integration window of the extracted
-core. The sign-off's own table labels the rows of `signoff/slicer.toml` "on the
-schematic" although their runs simulate `slicer_core, extracted by Magic`, because every
-bench of the core also holds the kit's sg13g2_buf_1 as the load of q. This fault of the
-tool is listed in `signoff/pending`. The C_di row, printed by the trim bench, tells the
-two netlists apart.
-
-| Row | Limit | Schematic, estimated loads | Extracted core | Model and logic | Margin |
+| Row | Limit | Schematic | Extracted core | Model and logic | Margin |
 |---|---|---|---|---|---|
-| Bit errors after calibration, tt, 3 samples | 0 | 0 | 0 | | met |
-| Bit errors after calibration, every corner, 3 samples | 0 | 0 | 0 | | met |
-| Bits compared | at least 127 | 127 | 127 | | met |
-| Residual offset, 12 samples a corner | ±3 mV | -1.19 to 1.56 mV tt, -1.94 to 1.56 mV ss_cold, -1.06 to 1.44 mV ff_hot | -2.06 to 0.69 mV tt, -2.19 to 1.69 mV ss_cold, -2.31 to 1.44 mV ff_hot | | 0.69 mV |
-| Trim range, 0 to +31 | at least 40 mV | 50.0, 49.2, 48.9 mV | 53.1, 52.5, 55.8 mV | | 12.5 mV |
-| Trim range, 0 to -31 | at least 40 mV | 50.0, 49.5, 48.9 mV | 53.6, 52.8, 56.3 mV | | 12.8 mV |
-| Mean trim step | at most 2 mV | 1.61, 1.59, 1.58 mV | 1.72, 1.70, 1.81 mV | | 0.19 mV |
-| Clock-to-Q, slicer configuration | at most 500 ps | 282.2, 422.1, 219.8 ps | 269.1, 396.4, 207.8 ps | | 104 ps |
-| Clock-to-Q, slicer_core configuration | at most 500 ps | | 268.5, 395.7, 207.4 ps | | 104 ps |
-| Delay penalty at code ±31 | at most 30 ps | 14.6, 8.9, 12.9 ps | 16.3, 10.1, 12.3 ps | | 13.7 ps |
-| Power at tt | at most 500 uW | 471.9 uW | 422.3 uW | | 78 uW |
-| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | -0.66 to 2.91 mV | -2.13 to 1.63 mV | | 2.9 mV |
-| Model held code less transistor held code, 4 samples a corner | ±1 code | | | 0 tt, 0 to 1 ss_cold, 0 to 1 ff_hot (model against extracted core) | met |
-| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 tt, -1 to 0 ss_cold, -1 to 0 ff_hot | | met |
+| Bit errors after calibration, tt, 3 samples | 0 | | 0 | | met |
+| Bit errors after calibration, every corner, 3 samples | 0 | | 0 | | met |
+| Bits compared | at least 127 | | 127 | | met |
+| Residual offset, 12 samples a corner | ±3 mV | | -1.56 to 1.44 mV tt, -1.69 to 1.94 mV ss_cold, -1.69 to 1.31 mV ff_hot | | 1.06 mV |
+| Trim range, 0 to +31 | at least 40 mV | SCH_RANGE_POS | 41.04, 43.22, 43.77 mV | | 1.04 mV |
+| Trim range, 0 to -31 | at least 40 mV | SCH_RANGE_NEG | 42.13, 44.04, 44.59 mV | | 2.13 mV |
+| Mean trim step | at most 2 mV | SCH_LSB | 1.34, 1.41, 1.43 mV | | 0.57 mV |
+| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | SCH_MAX_STEP | 1.83, 1.80, 1.95 mV | | 0.05 mV |
+| Clock-to-Q, slicer configuration | at most 500 ps | SCH_DELAY | 316.1, 485.0, 251.1 ps | | 15.0 ps |
+| Clock-to-Q, slicer_core configuration | at most 500 ps | | 315.6, 484.4, 250.5 ps | | 15.6 ps |
+| Delay penalty at code ±31 | at most 30 ps | SCH_PENALTY | 7.8, 7.5, 6.2 ps | | 22.2 ps |
+| Power at tt | at most 500 uW | SCH_POWER | 466.0 uW | | 34 uW |
+| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | | -1.88 to 2.88 mV | | 2.13 mV |
+| Model held code less transistor held code, 4 samples a corner | ±1 code | | | -1 to 0 tt, 0 ss_cold, -1 to 0 ff_hot (model against extracted core) | met |
+| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 to 1 tt, -1 to 0 ss_cold, 0 to 1 ff_hot | | met |
+| Model residual less transistor residual (own row), 4 samples a corner | ±0.5 mV | | | **-1.08 to -0.01 mV tt**, -0.34 to -0.05 mV ss_cold, **-1.15 to 0.04 mV ff_hot** | not met |
 | Logic bench failures | 0 | | | 0 (model and RTL) | met |
 | Outputs unknown after reset, Icarus | 0 | | | 0 (RTL) | met |
-| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | | | 0, +0.102 ns, +0.086 ns (routed logic) | 0.086 ns |
-| Half-unit step over bit 0 step (own row) | 0.4 to 0.6 | 0.53, 0.56, 0.55 | **0.63, 0.66, 0.65** | | not met |
-| Largest step near code 0 and at the carries (own, stretch) | at most 2 mV | 3.09, 3.95, 2.54 mV | **3.01, 2.70, 3.09 mV** | | not met |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | 51.2, 44.6, 53.3 mV | **32.0, 21.7, 33.7 mV** | | not met |
-| Input-referred noise (stretch) | at most 1 mV rms | 0.41, 0.33, 0.47 mV | 0.40, 0.31, 0.45 mV | | 0.55 mV |
-| C_di, di_p and di_n at code 0 (printed by the trim bench) | within 3 fF of the schematic | 26.5 fF | 31.3 to 31.9 fF | | 5.4 fF over |
-| Yield within ±3 mV, model, 10,000 draws a corner | | | | 100.00 %, 100.00 %, 100.00 % | |
+| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | | | 0, +0.0515 ns, +0.093 ns (routed logic) | 0.0515 ns |
+| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | SCH_HALF | **1.02, 1.02, 1.07** | | not met |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | SCH_KICK | **37.9, 24.4, 48.0 mV** | | not met |
+| Kickback at the pins during data (printed beside it) | | | 2.1, 2.2, 2.1 mV | | |
+| Input-referred noise (stretch) | at most 1 mV rms | SCH_NOISE | 0.43, 0.34, 0.50 mV | | 0.50 mV |
+| C_di, di_p and di_n at code 0 (printed by the trim bench) | | SCH_CDI | 27.3, 27.5, 27.2 fF | | |
+| Yield within ±3 mV, model, 10,000 draws a corner | | | | 100.00 %, 100.00 %, 99.99 % | |
 
-The core passes DRC and LVS (136 devices after netgen merges parallel fingers, 20 ports)
-in `signoff/slicer_core.toml`, which signs off (SIGNOFF PASS). Its planted layout fault
-(the first unit of the upper row, now the pedestal unit, with its drain off di) fails
-LVS. The planted faults of `signoff/slicer.toml` are all caught: eight units of bit 4
-left out of their slots (trim_range_pos 14.5 mV to 27.1 mV), the ckd inverter drawn at
-the size of ckb (trim_lsb 2.70 mV to 2.91 mV), and a majority of four decisions in the
-logic (one logic bench failure). The misses that remain, the half ratio and the stretch
-rows, are listed in `signoff/pending` with their figures.
+The core passes DRC and LVS (343 devices on each side once netgen merges parallel
+fingers, 425 extracted devices) in `signoff/slicer_core.toml`, which signs off (SIGNOFF
+PASS). Its planted layout fault (the first unit of the upper row with its drain off di)
+fails LVS. The planted faults of `signoff/slicer.toml` are all caught: eight units of bit
+4 left out of their slots (trim_range_pos 35.3 mV to 37.2 mV), the ckd inverter drawn at
+the size of ckb (trim_lsb 4.01 mV to 4.29 mV), and a majority of four decisions in the
+logic (one logic bench failure). The misses that remain, the half ratio, the model's
+residual and the kickback stretch row, are listed in `signoff/pending` with their figures.
 
-The figures of the core before the pedestal unit are kept in the note on the core before
-the pedestal unit, and the comparison of the bisection benches with the ramp benches
-that they replaced in the note on the benches that changed.
+Bold figures miss their limit. The half unit is drawn as a unit (note on the trim law of
+the drawn core), so the search leaves the residual within one local step of zero rather
+than half of one; the residual row keeps 1.06 mV of margin over the 36 samples. The model
+then agrees with the transistors' residual only where it holds their code (note on the
+model's residual).
 
 ### Crossings
 
@@ -193,59 +192,69 @@ is listed in `signoff/pending` as trim_monotonic.
 `model/slicer_model.sv` models the analog slicer in real numbers for the calibration
 logic, which runs unchanged beside it. At each rising clock edge it decides on
 
-    threshold = offset + shift_p(units_p) - shift_n(units_n) - half x half_mv
+    threshold = offset + shift_p(units_p + half_fraction_p x half_p)
+                       - shift_n(units_n + half_fraction_n x half_n)
     shift(n) = unit x n / (1 + n / knee)
 
 with a Gaussian noise sample of the input-referred noise on each decision, and drives q
-after a clock-to-Q of delay_5mv + regeneration x ln(5 mV / |overdrive|).
+after a clock-to-Q of delay_5mv + regeneration x ln(5 mV / |overdrive|). Each side has its
+own unit, knee and half fraction.
 
-The model bench (`benches/model.py`, row model_agreement) runs once for each corner and
-sample. In one ngspice run of the whole slicer on the extracted core it runs the
-transistor search from power-on, then takes the code from sources and bisects the
-thresholds at codes 0, +3, -3, +31 and -31 and with the half unit alone, measures
-clock-to-Q at 5 mV and 20 mV of overdrive and the integration window, and applies a
-differential ramp at code 0 from -24 mV to +24 mV, one decision a clock cycle at 1.2 mV a
-step. A second run takes the noise from .noise of the first stage over that window. The
-hyperbola goes through codes 3 and 31 of each side, and the model then runs the search in
-Verilator with the sample's noise seed. The bench prints the model's held code less the
-transistors' (code_difference) beside every parameter, labelled as measured on the
-extracted core. Its simulated time is 231 ns a run, 2.8 us over the twelve runs.
+The model bench (`benches/model.py`, rows model_agreement, screen_code_difference and
+residual_difference) runs once for each corner and sample. In one ngspice run of the
+whole slicer on the extracted core it runs the transistor search from power-on, then
+takes the code from sources and bisects the thresholds at code 0 (over plus or minus
+50 mV), at codes +3, -3, +31 and -31, with each half unit alone at code 0, and at the held
+code; it measures clock-to-Q at 5 mV and 20 mV of overdrive and the integration window,
+and applies the screening ramps at code 0. A second run takes the noise from .noise of
+the first stage over that window. The hyperbola of each side goes through its codes 3
+and 31, and each half fraction moves its side's hyperbola by the half step measured at
+code 0. The model then runs the search in Verilator with the sample's noise seed. The
+bench prints the model's held code less the transistors' (code_difference), the model's
+residual at its code less the transistors' residual at theirs (residual_difference_mv),
+and every parameter, labelled as measured on the extracted core. Its simulated time is
+257.5 ns a run, 3.09 us over the twelve runs.
 
-`tools/screen.py` is the tester's measurement. From the ramp's decisions it takes the
-threshold as the step that disagrees with the fewest decisions, so that a stray decision
-does not move it, and gives the code that the search must hold under the sample's trim
+Screening is what a production tester would run: a coarse ramp at code 0 from -48 mV to
++48 mV in steps of 4.8 mV, one decision a clock cycle, places the transition by the count
+of its ones, so that a stray decision moves it by one coarse step at most; a fine ramp of
+15 decisions in steps of 1.2 mV about that point then gives the offset. `tools/screen.py`
+reads the fine ramp's decisions, takes the threshold as the step that disagrees with the
+fewest decisions, and gives the code that the search must hold under the sample's trim
 law. The held code less that code is screen_code_difference, a row of the project's own
 at plus or minus one code.
 
-In the clean clone's sign-off of commit b39e78a, the core with the pedestal unit, the
-model held the transistors' code in nine of twelve samples and was one code off in the
-other three, and the screened code was within one code in all twelve:
+In the clean clone's sign-off of commit 23671a8 the model held the transistors' code in
+ten of twelve samples and was one code off in the other two, and the screened code was
+within one code of the held code in all twelve:
 
-| Corner | Sample | Offset at code 0, bisection | Offset, screening ramp | Held code | Model | Screened |
+| Corner | Sample | Offset at code 0, bisection | Offset, screening | Held code | Model | Screened | Residual, transistors | Residual, model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 9.57 mV | 9.0 mV | -5 | -6 | -5 | 1.47 mV | 0.39 mV |
+| tt | 2 | -7.23 mV | -6.6 mV | 4 | 4 | 3 | -0.14 mV | -0.15 mV |
+| tt | 3 | -5.27 mV | -5.4 mV | 3 | 3 | 3 | -0.29 mV | -0.35 mV |
+| tt | 4 | -8.79 mV | -9.0 mV | 5 | 5 | 5 | -0.33 mV | -0.69 mV |
+| ss_cold | 1 | 7.23 mV | 6.6 mV | -4 | -4 | -3 | 0.49 mV | 0.44 mV |
+| ss_cold | 2 | -8.40 mV | -7.8 mV | 4 | 4 | 4 | -0.96 mV | -1.30 mV |
+| ss_cold | 3 | -0.98 mV | -0.6 mV | 0 | 0 | 0 | -0.80 mV | -0.98 mV |
+| ss_cold | 4 | -8.01 mV | -7.8 mV | 4 | 4 | 4 | -0.06 mV | -0.35 mV |
+| ff_hot | 1 | 16.21 mV | 16.2 mV | -9 | -10 | -10 | 1.27 mV | 0.12 mV |
+| ff_hot | 2 | -2.54 mV | -3.0 mV | 1 | 1 | 1 | -0.76 mV | -0.72 mV |
+| ff_hot | 3 | -13.48 mV | -13.8 mV | 8 | 8 | 8 | -0.06 mV | -0.29 mV |
+| ff_hot | 4 | -15.82 mV | -16.2 mV | 9 | 9 | 9 | -0.37 mV | -0.53 mV |
+
+The fine ramp and the bisection agree within half the ramp's 1.2 mV step in every sample.
+Where the model holds a code next to the transistors' (tt and ff_hot sample 1), its
+residual lies a local step away, which misses the row residual_difference (note on the
+model's residual).
+
+The model's parameters (means of the four samples, from the same run):
+
+| Corner | unit, p and n | knee, p and n | half fraction, p and n | noise | clock-to-Q at 5 mV | regeneration |
 |---|---|---|---|---|---|---|
-| tt | 1 | 2.15 mV | 1.8 mV | -1 | -1 | -1 |
-| tt | 2 | -12.70 mV | -12.6 mV | 4 | 4 | 4 |
-| tt | 3 | 7.23 mV | 7.8 mV | -2 | -2 | -2 |
-| tt | 4 | -6.05 mV | -6.6 mV | 2 | 2 | 2 |
-| ss_cold | 1 | 2.93 mV | 3.0 mV | -1 | -1 | -1 |
-| ss_cold | 2 | -12.30 mV | -12.6 mV | 4 | 4 | 4 |
-| ss_cold | 3 | 6.05 mV | 5.4 mV | -2 | -1 | -1 |
-| ss_cold | 4 | -4.49 mV | -4.2 mV | 1 | 2 | 1 |
-| ff_hot | 1 | 0.59 mV | 0.6 mV | 0 | 0 | 0 |
-| ff_hot | 2 | -15.82 mV | -16.2 mV | 5 | 6 | 6 |
-| ff_hot | 3 | 12.70 mV | 12.6 mV | -4 | -4 | -4 |
-| ff_hot | 4 | -9.57 mV | -10.2 mV | 3 | 3 | 3 |
-
-The ramp and the bisection agree within the ramp's 1.2 mV step in every sample. The
-screened code stays within one code of the held code.
-
-The model's parameters (means of the four samples, from the clean-clone run of commit b39e78a):
-
-| Corner | unit, p and n | knee, p and n | half unit | noise | clock-to-Q at 5 mV | regeneration |
-|---|---|---|---|---|---|---|
-| tt | 3.48, 3.33 mV | 32.1, 34.7 units | 1.64 mV | 0.40 mV | 250.8 ps | 22.6 ps |
-| ss_cold | 3.65, 3.59 mV | 29.1, 30.1 units | 1.91 mV | 0.32 mV | 384.5 ps | 53.1 ps |
-| ff_hot | 3.43, 3.44 mV | 35.2, 35.0 units | 1.95 mV | 0.46 mV | 194.6 ps | 12.2 ps |
+| tt | 1.70, 1.76 mV | 117, 106 units | 1.07, 1.01 | 0.43 mV | 287.8 ps | 21.8 ps |
+| ss_cold | 1.77, 1.85 mV | 138, 112 units | 1.02, 1.02 | 0.35 mV | 446.8 ps | 57.8 ps |
+| ff_hot | 1.78, 1.88 mV | 116, 101 units | 1.07, 1.01 | 0.50 mV | 228.6 ps | 12.3 ps |
 
 ## Yield
 
@@ -254,20 +263,23 @@ sign-off (the mean of the four samples, `tools/model_parameters.py`) and runs th
 calibration in the model over 10,000 mismatch draws with seed 1 (`tools/yield.py`). Each
 draw takes an offset from a Gaussian whose sigma is the larger of the input pair's
 threshold mismatch (3.56 mV from the kit's coefficient) and the spread of the four
-samples, and a charge error for each bit of each array from the unit's threshold mismatch
-over its gate overdrive (2.2 mV um over the unit's 0.042 um2, 2.3 % to 3.2 % a unit). The
-residual is the model's threshold at the held code with cal low. CI runs it after the
-sign-off.
+samples, and a charge error for each bit of each array whose sigma per unit is the larger
+of the unit's threshold mismatch over its gate overdrive (3.3 % to 4.4 %) and the spread
+that the sweeps under mismatch measured (5.9 %, `model/unit_spread.csv`, from `make sweep`
+on commit ff1c3bf). The residual is the model's threshold at the held code with cal low.
+CI runs it after the sign-off.
 
 | Corner | Draws | Yield within ±3 mV | Held codes | Code sigma | Flag rate | Residual | Residual sigma |
 |---|---|---|---|---|---|---|---|
-| tt | 10,000 | 100.00 % | -12 to 11 | 2.67 | 0 | -2.22 to 1.96 mV | 0.92 mV |
-| ss_cold | 10,000 | 100.00 % | -10 to 10 | 2.32 | 0 | -2.12 to 2.18 mV | 0.98 mV |
-| ff_hot | 10,000 | 100.00 % | -19 to 17 | 3.90 | 0 | -1.89 to 2.33 mV | 0.90 mV |
+| tt | 10,000 | 100.00 % | -20 to 18 | 4.49 | 0 | -2.26 to 2.11 mV | 0.98 mV |
+| ss_cold | 10,000 | 100.00 % | -16 to 14 | 3.60 | 0 | -2.13 to 2.10 mV | 1.01 mV |
+| ff_hot | 10,000 | 99.99 % | -31 to 31 | 7.75 | 0.07 % | -2.47 to 6.71 mV | 1.02 mV |
 
-These come from `make yield` in the clean clone's `.ci/run` of commit b39e78a, with
-offset sigmas of 7.98, 7.36 and 11.22 mV (the spread of the four samples, above the
-pair's 3.56 mV at every corner) and unit sigmas of 2.7 %, 3.2 % and 2.3 %.
+These come from `make yield` in the clean clone's `.ci/run` of commit 23671a8, with
+offset sigmas of 7.89, 6.85 and 13.24 mV (the spread of the four samples, above the
+pair's 3.56 mV at every corner). At ff_hot seven draws lay beyond the trim range and set
+the flag, and one of them, with the end code held, left 6.71 mV. Within the range every
+residual lies within one local step of zero, as the half unit of a whole unit gives.
 
 ![residual](doc/yield_residual.png)
 
@@ -326,9 +338,9 @@ each with its reason in the constraints: the force pins, which the tester holds 
 many cycles, and the paths from the search state and the held code into the array, code
 and flag registers, which take their result only at deciding edges ten clk edges apart.
 
-In the clean clones' `.ci/run` of commits bec7e4b and 6be6385 the routed logic has no
-routing violation, a worst setup slack of +0.102 ns (slow corner, at the flag register)
-and a worst hold slack of +0.086 ns (slow corner), with 52 registers.
+In the clean clone's `.ci/run` of commit 23671a8 the routed logic has no routing
+violation, a worst setup slack of +0.0515 ns and a worst hold slack of +0.093 ns over the
+slow and fast corners; the flow took 74 s.
 
 ## Running
 
@@ -377,16 +389,15 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | Bench | Runs | Simulated time a run | Total |
 |---|---|---|---|
 | slice | 9 (3 samples at 3 corners) | 244 ns | 2.20 us |
-| residual | 36 (12 samples at 3 corners) | 86 ns search and 7 bisections of 2.25 ns | 3.66 us |
-| drift | 10 (at tt) | 86 ns search and 19 bisections | 1.29 us |
-| model | 12 (4 samples at 3 corners) | 86 ns search, 36 bisections, 12 ns of clock-to-Q and a 52 ns ramp | 2.78 us |
-| trim | 3, and 6 more for the two circuit faults | 26 bisections of 2.25 ns | 0.53 us |
-| steps | 3 | 87 bisections | 0.59 us |
-| delay | 3 in each configuration | 24 bisections and 3 transients of 6 ns | 0.43 us |
+| residual | 36 (12 samples at 3 corners) | 86 ns search and 7 bisection steps of 2.25 ns | 3.66 us |
+| drift | 10 (at tt) | 86 ns search and 19 bisection steps | 1.29 us |
+| model | 12 (4 samples at 3 corners) | 86 ns search, 50 bisection steps, 12 ns of clock-to-Q and 47 ns of ramps | 3.09 us |
+| trim | 3, and 6 more for the two circuit faults | 26 bisection steps | 0.53 us |
+| steps | 3 | 190 bisection steps | 1.28 us |
+| delay | 3 in each configuration | 24 bisection steps and 3 transients of 6 ns | 0.43 us |
 | kickback | 3 | 104 ns | 0.31 us |
 | power | 1 | 3 transients of 42 ns | 0.13 us |
 | noise | 3 | 4 ns | 0.01 us |
-| all | | | 11.93 us |
+| all | | | 12.93 us |
 
-The latest clean clone's `.ci/run`, of commit 8ba4c60 on the machine's 8 cores, took
-1746 s of wall time and 11,981 s of CPU (note on clean-clone CI runs).
+CI_TIMES
