@@ -204,6 +204,8 @@ At the ratio of the 6be6385 clones, about 0.51 s of two-core wall time for each 
 of CPU on eight cores, 14,781 s would take about 126 minutes on two cores, against 120.
 No clone of 23671a8 was run pinned to two cores. The eight-core wall time of 2289 s
 misses the plan's 35 minutes by 189 s; its spec check took 2142 s, of which the last
-490 s ran the three steps runs, started last, beside few others. The benches of
-``signoff/slicer.toml`` have since been listed longest first, so that the 36 residual
-runs fill the cores at the end; no clone was run with that order before this note.
+490 s ran the three steps runs, started last, beside few others. The sign-off starts the
+runs in the order of the rows that use them, the locked rows first, so the steps bench,
+which only the project's own rows use, starts last. Commit 031b064 listed the benches of
+``signoff/slicer.toml`` longest first; its clone pinned to two cores started the slice
+and residual runs first all the same, so the order of the list was put back.

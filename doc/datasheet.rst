@@ -320,7 +320,7 @@ The drawn core passes DRC and LVS and its clock-to-Q is 315.6, 484.4 and 250.5 p
 ss_cold and ff_hot in `signoff/slicer_core.toml`. A falling q is the slower polarity at
 every corner, because it passes through one gate more of the NAND latch. With the common
 mode split by 70 mV beyond the trim range the search holds +31 and -31 with flag set
-(leaves' schematics, tt, `make out-of-range` on commit 0f8d811).
+(leaves' schematics, tt, `make out-of-range` on commit 031b064).
 
 Curves
 ------
@@ -334,7 +334,10 @@ extracted core of each sample, which are marked.
 
 .. image:: trim_sweep_tt.png
 
-SWEEP_TEXT
+The sweep bisects every code of four mismatch samples at tt on the extracted core
+(`make sweep` on commit 031b064, the circuit of the table). It is monotonic in every
+sample, with steps of 0.73 mV to 2.39 mV against means of 1.26 mV to 1.40 mV; the largest
+lie within eight codes of code 0, where the law compresses least.
 
 .. image:: datasheet_delay.png
 
@@ -379,4 +382,7 @@ with their figures:
 - Kickback at the sampler inputs during the search is 24.4 mV to 48.0 mV, against a
   stretch goal of 3 mV. At the pins during data it is 2.1 mV to 2.2 mV.
 - The trim range at the fs crossing (1.2 V, 27 C), outside the sign-off's corners, is
-  FS_RANGE.
+  38.6 mV to +31 and 39.7 mV to -31, against 40 mV, and the largest step at ff with wcs
+  passives (1.32 V, 105 C) is 2.02 mV against 2 mV (`make crossings` on commit 031b064).
+- Under mismatch one or two steps of each of four sweeps at tt pass 2 mV, by up to
+  0.39 mV.

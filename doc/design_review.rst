@@ -262,8 +262,9 @@ front end, which is not built yet.
        carries from 7, 15 and 23 on both sides.
      - steps.max_step_mv at every corner (a row of the project's own, no longer
        stretch), trim rows, make sweep.
-     - Met. The largest step is 1.83, 1.80 and 1.92 mV at tt, ss_cold and ff_hot, with
-       both ranges at least 41.0 mV (steps and trim benches on commit ff1c3bf, README). Every
+     - Met. The largest step is 1.83, 1.80 and 1.95 mV at tt, ss_cold and ff_hot, with
+       both ranges at least 41.0 mV (clean clone of 23671a8, README). The sweep under
+       mismatch is monotonic, with one or two steps of each sample above 2 mV. Every
        attempt is in the note on the trim law of the drawn core.
    * - R20
      - Each bit's NAND was scaled with the bit and its drawn gate net was not, so bit 1
@@ -271,8 +272,8 @@ front end, which is not built yet.
        its own NAND on its own gate net, in one tile cell placed 33 times on each side,
        with the series NMOS on the enable shared by the bit.
      - steps bench (carries), make sweep at tt with four samples (trim_monotonic).
-     - Met without mismatch: every carry lies within the steps about it (README). The
-       sweep under mismatch is in the README.
+     - Met: every carry lies within the steps about it without mismatch, and the sweep
+       of four samples at tt is monotonic (make sweep on commit 031b064, README).
    * - R21
      - The half unit sat on the n side, so its share of the local step grew at positive
        codes. The logic now enables the half unit of the side being trimmed while cal is

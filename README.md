@@ -79,7 +79,7 @@ cell with three values gives them in that order. The columns come from these run
 
 | Column | Runs |
 |---|---|
-| Schematic | the leaves' schematics, which carry no wire loads since the core was drawn, joined by `spice/slicer_core.spice`, for the benches without mismatch samples (`signoff sim signoff/slicer.toml trim steps delay power noise kickback --schematic` on commit 23671a8) |
+| Schematic | the leaves' schematics, which carry no wire loads since the core was drawn, joined by `spice/slicer_core.spice`, for the benches without mismatch samples (`signoff sim signoff/slicer.toml trim steps delay power noise kickback --schematic --corner tt,ss_cold,ff_hot` on commit 031b064, whose circuit is that of 23671a8) |
 | Extracted core | the clean clone's `.ci/run` of commit 23671a8, whose `signoff run` simulated the flat Magic extraction of `slicer_core` in every row |
 | Model and logic | the model bench and `make yield` of the same run, and the logic rows, which simulate no circuit, of the same run |
 
@@ -97,14 +97,14 @@ printed by the trim bench, tells the two netlists apart.
 | Bit errors after calibration, every corner, 3 samples | 0 | | 0 | | met |
 | Bits compared | at least 127 | | 127 | | met |
 | Residual offset, 12 samples a corner | ±3 mV | | -1.56 to 1.44 mV tt, -1.69 to 1.94 mV ss_cold, -1.69 to 1.31 mV ff_hot | | 1.06 mV |
-| Trim range, 0 to +31 | at least 40 mV | SCH_RANGE_POS | 41.04, 43.22, 43.77 mV | | 1.04 mV |
-| Trim range, 0 to -31 | at least 40 mV | SCH_RANGE_NEG | 42.13, 44.04, 44.59 mV | | 2.13 mV |
-| Mean trim step | at most 2 mV | SCH_LSB | 1.34, 1.41, 1.43 mV | | 0.57 mV |
-| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | SCH_MAX_STEP | 1.83, 1.80, 1.95 mV | | 0.05 mV |
-| Clock-to-Q, slicer configuration | at most 500 ps | SCH_DELAY | 316.1, 485.0, 251.1 ps | | 15.0 ps |
+| Trim range, 0 to +31 | at least 40 mV | **38.30, 39.12, 36.39 mV** | 41.04, 43.22, 43.77 mV | | 1.04 mV |
+| Trim range, 0 to -31 | at least 40 mV | **38.30, 39.39, 36.66 mV** | 42.13, 44.04, 44.59 mV | | 2.13 mV |
+| Mean trim step | at most 2 mV | 1.24, 1.27, 1.18 mV | 1.34, 1.41, 1.43 mV | | 0.57 mV |
+| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | 1.49, 1.49, 1.64 mV | 1.83, 1.80, 1.95 mV | | 0.05 mV |
+| Clock-to-Q, slicer configuration | at most 500 ps | 279.1, 434.0, 273.1 ps | 316.1, 485.0, 251.1 ps | | 15.0 ps |
 | Clock-to-Q, slicer_core configuration | at most 500 ps | | 315.6, 484.4, 250.5 ps | | 15.6 ps |
-| Delay penalty at code ±31 | at most 30 ps | SCH_PENALTY | 7.8, 7.5, 6.2 ps | | 22.2 ps |
-| Power at tt | at most 500 uW | SCH_POWER | 466.0 uW | | 34 uW |
+| Delay penalty at code ±31 | at most 30 ps | 14.2, -0.7, **31.7** ps | 7.8, 7.5, 6.2 ps | | 22.2 ps |
+| Power at tt | at most 500 uW | 314.4 uW | 466.0 uW | | 34 uW |
 | Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | | -1.88 to 2.88 mV | | 2.13 mV |
 | Model held code less transistor held code, 4 samples a corner | ±1 code | | | -1 to 0 tt, 0 ss_cold, -1 to 0 ff_hot (model against extracted core) | met |
 | Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 to 1 tt, -1 to 0 ss_cold, 0 to 1 ff_hot | | met |
@@ -112,11 +112,11 @@ printed by the trim bench, tells the two netlists apart.
 | Logic bench failures | 0 | | | 0 (model and RTL) | met |
 | Outputs unknown after reset, Icarus | 0 | | | 0 (RTL) | met |
 | Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | | | 0, +0.0515 ns, +0.093 ns (routed logic) | 0.0515 ns |
-| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | SCH_HALF | **1.02, 1.02, 1.07** | | not met |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | SCH_KICK | **37.9, 24.4, 48.0 mV** | | not met |
+| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | **1.01, 1.37, 1.01** | **1.02, 1.02, 1.07** | | not met |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | **59.0, 40.0, 71.9 mV** | **37.9, 24.4, 48.0 mV** | | not met |
 | Kickback at the pins during data (printed beside it) | | | 2.1, 2.2, 2.1 mV | | |
-| Input-referred noise (stretch) | at most 1 mV rms | SCH_NOISE | 0.43, 0.34, 0.50 mV | | 0.50 mV |
-| C_di, di_p and di_n at code 0 (printed by the trim bench) | | SCH_CDI | 27.3, 27.5, 27.2 fF | | |
+| Input-referred noise (stretch) | at most 1 mV rms | 0.50, 0.41, 0.58 mV | 0.43, 0.34, 0.50 mV | | 0.50 mV |
+| C_di, di_p and di_n at code 0 (printed by the trim bench) | | 14.9 fF | 27.3, 27.5, 27.2 fF | | |
 | Yield within ±3 mV, model, 10,000 draws a corner | | | | 100.00 %, 100.00 %, 99.99 % | |
 
 The core passes DRC and LVS (343 devices on each side once netgen merges parallel
@@ -128,7 +128,13 @@ the size of ckb (trim_lsb 4.01 mV to 4.29 mV), and a majority of four decisions 
 logic (one logic bench failure). The misses that remain, the half ratio, the model's
 residual and the kickback stretch row, are listed in `signoff/pending` with their figures.
 
-Bold figures miss their limit. The half unit is drawn as a unit (note on the trim law of
+Bold figures miss their limit. The schematic column is another operating point, not the
+design's: the drawn wiring nearly doubles the capacitance of di (14.9 fF against 27.2 fF
+to 27.5 fF) and lengthens the integration window (96 ps against 139 ps at tt, noise
+bench), and the sizes are set on the extracted core, which the rows judge. Without the
+wiring the trim ranges fall below 40 mV and the delay penalty at ff_hot passes 30 ps.
+
+The half unit is drawn as a unit (note on the trim law of
 the drawn core), so the search leaves the residual within one local step of zero rather
 than half of one; the residual row keeps 1.06 mV of margin over the 36 samples. The model
 then agrees with the transistors' residual only where it holds their code (note on the
@@ -137,55 +143,50 @@ model's residual).
 ### Crossings
 
 Run once on the extracted core with `make crossings` (configuration
-`signoff/crossings.toml`), outside CI, on a clean clone of commit e332e5f, the core with
-the pedestal unit:
+`signoff/crossings.toml`), outside CI, on commit 031b064, whose circuit is that of
+23671a8:
 
-| Corner | Range +31 / -31 | Mean step | Largest step | Half ratio | Clock-to-Q | Penalty |
-|---|---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 57.2 / 58.0 mV | 1.86 mV | 2.62 mV | 0.63 | 261.7 ps | 15.4 ps |
-| fs, 1.2 V, 27 C | 50.1 / 50.6 mV | 1.62 mV | 2.85 mV | 0.61 | 274.8 ps | 15.8 ps |
-| ff, 1.08 V, 105 C | 58.0 / 58.3 mV | 1.88 mV | 3.40 mV | 0.62 | 266.0 ps | 15.9 ps |
-| ss, 1.32 V, -40 C | 47.3 / 48.4 mV | 1.54 mV | 2.38 mV | 0.67 | 261.3 ps | 15.1 ps |
-| ss with bcs passives, 1.08 V, -40 C | 52.5 / 52.8 mV | 1.70 mV | 2.77 mV | 0.63 | 396.3 ps | 9.4 ps |
-| ff with wcs passives, 1.32 V, 105 C | 56.1 / 56.9 mV | 1.82 mV | 3.24 mV | 0.63 | 208.8 ps | 12.4 ps |
+| Corner | Range +31 / -31 | Mean step | Largest step | Smallest step | Half ratio | Clock-to-Q | Penalty |
+|---|---|---|---|---|---|---|---|
+| sf, 1.2 V, 27 C | 45.1 / 46.2 mV | 1.47 mV | 1.83 mV | 1.31 mV | 1.02 | 312.9 ps | 9.4 ps |
+| fs, 1.2 V, 27 C | **38.6 / 39.7 mV** | 1.26 mV | 1.83 mV | 1.07 mV | 1.01 | 322.0 ps | 8.0 ps |
+| ff, 1.08 V, 105 C | 43.5 / 44.6 mV | 1.42 mV | 1.92 mV | 1.26 mV | 1.02 | 323.2 ps | 6.7 ps |
+| ss, 1.32 V, -40 C | 40.8 / 41.9 mV | 1.33 mV | 1.80 mV | 1.12 mV | 1.02 | 305.5 ps | 8.8 ps |
+| ss with bcs passives, 1.08 V, -40 C | 42.7 / 43.5 mV | 1.39 mV | 1.73 mV | 1.16 mV | 1.03 | 483.8 ps | 7.4 ps |
+| ff with wcs passives, 1.32 V, 105 C | 44.6 / 45.7 mV | 1.46 mV | **2.02 mV** | 1.26 mV | 1.02 | 252.4 ps | 6.4 ps |
 
-Every crossing meets the range, mean step and delay rows. The mean step is closest to its
-2 mV limit at ff with 1.08 V and 105 C (1.88 mV). The half ratio misses its own row and
-the largest step its stretch row at every crossing, as at the three corners.
+The fs crossing misses both trim ranges by 1.4 mV and 0.3 mV: the units' PMOS charge
+falls there against the gain of the NMOS pair. The largest step at ff with wcs passives
+passes 2 mV by 0.02 mV, one step of the bisection. Both are outside the sign-off's
+corners and stand in `signoff/pending` (crossing_fs_range). Every crossing meets the mean
+step, the delay and the penalty; the half ratio misses its own row at every crossing, as
+at the three corners.
 
-The slice bench at ss with 1.32 V and -40 C gave no bit error in its three samples (held
-codes -1, 4 and -2), and at ff with 1.08 V and 105 C none either (held codes 0, 5 and
--3; `signoff sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot
---samples 3` in the same run).
+The slice bench gave no bit error in three samples at ss with 1.32 V and -40 C (held codes
+-4, 3 and 1) and at ff with 1.08 V and 105 C (held codes -9, 3 and 6; `signoff sim
+signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot --samples 3` in the same
+run).
 
 ### Trim sweep
 
-The 63-code sweep without mismatch at tt and ff_hot, on the schematic of the trim
-array before the drawn loads and the pedestal unit were put in (`signoff sim signoff/slicer.toml sweep
---corner tt,ff_hot`), is monotonic, with steps of 0.80 mV to 2.86 mV at tt and 0.77 mV
-to 2.48 mV at ff_hot against a mean of 1.59 mV and 1.56 mV:
+The sweep bisects the threshold at every code of four mismatch samples at tt on the
+extracted core, to 0.03 mV (`make sweep` on commit 031b064). It is monotonic in every
+sample. Its smallest steps lie near code -30 and its largest near code 0, where the
+compression of the law is least:
 
-![sweep](doc/trim_sweep_schematic.png)
-
-The sweep under mismatch on the extracted core with the pedestal unit (`make sweep`, four
-samples at tt, on a clean clone of commit e332e5f) is not monotonic. In every sample the
-threshold steps back at both carries, from -24 to -23 and from 23 to 24, by 0.05 mV to
-0.80 mV, against a bisection resolution of 0.03 mV, because with bit 4 on
-the seven units of bits 0 to 2 inject more than the eight units of bit 3.
-
-| Sample | Threshold at code 0 | Mean step | Smallest step | Largest step |
-|---|---|---|---|---|
-| 1 | 2.18 mV | 1.70 mV | -0.64 mV (23 to 24) | 4.20 mV (-4 to -3) |
-| 2 | -12.54 mV | 1.73 mV | -0.17 mV (-24 to -23) | 4.23 mV (1 to 2) |
-| 3 | 7.40 mV | 1.84 mV | -0.80 mV (-24 to -23) | 5.17 mV (1 to 2) |
-| 4 | -5.93 mV | 1.70 mV | -0.52 mV (-24 to -23) | 4.27 mV (-2 to -1) |
+| Sample | Threshold at code 0 | Mean step | Smallest step | Largest step | Steps above 2 mV |
+|---|---|---|---|---|---|
+| 1 | 9.68 mV | 1.26 mV | 0.77 mV (-30 to -29) | 2.05 mV (3 to 4) | 1 |
+| 2 | -7.04 mV | 1.40 mV | 0.95 mV (-30 to -29) | 2.30 mV (-4 to -3) | 1 |
+| 3 | -5.21 mV | 1.34 mV | 0.86 mV (-28 to -27) | 2.08 mV (-2 to -1) | 2 |
+| 4 | -8.95 mV | 1.39 mV | 0.73 mV (-31 to -30) | 2.39 mV (-8 to -7) | 2 |
 
 ![sweep under mismatch](doc/trim_sweep_tt.png)
 
-Under mismatch the largest steps, 4.2 mV to 5.2 mV, still lie within four codes of
-code 0 (not traced further), while the steps next to code 0 without mismatch are 2.5 mV
-to 2.9 mV (steps bench). The trim compresses towards both ends. The step back at 23 to 24
-is listed in `signoff/pending` as trim_monotonic.
+Without mismatch every step from -3 to +3 and at the carries stays within 2 mV at the
+three corners (steps bench, results). Under mismatch a unit's charge spreads by 7.2 % in
+these four sweeps (`tools/unit_spread.py`), and one or two steps of each sample pass 2 mV,
+by up to 0.39 mV. The yield draws that spread (section Yield).
 
 ## Model and screening
 
@@ -213,7 +214,9 @@ code 0. The model then runs the search in Verilator with the sample's noise seed
 bench prints the model's held code less the transistors' (code_difference), the model's
 residual at its code less the transistors' residual at theirs (residual_difference_mv),
 and every parameter, labelled as measured on the extracted core. Its simulated time is
-257.5 ns a run, 3.09 us over the twelve runs.
+257.5 ns a run, 3.09 us over the twelve runs, 0.09 us over the plan's 3 us: the bracket of
+code 0 over the trim range and the p-side half step added 13.5 ns a run, and the two
+screening ramps took 5 ns less than the single ramp before them.
 
 Screening is what a production tester would run: a coarse ramp at code 0 from -48 mV to
 +48 mV in steps of 4.8 mV, one decision a clock cycle, places the transition by the count
@@ -277,7 +280,9 @@ CI runs it after the sign-off.
 
 These come from `make yield` in the clean clone's `.ci/run` of commit 23671a8, with
 offset sigmas of 7.89, 6.85 and 13.24 mV (the spread of the four samples, above the
-pair's 3.56 mV at every corner). At ff_hot seven draws lay beyond the trim range and set
+pair's 3.56 mV at every corner). The sweeps of commit 031b064 measure a unit spread of
+7.2 %; the same parameters with that spread give the same yields, 100.00 %, 100.00 % and
+99.99 % (`tools/yield.py` run by hand on them). At ff_hot seven draws lay beyond the trim range and set
 the flag, and one of them, with the end code held, left 6.71 mV. Within the range every
 residual lies within one local step of zero, as the half unit of a whole unit gives.
 
@@ -289,7 +294,7 @@ residual lies within one local step of zero, as the half unit of a whole unit gi
 than the trim range, in each direction. The drawn core has one vcm for both inputs, so
 this bench joins the core from the leaves' schematics with an input switch of its own on
 each side. At tt it holds +31 with flag set for +70 mV and -31 with flag set for -70 mV
-(`signoff sim signoff/slicer.toml out_of_range --corner tt`, commit 0f8d811). In the model
+(`signoff sim signoff/slicer.toml out_of_range --corner tt`, commit 031b064). In the model
 the same case is part of the logic bench.
 
 ## Calibration logic
@@ -400,4 +405,5 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | noise | 3 | 4 ns | 0.01 us |
 | all | | | 12.93 us |
 
-CI_TIMES
+The clean clone's `.ci/run` of commit 23671a8 on the machine's 8 cores took 2289 s of
+wall time and 14,781 s of CPU. TWO_CORES (note on clean-clone CI runs)
