@@ -94,6 +94,13 @@ extracted whole-circuit transients.
      - 2289 s
      - 14,781 s
      - 1.45 s slice, 1.29 s residual, 1.11 s model, 0.93 s steps
+   * - 031b064 (the bench list reordered, same circuit and benches)
+     - empty HOME, ``taskset -c 0,1 .ci/run``, beside the crossings, the sweep and the
+       schematic runs on the other six cores
+     - 2
+     - 8249 s
+     - 15,983 s
+     -
 
 The per-bench figures of 6be6385 are wall time per simulated ns of each single-threaded
 whole-circuit run, taken from the times of the files in its run folder.
@@ -130,9 +137,10 @@ Two cores
 ---------
 
 CI must end within 120 minutes on two cores. The clone of 6be6385 pinned to two cores
-took 98 minutes, with 22 minutes to spare. No later clone was run pinned to two cores.
-Their CPU time on 8 cores stayed within 11,327 s to 12,055 s, or 12,737 s beside the
-crossings and the sweep, about that of 6be6385.
+took 98 minutes, with 22 minutes to spare. No clone from 9ffcd06 to 23671a8 was run pinned
+to two cores. Their CPU time on 8 cores stayed within 11,327 s to 12,055 s, or 12,737 s beside the
+crossings and the sweep, about that of 6be6385, until the core of one-finger units
+(below).
 
 Runs pinned to two cores give the time of one core per simulated ns of a single bench.
 Nothing else ran on the two cores of the slice runs.
@@ -202,10 +210,21 @@ clone of 23671a8 took 14,781 s of CPU and 2289 s of wall time.
 
 At the ratio of the 6be6385 clones, about 0.51 s of two-core wall time for each second
 of CPU on eight cores, 14,781 s would take about 126 minutes on two cores, against 120.
-No clone of 23671a8 was run pinned to two cores. The eight-core wall time of 2289 s
+The clone of 031b064, with the same circuit and benches, pinned to two cores took 8249 s,
+137.5 minutes, and 15,983 s of CPU, 0.56 s of wall time for each second of CPU of the
+eight-core clone, and gave a values.csv equal to that of 23671a8 line for line. Its spec
+check took 8011 s and its faults 194 s. The eight-core wall time of 2289 s
 misses the plan's 35 minutes by 189 s; its spec check took 2142 s, of which the last
 490 s ran the three steps runs, started last, beside few others. The sign-off starts the
 runs in the order of the rows that use them, the locked rows first, so the steps bench,
 which only the project's own rows use, starts last. Commit 031b064 listed the benches of
 ``signoff/slicer.toml`` longest first; its clone pinned to two cores started the slice
 and residual runs first all the same, so the order of the list was put back.
+
+Each bisection step is a transient of 2.25 ns that starts from its own operating point.
+In nine steps of the steps bench at tt (run folder of the clone of 23671a8, run again
+alone on one core), the nine operating points took 1620 of 10,739 Newton iterations and
+about 3.0 s of 22.3 s, 0.33 s each. A clean clone's CI runs about 2000 such steps (190 in
+each steps run, 50 in each model run, 26 in each trim run, 24 in each delay run, 19 in
+each drift run and 7 in each residual run), so the operating points take about 670 s of
+its CPU.

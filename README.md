@@ -406,4 +406,8 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | all | | | 12.93 us |
 
 The clean clone's `.ci/run` of commit 23671a8 on the machine's 8 cores took 2289 s of
-wall time and 14,781 s of CPU. TWO_CORES (note on clean-clone CI runs)
+wall time and 14,781 s of CPU. The clean clone of commit 031b064 (the same circuit and
+benches) pinned to two cores (`taskset -c 0,1 .ci/run`) took 8249 s, 137.5 minutes, and
+15,983 s of CPU, and gave the same values for every row; CI misses its 120 minutes on two
+cores by 17.5 minutes and its 35 minutes on eight by 3.2 minutes, which stand in
+`signoff/pending` as ci_two_cores (note on clean-clone CI runs).
