@@ -88,7 +88,8 @@ def control():
     lines = re.sub(r"^\.include (\S+)", rf".include {ROOT}/benches/\1", lines, flags=re.MULTILINE)
     for name, value in (("COARSE_DECISIONS", COARSE_DECISIONS), ("COARSE_LOW", COARSE_LOW_MV * 1e-3),
                         ("COARSE_STEP", COARSE_STEP_MV * 1e-3), ("FINE_DECISIONS", FINE_DECISIONS),
-                        ("FINE_STEP", FINE_STEP_MV * 1e-3), ("FIRST_EDGE", FIRST_EDGE)):
+                        ("FINE_STEP", FINE_STEP_MV * 1e-3), ("FIRST_EDGE", FIRST_EDGE),
+                        ("CLOCK_PERIOD", CLOCK_PERIOD)):
         lines = lines.replace(name, f"{value:.6g}")
     return lines
 
@@ -119,6 +120,11 @@ def need(found, names, source):
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
         fail(f"{source} did not give {', '.join(missing)}")
+
+
+def half_fraction(half_mv, unit_mv, knee_units):
+    # the fraction of a unit that moves shift(n) = unit*n/(1 + n/knee) by the half step at code 0
+    return half_mv / (unit_mv - half_mv / knee_units)
 
 
 def trim_law(shift_3_mv, shift_31_mv):
@@ -196,8 +202,8 @@ def main():
 
     # each half unit as the fraction of a unit of its own side that moves that side's fitted trim
     # law by its measured half step at code 0; the halves differ by their own mismatch
-    half_fraction_p = half_p_mv / (unit_p_mv - half_p_mv / knee_p_units)
-    half_fraction_n = half_n_mv / (unit_n_mv - half_n_mv / knee_n_units)
+    half_fraction_p = half_fraction(half_p_mv, unit_p_mv, knee_p_units)
+    half_fraction_n = half_fraction(half_n_mv, unit_n_mv, knee_n_units)
     if half_fraction_p <= 0 or half_fraction_n <= 0:
         fail(f"a half step ({half_p_mv:.3f} mV p, {half_n_mv:.3f} mV n) lies beyond the trim law of its side")
     regeneration_ps = (transient["delay_5mv_ps"] - transient["delay_20mv_ps"]) / math.log(4)

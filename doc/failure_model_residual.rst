@@ -35,8 +35,22 @@ Runs
      - ff_hot sample 1, -1.15 mV (transistors -9, model -10); the other three within
        0.24 mV
 
-Cause
------
+A sample beyond the bracket
+---------------------------
+
+In the clean clone of 9e1e395, ff_hot sample 1 held code 19: its offset lay beyond the plus
+or minus 25 mV over which the model bench bisected the threshold at code 0, and beyond the
+screening ramp of -24 mV to +24 mV, so the bench stopped and three rows had no value at
+that sample. The brackets had been set from the offsets of earlier samples rather than
+from the trim range. The bench now bisects code 0 over plus or minus 50 mV (8 steps, one
+more than before, at the same 0.39 mV) and screens with a coarse ramp of 21 decisions over
+-48 mV to +48 mV and a fine ramp of 15 decisions of 1.2 mV about its transition, both wider
+than the trim range of about 41 mV to 46 mV. With the p-side half step (5 bisection steps)
+a run takes 257.5 ns against 249 ns before: the two brackets added 13.5 ns and the two
+ramps take 47 ns against the 52 ns of the single ramp.
+
+Cause of the residual's miss
+----------------------------
 
 The half unit is drawn as a unit (note on the trim law of the drawn core), so the search
 leaves the residual within one local step of zero, and a held code one code apart moves

@@ -61,3 +61,12 @@ Both failing steps came from the unequal charge per unit, which the tiled array 
 On the repaired core no sample of either corner lies beyond 2.5 mV, and the largest
 magnitude is 2.19 mV. The held codes spread further, because the pair at lower
 gm/Id gives the first stage less gain and the second stage's offset counts more.
+
+Input switches of four fingers
+------------------------------
+
+After the input switches were redrawn in four fingers (commit 24a58b6, the circuit of the
+clean clone of 23671a8), the residual bench ran on 12 samples of seed 41 at ss_cold
+(``signoff sim signoff/slicer.toml residual --corner ss_cold --samples 12 --seed 41``), on
+the extracted core. The residual lay within -1.69 mV to 1.19 mV, with held codes from -5
+to 3, and no sample beyond 2.5 mV. No run at ff_hot was made on this core.

@@ -214,9 +214,8 @@ code 0. The model then runs the search in Verilator with the sample's noise seed
 bench prints the model's held code less the transistors' (code_difference), the model's
 residual at its code less the transistors' residual at theirs (residual_difference_mv),
 and every parameter, labelled as measured on the extracted core. Its simulated time is
-257.5 ns a run, 3.09 us over the twelve runs, 0.09 us over the plan's 3 us: the bracket of
-code 0 over the trim range and the p-side half step added 13.5 ns a run, and the two
-screening ramps took 5 ns less than the single ramp before them.
+257.5 ns a run, 3.09 us over the twelve runs, 0.09 us over the plan's 3 us (note on the
+model's residual).
 
 Screening is what a production tester would run: a coarse ramp at code 0 from -48 mV to
 +48 mV in steps of 4.8 mV, one decision a clock cycle, places the transition by the count
