@@ -55,7 +55,7 @@ Pins
      - calibration common mode, 0.85 V
    * - clk
      - in
-     - 800 MHz, full swing
+     - 800 MHz, full swing, 50 ps edges from 50 ohm
    * - rst_n
      - in
      - starts a search when released, asynchronous assert
@@ -64,7 +64,8 @@ Pins
      - tester override of the code, acting once done is high
    * - q
      - out
-     - sliced data, valid from the clock-to-Q delay after a rising clk edge until the next
+     - sliced data, valid from the clock-to-Q delay after a rising clk edge until the next,
+       rated with one sg13g2_buf_1 input as its load
    * - code[5:0]
      - out
      - held code, two's complement, -31 to +31
@@ -231,7 +232,8 @@ schematic or the extracted core.
      - 1.07
      -
      - extracted
-   * - Clock-to-Q at 5 mV beyond the threshold, codes -31, 0, +31 (limit 500 ps)
+   * - Clock-to-Q at 5 mV beyond the threshold, codes -31, 0, +31, q loaded by one
+       sg13g2_buf_1 input, clk edges of 50 ps (limit 500 ps)
      - 251.1
      - 316.1
      - 485.0
@@ -386,3 +388,7 @@ with their figures:
   passives (1.32 V, 105 C) is 2.02 mV against 2 mV (`make crossings` on commit 031b064).
 - Under mismatch one or two steps of each of four sweeps at tt pass 2 mV, by up to
   0.39 mV.
+
+Clock-to-Q is rated with one sg13g2_buf_1 input on q and clock edges of 50 ps. At ss_cold
+the 500 ps delay fails with four sg13g2_buf_1 inputs on q, and with clock edges of 120 ps
+or slower.

@@ -47,10 +47,10 @@ q --> slicer_cal --> en_p, en_n, half_p, half_n, cal, code[5:0], flag, done
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | in | data, 0.85 V common mode |
 | vcm | in | calibration common mode, 0.85 V |
-| clk | in | 800 MHz, full swing |
+| clk | in | 800 MHz, full swing, 50 ps edges from 50 ohm |
 | rst_n | in | starts a search when released |
 | force, force_code[5:0] | in | tester override of the code, acting once done is high |
-| q | out | sliced data |
+| q | out | sliced data, rated with one sg13g2_buf_1 input as its load |
 | code[5:0], flag, done | out | held code (two's complement), out-of-range flag, search finished |
 
 ## Layout
@@ -101,8 +101,8 @@ printed by the trim bench, tells the two netlists apart.
 | Trim range, 0 to -31 | at least 40 mV | **38.30, 39.39, 36.66 mV** | 42.13, 44.04, 44.59 mV | | 2.13 mV |
 | Mean trim step | at most 2 mV | 1.24, 1.27, 1.18 mV | 1.34, 1.41, 1.43 mV | | 0.57 mV |
 | Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | 1.49, 1.49, 1.64 mV | 1.83, 1.80, 1.95 mV | | 0.05 mV |
-| Clock-to-Q, slicer configuration | at most 500 ps | 279.1, 434.0, 273.1 ps | 316.1, 485.0, 251.1 ps | | 15.0 ps |
-| Clock-to-Q, slicer_core configuration | at most 500 ps | | 315.6, 484.4, 250.5 ps | | 15.6 ps |
+| Clock-to-Q, slicer configuration, q loaded by one sg13g2_buf_1 input, clk edges of 50 ps | at most 500 ps | 279.1, 434.0, 273.1 ps | 316.1, 485.0, 251.1 ps | | 15.0 ps |
+| Clock-to-Q, slicer_core configuration, same load and edges | at most 500 ps | | 315.6, 484.4, 250.5 ps | | 15.6 ps |
 | Delay penalty at code ±31 | at most 30 ps | 14.2, -0.7, **31.7** ps | 7.8, 7.5, 6.2 ps | | 22.2 ps |
 | Power at tt | at most 500 uW | 314.4 uW | 466.0 uW | | 34 uW |
 | Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | | -1.88 to 2.88 mV | | 2.13 mV |
