@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/slicer.toml
 CORNER ?= tt
 SAMPLES ?= 4
-BENCHES = slice residual trim steps delay power drift kickback noise
+BENCHES = slice residual trim steps delay power drift kickback noise soa
 
 # the plots need matplotlib, which Debian installs for its own python (python3-matplotlib),
 # while python3 on the path may be another interpreter without it
@@ -92,7 +92,7 @@ unit-spread:
 
 # crossings of the ranges, outside the sign-off
 crossings: logic gds
-	$(SIGNOFF) sim signoff/crossings.toml trim steps delay --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
+	$(SIGNOFF) sim signoff/crossings.toml trim steps delay soa --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
 	$(SIGNOFF) sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot --samples 3 --out build/crossings/slice
 
 # calibration yield of the model at each corner, from the model bench's runs of the last sign-off
