@@ -4,8 +4,8 @@ Design review
 The review of the plan found faults R1 to R10 before any circuit existed, the review
 of the schematic slicer and of the drawn-core plan found R11 to R17 and the second
 review's case 1, and the review of the drawn slicer and of the receiver plan found R18 to
-R26. Each fault is answered by a change in the design and by a bench, a row or
-a run that shows the change working. The status of R1 to R10 is that of the first
+R26. R27 came from a later run of the device voltages. Each fault is answered by a change
+in the design and by a bench, a row or a run that shows the change working. The status of R1 to R10 is that of the first
 landing, run with ``signoff sim`` on the schematics of commit 2cd1202 with estimated wire
 loads. The status of R11 to R17 and of case 1 is that of the drawn core, whose figures
 are those of the README's table (extracted column, the clean clone's run of commit
@@ -314,6 +314,11 @@ front end, which is not built yet.
        CI's limits on both machines.
      - .ci/run wall and CPU time.
      - Not built yet. The slicer's own CI time is in the README.
+   * - R27
+     - Disabled trim feet floated beside enable tracks and were pumped past the kit's
+       1.6 V. Every foot now runs between vss shields, apart from the enables.
+     - soa bench, row device_voltage.
+     - Met (README, results).
 
 Design failures
 ---------------
@@ -326,7 +331,8 @@ differs between calibration and data, the trim carry from 15 to 16, noise referr
 the input above the signal band, the half unit, trim compression, the trim of the first
 drawn core, vectors lost between transients, bisection on the first clock edge and the
 trim law of the model, the timing of the calibration logic, the planted fault with a
-floating gate, the range of the screening ramp and the output latch.
+floating gate, the range of the screening ramp, the output latch and the trim feet above
+the device limit.
 Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.

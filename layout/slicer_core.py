@@ -407,17 +407,18 @@ def draw_trim_array(layout):
     pins = {}
 
     # across: jumpers and the outer well tie, 17 tile slots, the inner well tie; up: the di strap at y_strap
-    shared = [(bit, kind) for bit in (1, 2, 3, 4) for kind in ("en", "foot")]
+    # a disabled bit's foot floats, and any switching net beside it pumps it past the supply, so in each
+    # channel every foot runs between vss shields and the enables run apart; the jumpers keep that order
+    shared = [(bit, kind) for bit in (4, 3, 2, 1) for kind in ("foot", "shield")] + [(bit, "en") for bit in (1, 2, 3, 4)]
     x_vss = 0.35
     jumpers = {net: x_vss + 0.42 * (k + 1) for k, net in enumerate(shared)}
     x_tiles = 5.6
     slot_x = [x_tiles + TILE * slot for slot in range(len(rows[False]))]
     x_inner = slot_x[-1] + 1.46
     width = x_inner + 1.54
-    y_strap = 8.97
-    bottom_rail, top_rail = (0, 0.6), (y_strap + 6.4, y_strap + 7.0)
-    # the lower channel starts a track lower, so that the feet's lanes rising to it end clear of the gate nets
-    tracks = {(upper, net): y_strap + (3.1 + 0.42 * k if upper else -3.52 - 0.42 * k)
+    y_strap = 10.23
+    bottom_rail, top_rail = (0, 0.6), (y_strap + 8.08, y_strap + 8.68)
+    tracks = {(upper, net): y_strap + (1 if upper else -1) * (3.1 + 0.42 * k)
               for upper in (False, True) for k, net in enumerate(shared)}
 
     # tiles, the upper row mirrored about the strap
@@ -480,7 +481,7 @@ def draw_trim_array(layout):
 
     # feet under the lower channel; the single-tile bits have theirs under the tile, the others
     # between the tile lanes, each with a gate lane and a drain lane up to its tracks
-    y_top = y_strap - 7.57
+    y_top = bottom_rail[1] + 0.8
     gates = {}
     for bit, slot in (("h", 0), (0, len(slot_x) - 1)):
         x = slot_x[slot]
@@ -517,11 +518,33 @@ def draw_trim_array(layout):
                 continue
             for kind, offset in (("en", 0.2), ("foot", 1.29)):
                 x, y_track = slot_x[slot] + offset, tracks[upper, (bit, kind)]
+                if not upper and slot == 1 and kind == "en":
+                    # the half tile's foot floats on a few fF beside this lane, so the enable steps over
+                    # under the tile to its foot's gate lane in the middle of the slot, and a vss lane
+                    # takes its place beside the half tile's foot
+                    x_middle, _ = gates[bit]
+                    if abs(x_middle - (slot_x[slot] + 0.745)) > 1e-6:
+                        raise SystemExit("slicer_core: the foot beside the half tile has moved")
+                    y_jog = edge - 0.1
+                    box(cell, METAL1, x - 0.08, y_jog - 0.08, x + 0.08, edge)
+                    box(cell, METAL1, x - 0.08, y_jog - 0.08, x_middle + 0.08, y_jog + 0.08)
+                    box(cell, METAL1, x_middle - 0.08, y_track, x_middle + 0.08, y_jog + 0.08)
+                    box(cell, METAL1, x - 0.08, bottom_rail[1] - 0.05, x + 0.08, y_jog - 0.28)
+                    continue
                 box(cell, METAL1, x - 0.08, edge, x + 0.08, y_track)
                 drop(cell, x, y_track)
                 ends.setdefault((upper, (bit, kind)), []).append(x)
 
-    # tracks out to the jumpers at the outer edge, which join the two channels
+    # tracks out to the jumpers at the outer edge, which join the two channels; the shields run the
+    # length of their channel from the vss line
+    for upper in (False, True):
+        end = max(x for (side, _), xs in ends.items() if side == upper for x in xs)
+        for net in shared:
+            if net[1] == "shield":
+                y = tracks[upper, net]
+                box(cell, METAL2, x_vss - 0.145, y - 0.1, end + 0.145, y + 0.1)
+                cut(cell, VIA2, x_vss, y)
+                cut(cell, VIA2, jumpers[net], y)
     for (upper, net), xs in ends.items():
         y = tracks[upper, net]
         box(cell, METAL2, jumpers[net] - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
@@ -663,7 +686,7 @@ def draw_sr_latch(layout):
         pins[own] = [(METAL2, pin_box(x_input, 0.2))]
 
         # nand devices on the inverter output
-        nand_p = Mos(cell, "pmos", 2.0, 2, x_set, p_bottom)
+        nand_p = Mos(cell, "pmos", 1.5 if out == "q" else 2.0, 2, x_set, p_bottom)
         stack_low = Mos(cell, "nmos", 1.2, 2, x_set, n_top - 0.6)
         for k in (0, 2):
             stack_low.column(cell, k, 0.3)
@@ -699,9 +722,17 @@ def draw_sr_latch(layout):
         nand_p.column(cell, 1, tracks[1])
         hwire(cell, METAL1, x_set, x_cross, tracks[1])
 
-        # output to the other side's gates and to the top edge
+        # output to the other side's gates and to the top edge; qb crosses in Metal3, clear of q's
+        # Metal2 below it, because a rising q kicks an undriven qb above the supply through any coupling
         via(cell, x_cross, out_track)
-        hwire(cell, METAL2, x_cross, -x_cross + sign * 0.51, out_track)
+        x_far = -x_cross + sign * 0.51
+        if out == "q":
+            hwire(cell, METAL2, x_cross, x_far, out_track)
+        else:
+            for x in (x_cross, x_far):
+                box(cell, METAL2, x - 0.145 - 0.26 * (x < 0), out_track - 0.145, x + 0.145 + 0.26 * (x > 0), out_track + 0.145)
+                cut(cell, VIA2, x, out_track)
+            hwire(cell, METAL3, x_cross, x_far, out_track)
         x_out = x_cross + sign * 0.81
         via(cell, x_out, tracks[1])
         vwire(cell, METAL2, x_out, tracks[1], top - 0.145)

@@ -10,9 +10,11 @@ xm_psn reset_n out_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152
 xm_nsn reset_n out_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
 
 * nand on the q side
-* a falling q comes one gate after a rising qb, so the stack and the set_n pmos are wide and
-* the pmos on qb, which only holds q, is small to keep the load on qb low
-xm_pq q set_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* a falling q comes one gate after a rising qb, so the stack is wide and the pmos on qb, which
+* only holds q, is small to keep the load on qb low
+* the set_n pmos is narrower than the reset_n one: a rising q, some 60 ps ahead of a falling
+* one at ss_cold, kicks qb above the supply while neither pmos of qb drives it
+xm_pq q set_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 xm_pq_hold q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_nq q qb stack_q vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xm_nq_set stack_q set_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
