@@ -30,7 +30,7 @@ the pedestal, is enabled on every cycle. It leaves the threshold unchanged and s
 every code past the steep first unit of the trim curve, which keeps the step next to
 code 0 near the others at the slow cold corner.
 
-The analog core is drawn as one cell of 90.8 um by 57.3 um with a common-centroid input
+The analog core is drawn as one cell of 90.8 um by 58.2 um with a common-centroid input
 pair and mirrored trim arrays (`layout/slicer_core.py`).
 
 .. image:: slicer_core_layout.png

@@ -25,7 +25,7 @@ Attempts
 --------
 
 Each was run with the soa bench, first on copies of the extracted netlist with the
-couplings edited and then on the drawn core.
+couplings edited and then on the drawn core, at tt and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -43,33 +43,41 @@ couplings edited and then on the drawn core.
      - 1.46 V tt, 1.75 V ff_hot
      - at ff_hot a disabled foot rests near vdd and a neighbouring foot that charges
        lifts it by a further 0.45 V
-   * - drawn: a vss shield beside every foot
+   * - drawn: each foot followed by a vss shield, then the enables
      - 1.44 V tt, 1.54 V ff_hot
      - the half tile's foot, with no track and about 1.5 fF, reaches 1.36 V at ff_hot
        from the lane of bit 4's enable beside it; the latch's qb reaches 1.61 V at ss with
-       1.32 V and -40 C
+       1.32 V and -40 C; and in the sign-off the carries from 15 to 16 grew to 2.10 mV
+       and 2.15 mV at ss_cold, against 2 mV (below)
 
 Fix
 ---
 
-Each channel of the trim array holds the feet of bits 4, 3, 2 and 1, each followed by a
-vss shield, and then the four enables, and the jumpers at the outer edge keep the same
-order. Every foot runs between vss shields, with about 20 fF to vss and under 2.3 fF to
-any enable. The channels mirror each other about the di strap, and the array grew by
-2.94 um in height. The tile beside the half tile takes its enable from the middle of its
-slot, where its bit's foot NMOS is contacted, and a vss lane runs in its place beside the
-half tile's foot. No device was added to the trim array, and its schematic is unchanged.
+Each channel of the trim array holds the four enables next to the tiles, where the
+original channels had en1, and then the feet of bits 1, 2, 3 and 4, each after a vss
+shield, and the jumpers at the outer edge keep the same order. Every foot of bits 1 to 4
+has 21 fF to 27 fF to vss and at most 4.1 fF to any enable, its own. The tile beside the
+half tile takes its enable from the middle of its slot, where its bit's foot NMOS is
+contacted, and a vss lane runs in its place beside the half tile's foot. No device was
+added to the trim array, and its schematic is unchanged. The array is 3.36 um taller and
+the core 90.8 um by 58.2 um.
+
+The feet also set the trim law. A unit's gate falls through its bit's foot, and a foot
+that ckd lifts slows the fall, so the unit injects more. With foot 4 next to the tiles,
+3.3 fF from the ckd straps gave 2.10 mV and 2.15 mV at the carries from 15 to 16 at
+ss_cold in the sign-off of the first drawing, and the same netlist with that coupling
+moved to vss gave 1.35 mV and 1.40 mV (steps bench at ss_cold, carries only). The
+enables now face the ckd straps, as en1 did, and foot 4 keeps 0.72 fF to ckd. The taller
+array lifts the clock buffer and lengthens the clock routes, which added 1.1 fF to ckd
+and 0.5 fF to ck and made every step larger: with the inverter at 9.9 um and 4.95 um
+the largest step at ff_hot was 2.016 mV. At 10.2 um and 5.1 um the range to +31 at tt is
+40.49 mV and the largest step at ff_hot 1.984 mV (trim and steps benches on the working
+tree before commit), against 41.04 mV and 1.95 mV before, so the inverter trades one of
+the two rows against the other and both keep less margin than they had.
 
 The soa bench then found the latch's qb at 1.606 V at ss with 1.32 V and -40 C, which
 a rising q kicks above the supply while neither PMOS of qb drives it. qb now crosses to
-the q side in Metal3, clear of q's Metal2, and the set_n PMOS that pulls q up is 1.5 um
-instead of 2 um. At ss_cold the rising q is 60 ps ahead of the falling one, and the
-change moved clock-to-Q from 486.3 ps to 484.8 ps (delay bench on the working tree
-before commit).
-
-With both changes no foot rises above the supply: the highest is the half tile's, 1.16 V
-at ff_hot with 1.32 V, and the bits' feet stay within 1.03 V to 1.10 V there. The largest
-device voltage is 1.43 V at tt, 1.32 V at ss_cold and 1.52 V at ff_hot, and 1.58 V at ss
-with 1.32 V and -40 C (soa bench, the three corners and make crossings). It now lies on
-the second stage's outputs, which the clock edges pull 0.26 V below ground at that
-crossing.
+the q side in Metal3, clear of q's Metal2 (0.49 fF from q against 0.63 fF), and the
+set_n PMOS that pulls q up is 1.5 um instead of 2 um. At ss_cold the rising q is 60 ps
+ahead of the falling one, and clock-to-Q moved from 486.3 ps to 484.8 ps (delay bench
+on the working tree before commit 329b48b).

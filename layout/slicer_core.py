@@ -407,18 +407,20 @@ def draw_trim_array(layout):
     pins = {}
 
     # across: jumpers and the outer well tie, 17 tile slots, the inner well tie; up: the di strap at y_strap
-    # a disabled bit's foot floats, and any switching net beside it pumps it past the supply, so in each
-    # channel every foot runs between vss shields and the enables run apart; the jumpers keep that order
-    shared = [(bit, kind) for bit in (4, 3, 2, 1) for kind in ("foot", "shield")] + [(bit, "en") for bit in (1, 2, 3, 4)]
+    # a disabled bit's foot floats, and any switching net beside it pumps it past the supply, so each
+    # channel holds the enables next to the tiles, facing the ckd straps, and then every foot after a
+    # vss shield; a foot beside the straps would be lifted by each ckd edge and slow its units' gates
+    shared = [(bit, "en") for bit in (1, 2, 3, 4)] + [(bit, kind) for bit in (1, 2, 3, 4) for kind in ("shield", "foot")]
     x_vss = 0.35
     jumpers = {net: x_vss + 0.42 * (k + 1) for k, net in enumerate(shared)}
     x_tiles = 5.6
     slot_x = [x_tiles + TILE * slot for slot in range(len(rows[False]))]
     x_inner = slot_x[-1] + 1.46
     width = x_inner + 1.54
-    y_strap = 10.23
+    y_strap = 10.65
     bottom_rail, top_rail = (0, 0.6), (y_strap + 8.08, y_strap + 8.68)
-    tracks = {(upper, net): y_strap + (1 if upper else -1) * (3.1 + 0.42 * k)
+    # the lower channel starts a track lower, so that the feet's lanes rising to it end clear of the gate nets
+    tracks = {(upper, net): y_strap + (3.1 + 0.42 * k if upper else -3.52 - 0.42 * k)
               for upper in (False, True) for k, net in enumerate(shared)}
 
     # tiles, the upper row mirrored about the strap
@@ -467,8 +469,8 @@ def draw_trim_array(layout):
     box(cell, METAL2, width - 0.4, y_strap - 0.105, width, y_strap + 0.56)
     pins["di"] = [(METAL2, kdb.Box(um(width - 0.4), um(y_strap + 0.16), um(width), um(y_strap + 0.56)))]
 
-    # ckd: both straps fed from their middle by one riser, itself fed from the inner edge
-    y_feed = y_strap - 5.49
+    # ckd: both straps fed from their middle by one riser, itself fed from the inner edge over a shield
+    y_feed = tracks[False, (2, "shield")]
     x_riser = slot_x[len(slot_x) // 2] - 0.105
     hwire(cell, METAL3, x_riser, width - 0.145, y_feed)
     vwire(cell, METAL4, x_riser, y_feed, y_strap + 2.03)
@@ -764,7 +766,7 @@ def draw_clock_buffer(layout):
         "ck_n": (5, 2, 2, 2, 4),
         "clk_pass": (8, 2, 2, 4.5, 9),
         "ckb": (11, 4, 4, 2, 4),
-        "ckd": (16, 3, 6, 4.95, 9.9),
+        "ckd": (16, 3, 6, 5.1, 10.2),
     }
     devices = {}
     for name, (first, n_fingers, p_fingers, width_n, width_p) in stages.items():

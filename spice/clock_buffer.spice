@@ -17,7 +17,8 @@ xm_n3 ckb clk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 * ckd for the trim tiles, so the window is one nand delay after ck rises
 * its edge sets the trim law: a faster edge compresses the steps towards the ends of the
 * range, and a slower one makes every step larger; this size keeps every step within 2 mV
-* and both ranges above 41 mV at the three corners on the drawn core
-xm_p4 ckd clk_pass vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=6 as=2.244p ad=1.683p ps=15.92u pd=11.94u
-xm_n4 ckd clk_pass vss vss sg13_lv_nmos w=4.95u l=0.13u ng=3 as=1.122p ad=1.122p ps=7.96u pd=7.96u
+* and both ranges above 40 mV at the three corners on the drawn core, whose ckd wiring
+* it is sized for
+xm_p4 ckd clk_pass vdd vdd sg13_lv_pmos w=10.2u l=0.13u ng=6 as=2.312p ad=1.734p ps=16.32u pd=12.24u
+xm_n4 ckd clk_pass vss vss sg13_lv_nmos w=5.1u l=0.13u ng=3 as=1.156p ad=1.156p ps=8.16u pd=8.16u
 .ends clock_buffer

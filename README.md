@@ -57,14 +57,14 @@ q --> slicer_cal --> en_p, en_n, half_p, half_n, cal, code[5:0], flag, done
 
 `layout/slicer_core.py` draws the six blocks from the kit's PCells as subcells of
 `slicer_core` and joins them with straight wires (`make gds` writes
-`build/gds/slicer_core.gds`). The core is 90.8 um by 57.3 um.
+`build/gds/slicer_core.gds`). The core is 90.8 um by 58.2 um.
 
 ![slicer_core](doc/slicer_core_layout.png)
 
 | Block | Floorplan and matching |
 |---|---|
 | first_stage | input pair as one common-centroid row of 16 fingers of 0.75 um by 0.4 um with a dummy finger at each end, di buses crossing once at the centre, tail below, precharge pair mirrored at the top |
-| trim_array | one tile cell (a unit finger, its NAND and its gate net) placed 31 times for the units and once each for the half and pedestal tiles, in two rows facing each other across a narrow di strap, bits split about the centre and between the rows; ckd fed to the middle of each row; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
+| trim_array | one tile cell (a unit finger, its NAND and its gate net) placed 31 times for the units and once each for the half and pedestal tiles, in two rows facing each other across a narrow di strap, bits split about the centre and between the rows; ckd fed to the middle of each row; the enables and the feet of bits 1 to 4 in a Metal2 channel above and below the rows, the enables next to the tiles and each foot after a vss shield, because a disabled bit's foot floats; one cell, placed unmirrored on the di_p side and mirrored on the di_n side, each abutting the first stage |
 | second_stage | symmetric about the centre line, pairs on shared diffusion |
 | sr_latch, clock_buffer | one row each above the second stage; ck, ckb and ckd each routed with a mirror image about the centre line, so that they couple alike to di_p and di_n |
 | cm_tie | series and shunt gates of four fingers side by side, an nmos row under a pmos row, in two mirrored halves about the cal inverter; the rppd and rsil resistors with a dummy at each end |
@@ -372,7 +372,7 @@ Other targets run one part alone:
 | `make gds` | the drawing of the core |
 | `make layout-rules` | LU.b and the wide-metal spacing on the drawn core |
 | `make layout-picture` | the picture above |
-| `make crossings` | the trim, steps, delay and slice benches at the crossings of the ranges |
+| `make crossings` | the trim, steps, delay, soa and slice benches at the crossings of the ranges |
 | `make sweep` | the 63-code sweep under mismatch |
 | `make out-of-range` | the search beyond the trim range |
 | `make yield`, `make yield-plot` | the model over 10,000 draws a corner, and the plot of the residual |
