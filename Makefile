@@ -124,15 +124,18 @@ out-of-range: logic
 trim-corners:
 	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold,ff_hot
 
-# the core's configuration runs beside the slicer's, which takes far longer; its log is
-# printed once both have ended, and either failing fails the target
+# the core's configuration, then the trim's at the cold crossings, run beside the slicer's,
+# which takes far longer; their logs are printed once all have ended, and any failing
+# fails the target
 test: logic gds model
 	mkdir -p build
-	$(SIGNOFF) run signoff/slicer_core.toml > build/slicer_core.signoff.log 2>&1 & core=$$!; \
+	{ $(SIGNOFF) run signoff/slicer_core.toml > build/slicer_core.signoff.log 2>&1; core=$$?; \
+	  $(SIGNOFF) run signoff/trim_cold.toml > build/trim_cold.signoff.log 2>&1; cold=$$?; \
+	  test $$core -eq 0 && test $$cold -eq 0; } & others=$$!; \
 	$(SIGNOFF) run $(CONFIG); slicer=$$?; \
-	wait $$core; core_status=$$?; \
-	cat build/slicer_core.signoff.log; \
-	test $$slicer -eq 0 && test $$core_status -eq 0
+	wait $$others; others_status=$$?; \
+	cat build/slicer_core.signoff.log build/trim_cold.signoff.log; \
+	test $$slicer -eq 0 && test $$others_status -eq 0
 
 clean:
 	rm -rf build
