@@ -94,6 +94,7 @@ unit-spread:
 crossings: logic gds
 	$(SIGNOFF) sim signoff/crossings.toml trim steps delay soa --corner sf,fs,ff_low_hot,ss_high_cold,ss_passives_fast,ff_passives_slow --out build/crossings/trim_delay
 	$(SIGNOFF) sim signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot --samples 3 --out build/crossings/slice
+	$(SIGNOFF) sim signoff/crossings.toml trim --corner tt_low_hot,tt_high_hot,ss_low_hot,ss_high_hot --out build/crossings/trim_hot
 
 # calibration yield of the model at each corner, from the model bench's runs of the last sign-off
 MODEL_RUNS ?= $(firstword $(wildcard build/signoff/slicer/spec/model build/signoff/slicer.sim.model/spec/model) build/signoff/slicer/spec/model)

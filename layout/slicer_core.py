@@ -313,9 +313,10 @@ def draw_trim_tile(layout, variant):
 
     # unit, drain up to the strap
     if variant == "pedestal":
-        place(cell, device(layout, "pmos", w="0.3u", l="0.14u", ng=2), 0, -0.66)
+        place(cell, device(layout, "pmos", w="0.36u", l="0.14u", ng=2), 0, -0.66)
     else:
-        place(cell, device(layout, "pmos", w="0.15u", l="0.14u", ng=1), 0, -0.66)
+        # the channel of 0.18 um lies between the contact pads of a minimum finger
+        place(cell, device(layout, "pmos", w="0.18u", l="0.14u", ng=1), 0, -0.66)
         # pSD over the whole unit slot, so no sliver is left where a second finger would sit
         box(cell, PSD, -0.18, -0.97, 1.64, 0)
     x_di = 0.73 if variant == "pedestal" else 0.15

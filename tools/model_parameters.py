@@ -37,7 +37,7 @@ def pair_area(schematic=ROOT / "spice/first_stage.spice"):
 
 def unit_area():
     """gate area of one trim unit, one finger as the array's generator writes it"""
-    return trim_array.FINGER_WIDTH * float(trim_array.UNIT_LENGTH.rstrip("u"))
+    return trim_array.UNIT_WIDTH * float(trim_array.UNIT_LENGTH.rstrip("u"))
 
 
 def figures_of(path):

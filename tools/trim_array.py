@@ -5,6 +5,8 @@ import argparse
 import sys
 
 FINGER_WIDTH = 0.15
+# a unit's channel, drawn between contact pads of a minimum finger
+UNIT_WIDTH = 0.18
 UNIT_LENGTH = "0.14u"
 DIFFUSION = 0.34
 
@@ -26,15 +28,15 @@ def device(name, drain, gate, source, body, kind, width, length="0.13u", shared_
 
 
 def unit(name, gate, length):
-    """One minimum finger from di to vdd."""
-    return [device(name, "di", gate, "vdd", "vdd", "pmos", FINGER_WIDTH, length)]
+    """One finger from di to vdd."""
+    return [device(name, "di", gate, "vdd", "vdd", "pmos", UNIT_WIDTH, length)]
 
 
 def pedestal(name, gate, length):
     """Two fingers about a shared drain on di, sources on vdd."""
-    finger = DIFFUSION * FINGER_WIDTH
-    edge = 2 * (DIFFUSION + FINGER_WIDTH)
-    return (f"{name} di {gate} vdd vdd sg13_lv_pmos w={2 * FINGER_WIDTH:g}u l={length} ng=2 "
+    finger = DIFFUSION * UNIT_WIDTH
+    edge = 2 * (DIFFUSION + UNIT_WIDTH)
+    return (f"{name} di {gate} vdd vdd sg13_lv_pmos w={2 * UNIT_WIDTH:g}u l={length} ng=2 "
             f"as={2 * finger:.4f}p ad={finger:.4f}p ps={2 * edge:.3f}u pd={edge:.3f}u")
 
 
@@ -57,7 +59,8 @@ def netlist(length=UNIT_LENGTH):
         "* every unit has a tile of its own: a nand of its bit's enable and ckd drives the unit's",
         "* gate alone, so every unit sees the same gate edge whatever its bit, and a unit injects",
         "* the same charge; the series nmos on enable is one foot for the bit, as wide as its tiles",
-        "* a unit is one minimum finger, because two gave steps of 4 mV next to code 0",
+        "* a unit is one finger, since two gave steps of 4 mV next to code 0, and its width of 0.18 um",
+        "* holds both ranges above 40 mV at -40 C with typical and fast transistors",
     ]
     for bit in range(5):
         count = 2 ** bit

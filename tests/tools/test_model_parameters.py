@@ -73,11 +73,11 @@ class ModelParametersTest(unittest.TestCase):
         self.assertAlmostEqual(values["unit_p_mv"], 1.5)
         self.assertAlmostEqual(values["unit_n_mv"], 1.5)
         self.assertAlmostEqual(values["offset_sigma_mv"], 20.0)
-        self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.021) / 800, places=6)
+        self.assertAlmostEqual(values["unit_sigma"], 2 * 2.2 / math.sqrt(0.18 * 0.14) / 800, places=6)
 
     def test_measured_spread_wins_where_larger(self):
         self.write("tt_sample_1", sample_log(1.0, 1.6))
-        device = 2 * 2.2 / math.sqrt(0.021) / 800
+        device = 2 * 2.2 / math.sqrt(0.18 * 0.14) / 800
         result, output = self.run_tool("name,value\nunit_sigma,0.09\n")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("tt,unit_sigma,0.09\n", output.read_text())
