@@ -101,6 +101,24 @@ extracted whole-circuit transients.
      - 8249 s
      - 15,983 s
      -
+   * - e6dbce4 (trim feet between shields, feet next to the tiles; failed max_step)
+     - empty HOME, nothing else running
+     - 8
+     - 5083 s
+     - 34,289 s
+     -
+   * - 3fdf880 (enables next to the tiles; CI of the landing, passed)
+     -
+     -
+     - 5272 s
+     -
+     -
+   * - 30b7b1e (units 0.18 um wide, the cold crossings' configuration)
+     - empty HOME, beside ``make sweep`` at nice 19 in another clone
+     - 8
+     - 3962 s
+     - 25,852 s
+     -
 
 The per-bench figures of 6be6385 are wall time per simulated ns of each single-threaded
 whole-circuit run, taken from the times of the files in its run folder.
@@ -228,3 +246,17 @@ about 3.0 s of 22.3 s, 0.33 s each. A clean clone's CI runs about 2000 such step
 each steps run, 50 in each model run, 26 in each trim run, 24 in each delay run, 19 in
 each drift run and 7 in each residual run), so the operating points take about 670 s of
 its CPU.
+
+Runs of the core with shielded trim feet
+----------------------------------------
+
+From commit e6dbce4 on, this machine ran each ngspice job about twice as long as the
+machines of the earlier rows: the trim bench at tt took 98 s to 112 s of one core for
+the netlists before and after the shielded feet, run side by side, so the longer times
+of the last three rows are the machine's and not the layout's. The clone of e6dbce4
+failed on the largest step, 2.15 mV at the carry from 15 to 16 at ss_cold, which the
+next commit mended (note on the trim feet above the device limit). The clone of 30b7b1e
+ended with slicer_core and trim_cold SIGNOFF PASS, slicer SIGNOFF OPEN on the pending
+rows alone, faults 3 of 3 and 1 of 1 caught and exit 0. No clone since 031b064 was
+pinned to two cores.
+

@@ -20,7 +20,8 @@ rising clock edge to the next. The latch is a pair of cross-coupled NAND gates, 
 driven through an inverter from one output of the second stage. Both outputs sit low
 while clk is low, so both NAND inputs from the inverters are high and q keeps its value.
 The trim arrays sit on di_p (positive codes) and di_n
-(negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units. Each array also has
+(negative codes), 31 units each in bits of 1, 2, 4, 8 and 16 units, a unit being one PMOS
+finger of 0.18 um by 0.14 um. Each array also has
 a half unit. While cal is high, a positive trial code c enables c - 1 units and the half
 unit on di_p, and any other trial its magnitude and the half unit on di_n. The search
 keeps the largest trial code whose threshold lies below zero. The half unit is drawn as a
@@ -148,19 +149,20 @@ differential ramp from -48 mV to +48 mV in steps of 4.8 mV, one decision a clock
 then a fine ramp of 15 decisions in steps of 1.2 mV about the coarse transition, and finds
 the input at which q changes from 0 to 1. `tools/screen.py` reads the fine ramp's
 decisions, one `input_mv q` line each, and prints the offset and the code that the search
-must hold. In the sign-off's twelve samples the fine ramp reads within 0.6 mV of a
+must hold. In the sign-off's twelve samples the fine ramp reads within 0.8 mV of a
 bisection of the same sample, and the screened code lies within one code of the held
 code.
 
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone run of commit 23671a8 (`.ci/run`, which runs
-`signoff run` on both configurations and then `make yield`), unless another run is named.
-Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
+Every figure comes from the clean-clone run of commit 30b7b1e (`.ci/run`, which runs
+`signoff run` on its three configurations and then `make yield`), unless another run is
+named. Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
-median where it has samples. The source says whether a figure comes from the model, the
-schematic or the extracted core.
+median where it has samples. The row at -40 C takes its range over the four crossings of
+`signoff/trim_cold.toml` instead. The source says whether a figure comes from the model,
+the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -173,118 +175,132 @@ schematic or the extracted core.
      - Unit
      - Source
    * - Residual offset after calibration, 12 samples a corner (limit ±3 mV)
-     - -1.69
-     - -0.25
-     - 1.94
+     - -2.19
+     - -0.13
+     - 2.06
      - mV
      - extracted
    * - Residual offset within ±3 mV, 10,000 draws a corner
-     - 99.99
+     - 99.97
      - 100.00
      - 100.00
      - %
      - model
    * - Untrimmed offset, 4 samples a corner
-     - -15.8
-     - -6.3
-     - 16.2
+     - -12.3
+     - 4.1
+     - 22.9
      - mV
      - extracted, model bench
    * - Held code, 12 samples a corner
-     - -15
-     - 1
-     - 9
+     - -19
+     - 0.5
+     - 6
      - code
      - extracted, residual bench
    * - Trim range, code 0 to +31 (limit at least 40 mV)
-     - 41.0
-     - 41.0
-     - 43.8
+     - 45.4
+     - 45.4
+     - 49.2
      - mV
      - extracted
    * - Trim range, code 0 to -31 (limit at least 40 mV)
-     - 42.1
-     - 42.1
-     - 44.6
+     - 46.5
+     - 46.5
+     - 50.3
      - mV
      - extracted
+   * - Trim range at -40 C with tt and ff (bcs) transistors, 1.08 V and 1.32 V, to +31 and
+       to -31 (limit at least 40 mV)
+     - 42.1
+     -
+     - 45.1
+     - mV
+     - extracted, trim_cold
    * - Mean trim step (limit at most 2 mV)
-     - 1.34
-     - 1.34
-     - 1.43
+     - 1.48
+     - 1.48
+     - 1.61
      - mV
      - extracted
    * - Largest step from code -3 to +3 and at the carries from 7, 15 and 23 (limit 2 mV)
-     - 1.80
-     - 1.83
-     - 1.95
+     - 2.05
+     - 2.11
+     - 2.33
      - mV
      - extracted
    * - Smallest of those steps
-     - 1.21
-     - 1.21
      - 1.26
+     - 1.26
+     - 1.49
      - mV
      - extracted
    * - Half-unit step over the local step at codes -25, 0 and +25, farthest from 0.5
+     - 1.01
      - 1.02
      - 1.02
-     - 1.07
      -
      - extracted
    * - Clock-to-Q at 5 mV beyond the threshold, codes -31, 0, +31, q loaded by one
        sg13g2_buf_1 input, clk edges of 50 ps (limit 500 ps)
-     - 251.1
-     - 316.1
-     - 485.0
+     - 252.2
+     - 315.6
+     - 478.7
      - ps
      - extracted
    * - Clock-to-Q at code ±31 less at code 0 (limit 30 ps)
-     - 6.2
-     - 7.8
-     - 7.8
+     - 4.7
+     - 7.5
+     - 7.5
      - ps
      - extracted
    * - Regeneration time constant, code 0
-     - 12.2
-     - 21.9
-     - 59.2
+     - 12.0
+     - 21.5
+     - 58.5
      - ps
      - extracted, model bench
    * - Power at 800 MHz, worst of codes -31, 0, +31 (limit 500 uW)
      -
-     - 466.0
+     - 473.2
      -
      - uW
      - extracted
    * - Offset shift at -40 C and 105 C after calibration at 27 C, 10 samples (limit ±5 mV)
-     - -1.88
-     - 0.50
-     - 2.88
+     - -1.38
+     - -0.63
+     - 2.38
      - mV
      - extracted
    * - Input-referred noise, estimate from .noise over the integration window
      - 0.34
      - 0.43
-     - 0.50
+     - 0.49
      - mV rms
      - first stage schematic, window of the extracted core
+   * - Largest voltage across any sg13_lv device of the core, search and forced codes
+       (kit limit 1.6 V)
+     - 1.321
+     - 1.427
+     - 1.523
+     - V
+     - extracted, soa bench
    * - Kickback, peak of v(xp) - v(xn) during the search
-     - 24.4
-     - 37.9
-     - 48.0
+     - 23.3
+     - 36.9
+     - 49.1
      - mV
      - extracted
    * - Kickback at the pins during data
      - 2.1
      - 2.1
-     - 2.2
+     - 2.1
      - mV
      - extracted
    * - Capacitance of di_p and di_n at code 0
-     - 27.2
-     - 27.3
-     - 27.5
+     - 27.7
+     - 27.8
+     - 27.9
      - fF
      - extracted
    * - Bit errors on 127 bits of 5 mV PRBS7 after calibration, 3 samples a corner
@@ -296,19 +312,19 @@ schematic or the extracted core.
    * - Model held code less transistor held code, 4 samples a corner
      - -1
      - 0
-     - 0
+     - 1
      - code
      - model against extracted
    * - Model residual less transistor residual, 4 samples a corner (own row, ±0.5 mV)
-     - -1.15
-     - -0.21
-     - 0.04
+     - -1.60
+     - -0.03
+     - 1.87
      - mV
      - model against extracted
    * - Held code less screened code, 4 samples a corner
      - -1
      - 0
-     - 1
+     - 0
      - code
      - extracted
    * - Calibration logic, setup and hold slack at 1.25 ns, slow and fast, 5 % derate
@@ -318,11 +334,11 @@ schematic or the extracted core.
      - ns
      - routed logic, stock flow
 
-The drawn core passes DRC and LVS and its clock-to-Q is 315.6, 484.4 and 250.5 ps at tt,
+The drawn core passes DRC and LVS and its clock-to-Q is 315.1, 478.1 and 251.7 ps at tt,
 ss_cold and ff_hot in `signoff/slicer_core.toml`. A falling q is the slower polarity at
 every corner, because it passes through one gate more of the NAND latch. With the common
 mode split by 70 mV beyond the trim range the search holds +31 and -31 with flag set
-(leaves' schematics, tt, `make out-of-range` on commit 031b064).
+(leaves' schematics, tt, `make out-of-range` on commit 30b7b1e).
 
 Curves
 ------
@@ -337,7 +353,9 @@ extracted core of each sample, which are marked.
 .. image:: trim_sweep_tt.png
 
 The sweep bisects every code of four mismatch samples at tt on the extracted core
-(`make sweep` on commit 031b064, the circuit of the table). It is monotonic in every
+(`make sweep` on commit 031b064, an earlier drawing of the core with units 0.15 um wide;
+the sweep of the present core did not finish within its 60 minutes a sample beside the
+sign-off and was not run again). It is monotonic in every
 sample, with steps of 0.73 mV to 2.39 mV against means of 1.26 mV to 1.40 mV; the largest
 lie within eight codes of code 0, where the law compresses least.
 
@@ -345,9 +363,9 @@ lie within eight codes of code 0, where the law compresses least.
 
 Clock-to-Q grows with the logarithm of one over the overdrive. The curve is the model's
 law, the mean of both polarities, through the points at 5 mV and 20 mV of each sample. At
-ss_cold it passes 500 ps near 2 mV. A falling q is slower: 485.0 ps at 5 mV at ss_cold,
-so with the regeneration time constant of 57.8 ps the law puts its 500 ps point near
-3.9 mV. This is an estimate, not a simulation. The delay limit holds at the 5 mV of the
+ss_cold it passes 500 ps near 2 mV. A falling q is slower: 478.7 ps at 5 mV at ss_cold,
+so with the regeneration time constant of 57.5 ps the law puts its 500 ps point near
+3.5 mV. This is an estimate, not a simulation. The delay limit holds at the 5 mV of the
 specification and not at every input.
 
 .. image:: yield_residual.png
@@ -376,18 +394,20 @@ Limitations
 The following are measured and not met. They are listed in the project's pending list
 with their figures:
 
-- The half unit is 0.96 to 1.07 of the local step at codes -25, 0 and +25 on the
+- The half unit is 0.96 to 1.02 of the local step at codes -25, 0 and +25 on the
   extracted core, against 0.4 to 0.6, so the residual lies within one local step of zero
   instead of half of one.
 - Where the model holds a code next to the transistors', its residual differs from
-  theirs by a local step, 1.08 mV and 1.15 mV in two of twelve samples, against 0.5 mV.
-- Kickback at the sampler inputs during the search is 24.4 mV to 48.0 mV, against a
-  stretch goal of 3 mV. At the pins during data it is 2.1 mV to 2.2 mV.
-- The trim range at the fs crossing (1.2 V, 27 C), outside the sign-off's corners, is
-  38.6 mV to +31 and 39.7 mV to -31, against 40 mV, and the largest step at ff with wcs
-  passives (1.32 V, 105 C) is 2.02 mV against 2 mV (`make crossings` on commit 031b064).
+  theirs by a local step, 1.37 mV to 1.87 mV in three of twelve samples, against 0.5 mV.
+- The largest trim step, next to code 0, is 2.05 mV to 2.33 mV against 2 mV, and 2.02 mV
+  to 2.42 mV at the crossings of `make crossings` (commit 30b7b1e). The units are sized
+  for a range of 40 mV at -40 C with fast transistors, and the steps next to code 0 are
+  1.3 to 1.45 times the mean step.
+- Kickback at the sampler inputs during the search is 23.3 mV to 49.1 mV, against a
+  stretch goal of 3 mV. At the pins during data it is 2.1 mV.
 - Under mismatch one or two steps of each of four sweeps at tt pass 2 mV, by up to
-  0.39 mV.
+  0.39 mV, on an earlier drawing of the core with units 0.15 um wide (commit 031b064);
+  the present core was not swept.
 
 Clock-to-Q is rated with one sg13g2_buf_1 input on q and clock edges of 50 ps. At ss_cold
 the 500 ps delay fails with four sg13g2_buf_1 inputs on q, and with clock edges of 120 ps

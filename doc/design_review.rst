@@ -4,7 +4,7 @@ Design review
 The review of the plan found faults R1 to R10 before any circuit existed, the review
 of the schematic slicer and of the drawn-core plan found R11 to R17 and the second
 review's case 1, and the review of the drawn slicer and of the receiver plan found R18 to
-R26. R27 came from a later run of the device voltages. Each fault is answered by a change
+R26. R27 came from a later run of the device voltages, R28 from a run of the trim at -40 C. Each fault is answered by a change
 in the design and by a bench, a row or a run that shows the change working. The status of R1 to R10 is that of the first
 landing, run with ``signoff sim`` on the schematics of commit 2cd1202 with estimated wire
 loads. The status of R11 to R17 and of case 1 is that of the drawn core, whose figures
@@ -256,16 +256,18 @@ front end, which is not built yet.
        latch.
    * - R19
      - The steps were uneven where the search lands (4.0 to 4.1 mV from 1 to 2) and the
-       law compressed. Units now have equal charge (R20), a unit is one minimum finger,
+       law compressed. Units now have equal charge (R20), a unit is one finger,
        the input pair runs at lower gm/Id (6 um by 0.4 um) and the ckd edge is set for
        the flattest law. The steps bench measures every step from -3 to +3 and the
        carries from 7, 15 and 23 on both sides.
      - steps.max_step_mv at every corner (a row of the project's own, no longer
        stretch), trim rows, make sweep.
-     - Met. The largest step is 1.83, 1.80 and 1.95 mV at tt, ss_cold and ff_hot, with
-       both ranges at least 41.0 mV (clean clone of 23671a8, README). The sweep under
-       mismatch is monotonic, with one or two steps of each sample above 2 mV. Every
-       attempt is in the note on the trim law of the drawn core.
+     - Not met since the units are 0.18 um wide (R28): the largest step is 2.11, 2.05
+       and 2.33 mV at tt, ss_cold and ff_hot (clean clone of 30b7b1e, README), bound by
+       the range at -40 C, and listed with its figures. The sweep under mismatch of
+       commit 031b064 is monotonic, with one or two steps of each sample above 2 mV.
+       Every attempt is in the notes on the trim law of the drawn core and on the trim
+       range at -40 C.
    * - R20
      - Each bit's NAND was scaled with the bit and its drawn gate net was not, so bit 1
        injected 2.6 times bit 0 and the carries from 23 stepped back. Every unit now has
@@ -319,6 +321,11 @@ front end, which is not built yet.
        1.6 V. Every foot now runs between vss shields, apart from the enables.
      - soa bench, row device_voltage.
      - Met (README, results).
+   * - R28
+     - The trim range fell below 40 mV at -40 C with typical and fast transistors, which
+       no configuration ran. Units are now 0.18 um wide.
+     - trim_cold rows, crossings.
+     - Met (README, results).
 
 Design failures
 ---------------
@@ -331,8 +338,8 @@ differs between calibration and data, the trim carry from 15 to 16, noise referr
 the input above the signal band, the half unit, trim compression, the trim of the first
 drawn core, vectors lost between transients, bisection on the first clock edge and the
 trim law of the model, the timing of the calibration logic, the planted fault with a
-floating gate, the range of the screening ramp, the output latch and the trim feet above
-the device limit.
+floating gate, the range of the screening ramp, the output latch, the trim feet above
+the device limit and the trim range at -40 C with typical and fast transistors.
 Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.

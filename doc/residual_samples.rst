@@ -70,3 +70,12 @@ clean clone of 23671a8), the residual bench ran on 12 samples of seed 41 at ss_c
 (``signoff sim signoff/slicer.toml residual --corner ss_cold --samples 12 --seed 41``), on
 the extracted core. The residual lay within -1.69 mV to 1.19 mV, with held codes from -5
 to 3, and no sample beyond 2.5 mV. No run at ff_hot was made on this core.
+
+Units 0.18 um wide
+------------------
+
+With every trim unit 0.18 um wide (commit 30b7b1e, the circuit of its clean clone), the
+residual bench ran on 12 samples of seed 43 at ss_cold (``signoff sim
+signoff/slicer.toml residual --corner ss_cold --samples 12 --seed 43``), on the extracted
+core. The residual lay within -0.94 mV to 2.06 mV, with held codes from -5 to 3, and no
+sample beyond 2.5 mV. No run at tt or ff_hot was made with that seed.

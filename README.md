@@ -30,7 +30,7 @@ q --> slicer_cal --> en_p, en_n, half_p, half_n, cal, code[5:0], flag, done
 | Block | File | Function |
 |---|---|---|
 | first_stage | `spice/first_stage.spice` | NMOS input pair into di_p and di_n, clocked tail, PMOS precharge |
-| trim_array | `spice/trim_array.spice` | bits of 1, 2, 4, 8 and 16 units on di, each unit one PMOS finger in a tile of its own whose NAND of the bit's enable and ckd drives that unit alone, a half tile enabled while cal is high on the side being trimmed, and a pedestal of two fingers always enabled through an inverter of ckd; written by `tools/trim_array.py` |
+| trim_array | `spice/trim_array.spice` | bits of 1, 2, 4, 8 and 16 units on di, each unit one PMOS finger of 0.18 um by 0.14 um in a tile of its own whose NAND of the bit's enable and ckd drives that unit alone, a half tile enabled while cal is high on the side being trimmed, and a pedestal of two fingers always enabled through an inverter of ckd; written by `tools/trim_array.py` |
 | second_stage | `spice/second_stage.spice` | transfer pair on di, cross-coupled inverters on a clocked PMOS tail |
 | sr_latch | `spice/sr_latch.spice` | inverters on out_p and out_n into two cross-coupled NAND2 gates, which hold q while both outputs of the second stage sit low in reset |
 | clock_buffer | `spice/clock_buffer.spice` | ck in phase, ckb inverted with aligned edges, ckd for the trim tiles |
@@ -79,8 +79,8 @@ cell with three values gives them in that order. The columns come from these run
 
 | Column | Runs |
 |---|---|
-| Schematic | the leaves' schematics, which carry no wire loads since the core was drawn, joined by `spice/slicer_core.spice`, for the benches without mismatch samples (`signoff sim signoff/slicer.toml trim steps delay power noise kickback --schematic --corner tt,ss_cold,ff_hot` on commit 031b064, whose circuit is that of 23671a8) |
-| Extracted core | the clean clone's `.ci/run` of commit 23671a8, whose `signoff run` simulated the flat Magic extraction of `slicer_core` in every row |
+| Schematic | the leaves' schematics, which carry no wire loads since the core was drawn, joined by `spice/slicer_core.spice`, for the benches without mismatch samples (`signoff sim signoff/slicer.toml trim steps delay power noise kickback --schematic --corner tt,ss_cold,ff_hot` on commit 30b7b1e) |
+| Extracted core | the clean clone's `.ci/run` of commit 30b7b1e, whose `signoff run` simulated the flat Magic extraction of `slicer_core` in every row, `signoff/trim_cold.toml` included |
 | Model and logic | the model bench and `make yield` of the same run, and the logic rows, which simulate no circuit, of the same run |
 
 Margins are those of the extracted column. The noise row and the model's noise take their
@@ -93,85 +93,99 @@ printed by the trim bench, tells the two netlists apart.
 
 | Row | Limit | Schematic | Extracted core | Model and logic | Margin |
 |---|---|---|---|---|---|
-| Bit errors after calibration, tt, 3 samples | 0 | | 0 | | met |
-| Bit errors after calibration, every corner, 3 samples | 0 | | 0 | | met |
-| Bits compared | at least 127 | | 127 | | met |
-| Residual offset, 12 samples a corner | ±3 mV | | -1.56 to 1.44 mV tt, -1.69 to 1.94 mV ss_cold, -1.69 to 1.31 mV ff_hot | | 1.06 mV |
-| Trim range, 0 to +31 | at least 40 mV | **38.30, 39.12, 36.39 mV** | 41.04, 43.22, 43.77 mV | | 1.04 mV |
-| Trim range, 0 to -31 | at least 40 mV | **38.30, 39.39, 36.66 mV** | 42.13, 44.04, 44.59 mV | | 2.13 mV |
-| Mean trim step | at most 2 mV | 1.24, 1.27, 1.18 mV | 1.34, 1.41, 1.43 mV | | 0.57 mV |
-| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | 1.49, 1.49, 1.64 mV | 1.83, 1.80, 1.95 mV | | 0.05 mV |
-| Clock-to-Q, slicer configuration, q loaded by one sg13g2_buf_1 input, clk edges of 50 ps | at most 500 ps | 279.1, 434.0, 273.1 ps | 316.1, 485.0, 251.1 ps | | 15.0 ps |
-| Clock-to-Q, slicer_core configuration, same load and edges | at most 500 ps | | 315.6, 484.4, 250.5 ps | | 15.6 ps |
-| Delay penalty at code ±31 | at most 30 ps | 14.2, -0.7, **31.7** ps | 7.8, 7.5, 6.2 ps | | 22.2 ps |
-| Power at tt | at most 500 uW | 314.4 uW | 466.0 uW | | 34 uW |
-| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV | | -1.88 to 2.88 mV | | 2.13 mV |
-| Model held code less transistor held code, 4 samples a corner | ±1 code | | | -1 to 0 tt, 0 ss_cold, -1 to 0 ff_hot (model against extracted core) | met |
-| Held code less screened code (own row), 4 samples a corner | ±1 code | | 0 to 1 tt, -1 to 0 ss_cold, 0 to 1 ff_hot | | met |
-| Model residual less transistor residual (own row), 4 samples a corner | ±0.5 mV | | | **-1.08 to -0.01 mV tt**, -0.34 to -0.05 mV ss_cold, **-1.15 to 0.04 mV ff_hot** | not met |
-| Logic bench failures | 0 | | | 0 (model and RTL) | met |
-| Outputs unknown after reset, Icarus | 0 | | | 0 (RTL) | met |
-| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns | | | 0, +0.0515 ns, +0.093 ns (routed logic) | 0.0515 ns |
-| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | **1.01, 1.37, 1.01** | **1.02, 1.02, 1.07** | | not met |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | **59.0, 40.0, 71.9 mV** | **37.9, 24.4, 48.0 mV** | | not met |
-| Kickback at the pins during data (printed beside it) | | | 2.1, 2.2, 2.1 mV | | |
-| Input-referred noise (stretch) | at most 1 mV rms | 0.50, 0.41, 0.58 mV | 0.43, 0.34, 0.50 mV | | 0.50 mV |
-| C_di, di_p and di_n at code 0 (printed by the trim bench) | | 14.9 fF | 27.3, 27.5, 27.2 fF | | |
-| Yield within ±3 mV, model, 10,000 draws a corner | | | | 100.00 %, 100.00 %, 99.99 % | |
+| Bit errors after calibration, tt, 3 samples | 0 |  | 0 |  | met |
+| Bit errors after calibration, every corner, 3 samples | 0 |  | 0 |  | met |
+| Bits compared | at least 127 |  | 127 |  | met |
+| Residual offset, 12 samples a corner | ±3 mV |  | -1.44 to 1.94 mV tt, -2.19 to 1.94 mV ss_cold, -1.31 to 2.06 mV ff_hot |  | 0.81 mV |
+| Trim range, 0 to +31 | at least 40 mV | 47.60, 47.87, 46.78 mV | 45.41, 45.96, 49.24 mV |  | 5.41 mV |
+| Trim range, 0 to -31 | at least 40 mV | 47.60, 47.87, 47.05 mV | 46.50, 46.78, 50.33 mV |  | 6.50 mV |
+| Mean trim step | at most 2 mV | 1.54, 1.54, 1.51 mV | 1.48, 1.50, 1.61 mV |  | 0.39 mV |
+| Trim range at -40 C, tt and ff (bcs), 1.08 V and 1.32 V, to +31 and to -31 (own rows, `signoff/trim_cold.toml`) | at least 40 mV |  | 42.13 to 44.32 mV, 42.95 to 45.14 mV |  | 2.13 mV |
+| Mean trim step at those four crossings (own row) | at most 2 mV |  | 1.37 to 1.44 mV |  | 0.56 mV |
+| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | 1.89, 1.82, **2.36** mV | **2.11, 2.05, 2.33 mV** |  | not met |
+| Clock-to-Q, slicer configuration, q loaded by one sg13g2_buf_1 input, clk edges of 50 ps | at most 500 ps | 277.5, 428.0, 273.8 ps | 315.6, 478.7, 252.2 ps |  | 21.3 ps |
+| Clock-to-Q, slicer_core configuration, same load and edges | at most 500 ps |  | 315.1, 478.1, 251.7 ps |  | 21.9 ps |
+| Delay penalty at code ±31 | at most 30 ps | 12.4, -3.2, **37.9** ps | 7.5, 4.7, 7.5 ps |  | 22.5 ps |
+| Power at tt | at most 500 uW | 322.1 uW | 473.2 uW |  | 26.8 uW |
+| Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV |  | -1.38 to 2.38 mV |  | 2.62 mV |
+| Model held code less transistor held code, 4 samples a corner | ±1 code |  |  | 0 to 1 tt, -1 to 1 ss_cold, 0 ff_hot (model against extracted core) | met |
+| Held code less screened code (own row), 4 samples a corner | ±1 code |  | -1 to 0 tt, 0 ss_cold, 0 ff_hot |  | met |
+| Model residual less transistor residual (own row), 4 samples a corner | ±0.5 mV |  |  | **-0.27 to 1.37 mV tt**, **-1.60 to 1.87 mV ss_cold**, -0.28 to 0.15 mV ff_hot | not met |
+| Logic bench failures | 0 |  |  | 0 (model and RTL) | met |
+| Outputs unknown after reset, Icarus | 0 |  |  | 0 (RTL) | met |
+| Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns |  |  | 0, +0.0515 ns, +0.093 ns (routed logic) | 0.0515 ns |
+| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | **1.00, 1.01, 1.01** | **1.02, 1.01, 1.02** |  | not met |
+| Largest voltage across any sg13_lv device of the core, search and forced codes (own row) | at most 1.6 V |  | 1.427, 1.321, 1.523 V |  | 0.077 V |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | **56.3, 37.6, 73.0 mV** | **36.9, 23.3, 49.1 mV** |  | not met |
+| Kickback at the pins during data (printed beside it) |  |  | 2.1, 2.1, 2.1 mV |  |  |
+| Input-referred noise (stretch) | at most 1 mV rms | 0.50, 0.41, 0.57 mV | 0.43, 0.34, 0.49 mV |  | 0.51 mV |
+| C_di, di_p and di_n at code 0 (printed by the trim bench) |  | 15.7, 15.8, 15.8 fF | 27.8, 27.9, 27.7 fF |  |  |
+| Yield within ±3 mV, model, 10,000 draws a corner |  |  |  | 100.00 %, 100.00 %, 99.97 % |  |
 
 The core passes DRC and LVS (343 devices on each side once netgen merges parallel
 fingers, 425 extracted devices) in `signoff/slicer_core.toml`, which signs off (SIGNOFF
 PASS). Its planted layout fault (the first unit of the upper row with its drain off di)
 fails LVS. The planted faults of `signoff/slicer.toml` are all caught: eight units of bit
-4 left out of their slots (trim_range_pos 35.3 mV to 37.2 mV), the ckd inverter drawn at
-the size of ckb (trim_lsb 4.01 mV to 4.29 mV), and a majority of four decisions in the
-logic (one logic bench failure). The misses that remain, the half ratio, the model's
-residual and the kickback stretch row, are listed in `signoff/pending` with their figures.
+4 left out of their slots (trim_range_pos 38.85 mV to 41.86 mV, below 40 mV at tt and
+ss_cold), the ckd inverter drawn at the size of ckb (trim_lsb 4.06 mV to 4.28 mV), and a
+majority of four decisions in the logic (one logic bench failure). The misses that
+remain, the half ratio, the model's residual, the largest step and the kickback stretch
+row, are listed in `signoff/pending` with their figures.
 
 Bold figures miss their limit. The schematic column is another operating point, not the
-design's: the drawn wiring nearly doubles the capacitance of di (14.9 fF against 27.2 fF
-to 27.5 fF) and lengthens the integration window (96 ps against 139 ps at tt, noise
+design's: the drawn wiring nearly doubles the capacitance of di (15.7 fF against 27.7 fF
+to 27.9 fF) and lengthens the integration window (98.9 ps against 140.4 ps at tt, noise
 bench), and the sizes are set on the extracted core, which the rows judge. Without the
-wiring the trim ranges fall below 40 mV and the delay penalty at ff_hot passes 30 ps.
+wiring the delay penalty at ff_hot passes 30 ps.
 
 The half unit is drawn as a unit (note on the trim law of
 the drawn core), so the search leaves the residual within one local step of zero rather
-than half of one; the residual row keeps 1.06 mV of margin over the 36 samples. The model
+than half of one; the residual row keeps 0.81 mV of margin over the 36 samples. The model
 then agrees with the transistors' residual only where it holds their code (note on the
 model's residual).
 
 ### Crossings
 
 Run once on the extracted core with `make crossings` (configuration
-`signoff/crossings.toml`), outside CI, on commit 031b064, whose circuit is that of
-23671a8:
+`signoff/crossings.toml`), outside CI, on commit 30b7b1e:
 
-| Corner | Range +31 / -31 | Mean step | Largest step | Smallest step | Half ratio | Clock-to-Q | Penalty |
-|---|---|---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 45.1 / 46.2 mV | 1.47 mV | 1.83 mV | 1.31 mV | 1.02 | 312.9 ps | 9.4 ps |
-| fs, 1.2 V, 27 C | **38.6 / 39.7 mV** | 1.26 mV | 1.83 mV | 1.07 mV | 1.01 | 322.0 ps | 8.0 ps |
-| ff, 1.08 V, 105 C | 43.5 / 44.6 mV | 1.42 mV | 1.92 mV | 1.26 mV | 1.02 | 323.2 ps | 6.7 ps |
-| ss, 1.32 V, -40 C | 40.8 / 41.9 mV | 1.33 mV | 1.80 mV | 1.12 mV | 1.02 | 305.5 ps | 8.8 ps |
-| ss with bcs passives, 1.08 V, -40 C | 42.7 / 43.5 mV | 1.39 mV | 1.73 mV | 1.16 mV | 1.03 | 483.8 ps | 7.4 ps |
-| ff with wcs passives, 1.32 V, 105 C | 44.6 / 45.7 mV | 1.46 mV | **2.02 mV** | 1.26 mV | 1.02 | 252.4 ps | 6.4 ps |
+| Corner | Range +31 / -31 | Mean step | Largest step | Smallest step | Half ratio | Clock-to-Q | Penalty | Device voltage |
+|---|---|---|---|---|---|---|---|---|
+| sf, 1.2 V, 27 C | 50.6 / 51.7 mV | 1.65 mV | **2.23 mV** | 1.45 mV | 1.01 | 310.9 ps | 9.3 ps | 1.426 V |
+| fs, 1.2 V, 27 C | 42.7 / 43.2 mV | 1.39 mV | **2.05 mV** | 1.16 mV | 1.02 | 320.6 ps | 7.7 ps | 1.425 V |
+| ff, 1.08 V, 105 C | 48.7 / 49.5 mV | 1.58 mV | **2.27 mV** | 1.30 mV | 1.02 | 321.0 ps | 7.0 ps | 1.258 V |
+| ss, 1.32 V, -40 C | 44.6 / 45.7 mV | 1.46 mV | **2.05 mV** | 1.21 mV | 1.01 | 305.3 ps | 9.5 ps | 1.578 V |
+| ss with bcs passives, 1.08 V, -40 C | 45.4 / 46.0 mV | 1.47 mV | **2.02 mV** | 1.26 mV | 1.02 | 476.5 ps | 3.7 ps | 1.325 V |
+| ff with wcs passives, 1.32 V, 105 C | 50.3 / 51.4 mV | 1.64 mV | **2.42 mV** | 1.30 mV | 1.02 | 252.8 ps | 7.6 ps | 1.519 V |
 
-The fs crossing misses both trim ranges by 1.4 mV and 0.3 mV: the units' PMOS charge
-falls there against the gain of the NMOS pair. The largest step at ff with wcs passives
-passes 2 mV by 0.02 mV, one step of the bisection. Both are outside the sign-off's
-corners and stand in `signoff/pending` (crossing_fs_range). Every crossing meets the mean
-step, the delay and the penalty; the half ratio misses its own row at every crossing, as
-at the three corners.
+The trim bench alone at the other crossings of the supply and temperature ends, the
+four cold ones from `signoff/trim_cold.toml` in the clean clone's CI and the four hot
+ones from `make crossings` on the same commit:
+
+| Transistors and passives | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 105 C | 1.32 V, 105 C |
+|---|---|---|---|---|
+| tt | 44.3 / 45.1 mV, 1.44 mV | 42.9 / 43.8 mV, 1.40 mV | 50.6 / 51.4 mV, 1.65 mV | 49.5 / 50.6 mV, 1.61 mV |
+| ss, wcs | ss_cold (results) | ss, 1.32 V, -40 C (above) | 53.1 / 53.9 mV, 1.73 mV | 51.4 / 52.5 mV, 1.68 mV |
+| ff, bcs | 42.1 / 42.9 mV, 1.37 mV | 42.9 / 44.0 mV, 1.40 mV | ff, 1.08 V, 105 C (above) | ff_hot (results) |
+
+Each cell gives the ranges to +31 and to -31 and the mean step. Every crossing meets
+both ranges, the mean step, the delay, the penalty and the device voltage. The largest
+step, next to code 0, passes 2 mV at every crossing of the first table, by up to 0.42 mV
+at ff with wcs passives, and stands in `signoff/pending` (crossing_largest_step); the
+half ratio misses its own row at every crossing, as at the three corners.
 
 The slice bench gave no bit error in three samples at ss with 1.32 V and -40 C (held codes
--4, 3 and 1) and at ff with 1.08 V and 105 C (held codes -9, 3 and 6; `signoff sim
+-8, 4 and -3) and at ff with 1.08 V and 105 C (held codes -9, 6 and -11; `signoff sim
 signoff/crossings.toml slice --corner ss_high_cold,ff_low_hot --samples 3` in the same
 run).
 
 ### Trim sweep
 
 The sweep bisects the threshold at every code of four mismatch samples at tt on the
-extracted core, to 0.03 mV (`make sweep` on commit 031b064). It is monotonic in every
-sample. Its smallest steps lie near code -30 and its largest near code 0, where the
+extracted core, to 0.03 mV (`make sweep` on commit 031b064, an earlier drawing of the
+core with units 0.15 um wide; the sweep of the present core, run at nice 19 beside the clean clone of 30b7b1e,
+did not finish within its 60 minutes a sample and was not run again). It is monotonic in
+every sample. Its smallest steps lie near code -30 and its largest near code 0, where the
 compression of the law is least:
 
 | Sample | Threshold at code 0 | Mean step | Smallest step | Largest step | Steps above 2 mV |
@@ -183,10 +197,11 @@ compression of the law is least:
 
 ![sweep under mismatch](doc/trim_sweep_tt.png)
 
-Without mismatch every step from -3 to +3 and at the carries stays within 2 mV at the
-three corners (steps bench, results). Under mismatch a unit's charge spreads by 7.2 % in
-these four sweeps (`tools/unit_spread.py`), and one or two steps of each sample pass 2 mV,
-by up to 0.39 mV. The yield draws that spread (section Yield).
+On that core every step from -3 to +3 and at the carries stayed within 2 mV without
+mismatch at the three corners; with units 0.18 um wide the steps next to code 0 pass it
+(results). Under mismatch a unit's charge spreads by 7.2 % in these four sweeps
+(`tools/unit_spread.py`), and one or two steps of each sample pass 2 mV, by up to 0.39 mV.
+The yield draws 5.9 %, from the sweeps of commit ff1c3bf (section Yield).
 
 ## Model and screening
 
@@ -226,37 +241,39 @@ fewest decisions, and gives the code that the search must hold under the sample'
 law. The held code less that code is screen_code_difference, a row of the project's own
 at plus or minus one code.
 
-In the clean clone's sign-off of commit 23671a8 the model held the transistors' code in
-ten of twelve samples and was one code off in the other two, and the screened code was
+In the clean clone's sign-off of commit 30b7b1e the model held the transistors' code in
+nine of twelve samples and was one code off in the other three, and the screened code was
 within one code of the held code in all twelve:
 
 | Corner | Sample | Offset at code 0, bisection | Offset, screening | Held code | Model | Screened | Residual, transistors | Residual, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 9.57 mV | 9.0 mV | -5 | -6 | -5 | 1.47 mV | 0.39 mV |
-| tt | 2 | -7.23 mV | -6.6 mV | 4 | 4 | 3 | -0.14 mV | -0.15 mV |
-| tt | 3 | -5.27 mV | -5.4 mV | 3 | 3 | 3 | -0.29 mV | -0.35 mV |
-| tt | 4 | -8.79 mV | -9.0 mV | 5 | 5 | 5 | -0.33 mV | -0.69 mV |
-| ss_cold | 1 | 7.23 mV | 6.6 mV | -4 | -4 | -3 | 0.49 mV | 0.44 mV |
-| ss_cold | 2 | -8.40 mV | -7.8 mV | 4 | 4 | 4 | -0.96 mV | -1.30 mV |
-| ss_cold | 3 | -0.98 mV | -0.6 mV | 0 | 0 | 0 | -0.80 mV | -0.98 mV |
-| ss_cold | 4 | -8.01 mV | -7.8 mV | 4 | 4 | 4 | -0.06 mV | -0.35 mV |
-| ff_hot | 1 | 16.21 mV | 16.2 mV | -9 | -10 | -10 | 1.27 mV | 0.12 mV |
-| ff_hot | 2 | -2.54 mV | -3.0 mV | 1 | 1 | 1 | -0.76 mV | -0.72 mV |
-| ff_hot | 3 | -13.48 mV | -13.8 mV | 8 | 8 | 8 | -0.06 mV | -0.29 mV |
-| ff_hot | 4 | -15.82 mV | -16.2 mV | 9 | 9 | 9 | -0.37 mV | -0.53 mV |
+| tt | 1 | 16.99 mV | 16.2 mV | -9 | -8 | -8 | 0.02 mV | 1.39 mV |
+| tt | 2 | -9.18 mV | -9.0 mV | 4 | 4 | 4 | -1.47 mV | -1.53 mV |
+| tt | 3 | 11.52 mV | 11.4 mV | -5 | -5 | -5 | 1.31 mV | 1.04 mV |
+| tt | 4 | -3.32 mV | -3.0 mV | 1 | 1 | 1 | -1.43 mV | -1.42 mV |
+| ss_cold | 1 | 20.12 mV | 19.8 mV | -10 | -11 | -10 | 1.90 mV | 0.29 mV |
+| ss_cold | 2 | -10.74 mV | -10.2 mV | 5 | 5 | 5 | -1.78 mV | -1.94 mV |
+| ss_cold | 3 | 8.01 mV | 7.8 mV | -3 | -3 | -3 | 1.70 mV | 1.77 mV |
+| ss_cold | 4 | -2.15 mV | -1.8 mV | 0 | 1 | 0 | -2.21 mV | -0.34 mV |
+| ff_hot | 1 | 13.87 mV | 13.8 mV | -6 | -6 | -6 | 1.31 mV | 1.03 mV |
+| ff_hot | 2 | -12.30 mV | -12.6 mV | 6 | 6 | 6 | -0.29 mV | -0.24 mV |
+| ff_hot | 3 | 22.85 mV | 23.4 mV | -11 | -11 | -11 | 0.29 mV | 0.44 mV |
+| ff_hot | 4 | -7.23 mV | -7.8 mV | 3 | 3 | 3 | -1.07 mV | -0.99 mV |
 
-The fine ramp and the bisection agree within half the ramp's 1.2 mV step in every sample.
-Where the model holds a code next to the transistors' (tt and ff_hot sample 1), its
-residual lies a local step away, which misses the row residual_difference (note on the
-model's residual).
+The fine ramp and the bisection agree within half the ramp's 1.2 mV step in eleven
+samples and by 0.79 mV in tt sample 1. Where the model holds a code next to the
+transistors' (tt sample 1 and ss_cold samples 1 and 4), its residual lies a local step
+away, which misses the row residual_difference (note on the model's residual). In
+ss_cold sample 4 the transistors held code 0 with -2.21 mV left, and the model code 1
+with -0.34 mV.
 
 The model's parameters (means of the four samples, from the same run):
 
 | Corner | unit, p and n | knee, p and n | half fraction, p and n | noise | clock-to-Q at 5 mV | regeneration |
 |---|---|---|---|---|---|---|
-| tt | 1.70, 1.76 mV | 117, 106 units | 1.07, 1.01 | 0.43 mV | 287.8 ps | 21.8 ps |
-| ss_cold | 1.77, 1.85 mV | 138, 112 units | 1.02, 1.02 | 0.35 mV | 446.8 ps | 57.8 ps |
-| ff_hot | 1.78, 1.88 mV | 116, 101 units | 1.07, 1.01 | 0.50 mV | 228.6 ps | 12.3 ps |
+| tt | 1.96, 2.14 mV | 89, 74 units | 1.03, 1.05 | 0.43 mV | 289.1 ps | 21.4 ps |
+| ss_cold | 1.91, 2.01 mV | 109, 97 units | 1.09, 1.04 | 0.35 mV | 448.8 ps | 57.5 ps |
+| ff_hot | 2.22, 2.32 mV | 75, 72 units | 1.02, 1.04 | 0.50 mV | 229.8 ps | 12.2 ps |
 
 ## Yield
 
@@ -266,24 +283,24 @@ calibration in the model over 10,000 mismatch draws with seed 1 (`tools/yield.py
 draw takes an offset from a Gaussian whose sigma is the larger of the input pair's
 threshold mismatch (3.56 mV from the kit's coefficient) and the spread of the four
 samples, and a charge error for each bit of each array whose sigma per unit is the larger
-of the unit's threshold mismatch over its gate overdrive (3.3 % to 4.4 %) and the spread
+of the unit's threshold mismatch over its gate overdrive (3.0 % to 4.1 %) and the spread
 that the sweeps under mismatch measured (5.9 %, `model/unit_spread.csv`, from `make sweep`
-on commit ff1c3bf). The residual is the model's threshold at the held code with cal low.
+on commit ff1c3bf, whose units were 0.15 um wide, so that spread is larger than a unit of
+0.18 um would give). The residual is the model's threshold at the held code with cal low.
 CI runs it after the sign-off.
 
 | Corner | Draws | Yield within ±3 mV | Held codes | Code sigma | Flag rate | Residual | Residual sigma |
 |---|---|---|---|---|---|---|---|
-| tt | 10,000 | 100.00 % | -20 to 18 | 4.49 | 0 | -2.26 to 2.11 mV | 0.98 mV |
-| ss_cold | 10,000 | 100.00 % | -16 to 14 | 3.60 | 0 | -2.13 to 2.10 mV | 1.01 mV |
-| ff_hot | 10,000 | 99.99 % | -31 to 31 | 7.75 | 0.07 % | -2.47 to 6.71 mV | 1.02 mV |
+| tt | 10,000 | 100.00 % | -28 to 25 | 5.87 | 0 | -2.53 to 2.58 mV | 1.12 mV |
+| ss_cold | 10,000 | 100.00 % | -30 to 27 | 6.45 | 0 | -2.41 to 2.28 mV | 1.13 mV |
+| ff_hot | 10,000 | 99.97 % | -31 to 31 | 7.50 | 0.12 % | -3.65 to 8.42 mV | 1.20 mV |
 
-These come from `make yield` in the clean clone's `.ci/run` of commit 23671a8, with
-offset sigmas of 7.89, 6.85 and 13.24 mV (the spread of the four samples, above the
-pair's 3.56 mV at every corner). The sweeps of commit 031b064 measure a unit spread of
-7.2 %; the same parameters with that spread give the same yields, 100.00 %, 100.00 % and
-99.99 % (`tools/yield.py` run by hand on them). At ff_hot seven draws lay beyond the trim range and set
-the flag, and one of them, with the end code held, left 6.71 mV. Within the range every
-residual lies within one local step of zero, as the half unit of a whole unit gives.
+These come from `make yield` in the clean clone's `.ci/run` of commit 30b7b1e, with
+offset sigmas of 11.37, 12.13 and 15.15 mV (the spread of the four samples, above the
+pair's 3.56 mV at every corner). At ff_hot twelve draws lay beyond the trim range and set
+the flag, and three of them, with an end code held, left -3.65, -3.33 and 8.42 mV. Within
+the range every residual lies within one local step of zero, as the half unit of a whole
+unit gives.
 
 ![residual](doc/yield_residual.png)
 
@@ -293,7 +310,7 @@ residual lies within one local step of zero, as the half unit of a whole unit gi
 than the trim range, in each direction. The drawn core has one vcm for both inputs, so
 this bench joins the core from the leaves' schematics with an input switch of its own on
 each side. At tt it holds +31 with flag set for +70 mV and -31 with flag set for -70 mV
-(`signoff sim signoff/slicer.toml out_of_range --corner tt`, commit 031b064). In the model
+(`signoff sim signoff/slicer.toml out_of_range --corner tt`, commit 30b7b1e). In the model
 the same case is part of the logic bench.
 
 ## Calibration logic
@@ -342,9 +359,9 @@ each with its reason in the constraints: the force pins, which the tester holds 
 many cycles, and the paths from the search state and the held code into the array, code
 and flag registers, which take their result only at deciding edges ten clk edges apart.
 
-In the clean clone's `.ci/run` of commit 23671a8 the routed logic has no routing
+In the clean clone's `.ci/run` of commit 30b7b1e the routed logic has no routing
 violation, a worst setup slack of +0.0515 ns and a worst hold slack of +0.093 ns over the
-slow and fast corners; the flow took 74 s.
+slow and fast corners; the flow took 123 s of wall time beside the sign-off's other runs.
 
 ## Running
 
@@ -355,7 +372,9 @@ mismatch samples.
     make slice
 
 The tests build the calibration logic, the model and the core, and run the whole
-sign-off, which includes the model bench, the logic bench, the reset test and the flow:
+sign-off, which includes the model bench, the logic bench, the reset test and the flow,
+and beside it the core's configuration and the trim at the four cold crossings
+(`signoff/trim_cold.toml`):
 
     make test
 
@@ -372,7 +391,7 @@ Other targets run one part alone:
 | `make gds` | the drawing of the core |
 | `make layout-rules` | LU.b and the wide-metal spacing on the drawn core |
 | `make layout-picture` | the picture above |
-| `make crossings` | the trim, steps, delay, soa and slice benches at the crossings of the ranges |
+| `make crossings` | the trim, steps, delay, soa and slice benches at the crossings of the ranges, and the trim at tt and ss with 105 C |
 | `make sweep` | the 63-code sweep under mismatch |
 | `make out-of-range` | the search beyond the trim range |
 | `make yield`, `make yield-plot` | the model over 10,000 draws a corner, and the plot of the residual |
@@ -383,8 +402,10 @@ The project needs the `signoff` command, ngspice 45 with the XSPICE d_cosim mode
 Verilator 5 (through `ngspice vlnggen`, and alone for the model), Icarus Verilog,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with the `klayout`
 module, matplotlib for the plots (Debian's python3-matplotlib), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/slicer_core.toml` (DRC, LVS, extraction
-and clock-to-Q of the drawn core) and `signoff run signoff/slicer.toml` (every row of the
-specification) each end with one verdict line, and only SIGNOFF PASS is signed off.
+and clock-to-Q of the drawn core), `signoff run signoff/slicer.toml` (every row of the
+specification) and `signoff run signoff/trim_cold.toml` (the trim range and mean step at
+tt and ff with 1.08 V and 1.32 V at -40 C, rows of the project's own) each end with one
+verdict line, and only SIGNOFF PASS is signed off.
 
 ## Speed
 
@@ -396,17 +417,20 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | residual | 36 (12 samples at 3 corners) | 86 ns search and 7 bisection steps of 2.25 ns | 3.66 us |
 | drift | 10 (at tt) | 86 ns search and 19 bisection steps | 1.29 us |
 | model | 12 (4 samples at 3 corners) | 86 ns search, 50 bisection steps, 12 ns of clock-to-Q and 47 ns of ramps | 3.09 us |
-| trim | 3, and 6 more for the two circuit faults | 26 bisection steps | 0.53 us |
+| trim | 3, 4 at the cold crossings, and 6 more for the two circuit faults | 26 bisection steps | 0.77 us |
 | steps | 3 | 190 bisection steps | 1.28 us |
 | delay | 3 in each configuration | 24 bisection steps and 3 transients of 6 ns | 0.43 us |
 | kickback | 3 | 104 ns | 0.31 us |
 | power | 1 | 3 transients of 42 ns | 0.13 us |
 | noise | 3 | 4 ns | 0.01 us |
-| all | | | 12.93 us |
+| soa | 3 | 86 ns search and 7 forced codes of 3.75 ns | 0.34 us |
+| all | | | 13.51 us |
 
-The clean clone's `.ci/run` of commit 23671a8 on the machine's 8 cores took 2289 s of
-wall time and 14,781 s of CPU. The clean clone of commit 031b064 (the same circuit and
-benches) pinned to two cores (`taskset -c 0,1 .ci/run`) took 8249 s, 137.5 minutes, and
-15,983 s of CPU, and gave the same values for every row; CI misses its 120 minutes on two
-cores by 17.5 minutes and its 35 minutes on eight by 3.2 minutes, which stand in
-`signoff/pending` as ci_two_cores (note on clean-clone CI runs).
+The clean clone's `.ci/run` of commit 30b7b1e on the machine's 8 cores took 3962 s of
+wall time and 25,852 s of CPU, with four sweep runs beside it at nice 19; this machine
+runs each ngspice job about twice as long as the one on which the clean clone of 23671a8
+took 2289 s and 14,781 s. The clean clone of commit 031b064 pinned to two cores
+(`taskset -c 0,1 .ci/run`) took 8249 s, 137.5 minutes, and 15,983 s of CPU. CI misses its
+120 minutes on two cores and its 35 minutes on eight, which stand in `signoff/pending` as
+ci_two_cores (note on clean-clone CI runs); no clone since 031b064 was pinned to two
+cores.
