@@ -219,14 +219,15 @@ def draw_first_stage(layout):
     for k, (a, b) in enumerate(gates):
         if pattern[k // 2] == "A":
             box(cell, GATPOLY, a, y_row + 0.85, b, y_row + 2.3)
-            poly_contact(cell, (a + b) / 2, y_row + 2.335)
+            poly_contact(cell, (a + b) / 2, y_row + 2.335, pad=(0.29, 0.29))
         else:
             box(cell, GATPOLY, a, y_row + 0.85, b, y_row + 2.8)
-            poly_contact(cell, (a + b) / 2, y_row + 2.825)
+            poly_contact(cell, (a + b) / 2, y_row + 2.825, pad=(0.29, 0.29))
     xp_gates = [(a + b) / 2 for k, (a, b) in enumerate(gates) if pattern[k // 2] == "A"]
     xn_gates = [(a + b) / 2 for k, (a, b) in enumerate(gates) if pattern[k // 2] == "B"]
-    box(cell, METAL1, min(xp_gates) - 0.15, y_row + 2.18, max(xp_gates) + 0.15, y_row + 2.49)
-    box(cell, METAL1, min(xn_gates) - 0.15, y_row + 2.67, max(xn_gates) + 0.15, y_row + 2.98)
+    # gate straps 0.29 um tall, so that neither is a wide line and 0.2 um between them holds
+    box(cell, METAL1, min(xp_gates) - 0.15, y_row + 2.19, max(xp_gates) + 0.15, y_row + 2.48)
+    box(cell, METAL1, min(xn_gates) - 0.15, y_row + 2.68, max(xn_gates) + 0.15, y_row + 2.97)
 
     # di buses over the row on three levels; only the short middle one has no mirror image,
     # because the two nets must cross once at the centre

@@ -125,20 +125,30 @@ def latchup(layout, cell):
 
 def wide_space(layout, cell, layer, width, run, space, excluded):
     dbu = layout.dbu
-    metal = shapes(layout, cell, layer)
+    metal = shapes(layout, cell, layer).merged()
     lines = metal - shapes(layout, cell, excluded) if excluded else metal
     half = round(width / 2 / dbu)
     wide = lines.sized(-half).sized(half)
     if wide.is_empty():
         return "no wide line", 0
 
+    # The edges of the wide lines that lie on the metal's outline face every metal edge, a wide one
+    # too. A two-layer separation check of the metal against its own wide part reports no pair
+    # between two wide lines, so the check runs on edges.
+    wide_edges = wide.edges() & metal.edges()
     # search to twice the limit so that a pass also shows its margin
     search = 2 * round(space / dbu)
-    pairs = metal.separation_check(wide, search, False, db.Region.Euclidian, None, round(run / dbu) + 1, None)
+    pairs = wide_edges.separation_check(metal.edges(), search, False, db.Edges.Euclidian, None,
+                                        round(run / dbu) + 1, None)
     distances = [pair.distance() for pair in pairs.each()]
     if not distances:
         return f"no neighbour within {search * dbu:.3f} um", 0
-    violations = sum(1 for distance in distances if distance < round(space / dbu))
+    # two wide lines give a pair from each side; the markers of one place merge into one
+    close = db.EdgePairs()
+    for pair in pairs.each():
+        if pair.distance() < round(space / dbu):
+            close.insert(pair)
+    violations = close.polygons(1).merged().count()
     return f"smallest space {min(distances) * dbu:.3f} um", violations
 
 

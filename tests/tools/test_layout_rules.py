@@ -133,6 +133,23 @@ class WideSpace(unittest.TestCase):
         self.assertSpace(pair(METAL2, 0.40, 0.23, 0.9), "Mn.e", "Metal2", "pass")
         self.assertSpace(pair(METAL2, 0.38, 0.23, 2), "Mn.e", "Metal2", "pass")
 
+    def test_two_wide_lines(self):
+        # both lines wide: the kit's two-layer form of the rule reports no pair here
+        self.assertSpace(pair(METAL1, 0.31, 0.18, 8.9, 0.31), "M1.e", "Metal1", "FAIL (1)", 0.18)
+        self.assertSpace(pair(METAL1, 0.31, 0.21, 2, 0.31), "M1.e", "Metal1", "FAIL (1)", 0.21)
+        self.assertSpace(pair(METAL1, 0.31, 0.22, 2, 0.31), "M1.e", "Metal1", "pass", 0.22)
+        self.assertSpace(pair(METAL1, 0.29, 0.18, 8.9, 0.29), "M1.e", "Metal1", "pass")
+        self.assertSpace(pair(METAL2, 0.40, 0.23, 2, 0.40), "Mn.e", "Metal2", "FAIL (1)", 0.23)
+        self.assertSpace(pair(METAL2, 0.40, 0.25, 2, 0.40), "Mn.e", "Metal2", "pass", 0.25)
+
+    def test_wide_and_narrow_parts_of_one_line(self):
+        # a 0.31 um strap whose contact pads of 0.3 um stand 0.01 um out of a 0.29 um bar is not wide
+        bar = [(METAL1, (0, 0, 8, 0.29))] + [(METAL1, (x, -0.01, x + 0.3, 0.3)) for x in (0.5, 2.5, 4.5)]
+        other = [(METAL1, (0, 0.49, 8, 0.78))]
+        self.assertSpace(bar + other, "M1.e", "Metal1", "pass")
+        # the same strap 0.31 um tall over its whole run is
+        self.assertSpace([(METAL1, (0, -0.01, 8, 0.3))] + other, "M1.e", "Metal1", "FAIL (1)", 0.19)
+
     def test_ten_micron_lines(self):
         self.assertSpace(pair(METAL1, 10.1, 0.59, 11), "M1.f", "Metal1", "FAIL (1)", 0.59)
         self.assertSpace(pair(METAL1, 10.1, 0.61, 11), "M1.f", "Metal1", "pass", 0.61)

@@ -69,8 +69,16 @@ q --> slicer_cal --> en_p, en_n, half_p, half_n, cal, code[5:0], flag, done
 | sr_latch, clock_buffer | one row each above the second stage; ck, ckb and ckd each routed with a mirror image about the centre line, so that they couple alike to di_p and di_n |
 | cm_tie | series and shunt gates of four fingers side by side, an nmos row under a pmos row, in two mirrored halves about the cal inverter; the rppd and rsil resistors with a dummy at each end |
 
-Every N+ area outside a well lies within 6.1 um of a substrate tie, against 20 um, and
-every wide line keeps the kit's wide-metal spacing (`make layout-rules`, which CI runs).
+Every N+ area outside a well lies within 7.86 um of a substrate tie, against 20 um, and
+every wide line keeps the kit's wide-metal spacing: the least space beside a Metal1 line
+wider than 0.3 um over a run above 1 um is 0.22 um, against 0.22 um (`make layout-rules`,
+which CI runs; figures from the drawing of the commit that carries this text). The
+kit's deck writes M1.e, M1.f, Mn.e and Mn.f as a separation of the metal from its own wide
+part. Under KLayout 0.30.8 that form gives no marker between two wide lines: the kit's
+`run_drc.py`, Metal1 table, on two 0.31 um lines 0.18 um apart over 8.9 um reports nothing,
+and it reports a 0.31 um line 0.21 um from a 0.2 um line. `make layout-rules` measures
+these rules from the edges of the wide lines to every metal edge, and its tests include two
+wide lines.
 
 ## Results
 
