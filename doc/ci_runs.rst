@@ -119,6 +119,18 @@ extracted whole-circuit transients.
      - 3962 s
      - 25,852 s
      -
+   * - 002da40 (documents and plots; CI of the landing, passed)
+     -
+     -
+     - 4318 s
+     -
+     -
+   * - b846a65 (gate straps of the input pair 0.29 um tall)
+     - empty HOME, nothing else running
+     - 8
+     - 5981 s
+     - 39,647 s
+     -
 
 The per-bench figures of 6be6385 are wall time per simulated ns of each single-threaded
 whole-circuit run, taken from the times of the files in its run folder.
@@ -253,10 +265,13 @@ Runs of the core with shielded trim feet
 From commit e6dbce4 on, this machine ran each ngspice job about twice as long as the
 machines of the earlier rows: the trim bench at tt took 98 s to 112 s of one core for
 the netlists before and after the shielded feet, run side by side, so the longer times
-of the last three rows are the machine's and not the layout's. The clone of e6dbce4
+of the rows from e6dbce4 to 30b7b1e are the machine's and not the layout's. The clone of e6dbce4
 failed on the largest step, 2.15 mV at the carry from 15 to 16 at ss_cold, which the
 next commit mended (note on the trim feet above the device limit). The clone of 30b7b1e
 ended with slicer_core and trim_cold SIGNOFF PASS, slicer SIGNOFF OPEN on the pending
-rows alone, faults 3 of 3 and 1 of 1 caught and exit 0. No clone since 031b064 was
-pinned to two cores.
+rows alone, faults 3 of 3 and 1 of 1 caught and exit 0, and so did the clone of b846a65.
+The machine of the b846a65 row is slower again: the trim bench alone at tt on the
+extracted core took 185 s of one core there (`signoff sim signoff/slicer.toml trim
+--corner tt`), and the spec check of its clone 5610 s. No clone since 031b064 was pinned
+to two cores.
 

@@ -156,7 +156,7 @@ code.
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone run of commit 30b7b1e (`.ci/run`, which runs
+Every figure comes from the clean-clone run of commit b846a65 (`.ci/run`, which runs
 `signoff run` on its three configurations and then `make yield`), unless another run is
 named. Minimum and maximum are taken over the three corners, tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), and over their mismatch samples. Typical is tt, its
@@ -177,7 +177,7 @@ the schematic or the extracted core.
    * - Residual offset after calibration, 12 samples a corner (limit ±3 mV)
      - -2.19
      - -0.13
-     - 2.06
+     - 1.94
      - mV
      - extracted
    * - Residual offset within ±3 mV, 10,000 draws a corner
@@ -225,7 +225,7 @@ the schematic or the extracted core.
      - extracted
    * - Largest step from code -3 to +3 and at the carries from 7, 15 and 23 (limit 2 mV)
      - 2.05
-     - 2.11
+     - 2.14
      - 2.33
      - mV
      - extracted
@@ -237,7 +237,7 @@ the schematic or the extracted core.
      - extracted
    * - Half-unit step over the local step at codes -25, 0 and +25, farthest from 0.5
      - 1.01
-     - 1.02
+     - 1.01
      - 1.02
      -
      - extracted
@@ -245,11 +245,11 @@ the schematic or the extracted core.
        sg13g2_buf_1 input, clk edges of 50 ps (limit 500 ps)
      - 252.2
      - 315.6
-     - 478.7
+     - 478.6
      - ps
      - extracted
    * - Clock-to-Q at code ±31 less at code 0 (limit 30 ps)
-     - 4.7
+     - 4.5
      - 7.5
      - 7.5
      - ps
@@ -286,9 +286,9 @@ the schematic or the extracted core.
      - V
      - extracted, soa bench
    * - Kickback, peak of v(xp) - v(xn) during the search
-     - 23.3
-     - 36.9
-     - 49.1
+     - 23.5
+     - 37.2
+     - 49.4
      - mV
      - extracted
    * - Kickback at the pins during data
@@ -317,7 +317,7 @@ the schematic or the extracted core.
      - model against extracted
    * - Model residual less transistor residual, 4 samples a corner (own row, ±0.5 mV)
      - -1.60
-     - -0.03
+     - 0.01
      - 1.87
      - mV
      - model against extracted
@@ -354,8 +354,8 @@ extracted core of each sample, which are marked.
 
 The sweep bisects every code of four mismatch samples at tt on the extracted core
 (`make sweep` on commit 031b064, an earlier drawing of the core with units 0.15 um wide;
-the sweep of the present core did not finish within its 60 minutes a sample beside the
-sign-off and was not run again). It is monotonic in every
+no sweep of a core with units 0.18 um wide has finished: run beside the sign-off of
+30b7b1e, it did not finish within its 60 minutes a sample, and it was not run again). It is monotonic in every
 sample, with steps of 0.73 mV to 2.39 mV against means of 1.26 mV to 1.40 mV; the largest
 lie within eight codes of code 0, where the law compresses least.
 
@@ -363,7 +363,7 @@ lie within eight codes of code 0, where the law compresses least.
 
 Clock-to-Q grows with the logarithm of one over the overdrive. The curve is the model's
 law, the mean of both polarities, through the points at 5 mV and 20 mV of each sample. At
-ss_cold it passes 500 ps near 2 mV. A falling q is slower: 478.7 ps at 5 mV at ss_cold,
+ss_cold it passes 500 ps near 2 mV. A falling q is slower: 478.6 ps at 5 mV at ss_cold,
 so with the regeneration time constant of 57.5 ps the law puts its 500 ps point near
 3.5 mV. This is an estimate, not a simulation. The delay limit holds at the 5 mV of the
 specification and not at every input.
@@ -399,11 +399,12 @@ with their figures:
   instead of half of one.
 - Where the model holds a code next to the transistors', its residual differs from
   theirs by a local step, 1.37 mV to 1.87 mV in three of twelve samples, against 0.5 mV.
-- The largest trim step, next to code 0, is 2.05 mV to 2.33 mV against 2 mV, and 2.02 mV
-  to 2.42 mV at the crossings of `make crossings` (commit 30b7b1e). The units are sized
+- The largest trim step, next to code 0, is 2.05 mV to 2.33 mV against 2 mV, and 1.98 mV
+  to 2.42 mV at the crossings of `make crossings` (commit b846a65), above 2 mV at five of
+  its six. The units are sized
   for a range of 40 mV at -40 C with fast transistors, and the steps next to code 0 are
   1.3 to 1.45 times the mean step.
-- Kickback at the sampler inputs during the search is 23.3 mV to 49.1 mV, against a
+- Kickback at the sampler inputs during the search is 23.5 mV to 49.4 mV, against a
   stretch goal of 3 mV. At the pins during data it is 2.1 mV.
 - Under mismatch one or two steps of each of four sweeps at tt pass 2 mV, by up to
   0.39 mV, on an earlier drawing of the core with units 0.15 um wide (commit 031b064);

@@ -124,11 +124,11 @@ Review of the schematic slicer and of the drawn-core plan
        directly from the opposite output of the second stage.
      - delay row in both configurations, on the extracted core.
      - Met. 375.4 ps at ss_cold with the new latch on the schematic before the loads,
-       422.1 ps with the estimated loads (commit fa65e80), and the extracted core's
-       figure in the README. At the crossings the worst is 414.9 ps (ss with fast
-       passives). The NAND latch that the specification names later replaced the
-       direct pull-down, with 457.0 ps at ss_cold on the extracted core (note on the
-       output latch).
+       422.1 ps with the estimated loads (commit fa65e80). The NAND latch that the
+       specification names later replaced the direct pull-down, with 457.0 ps at
+       ss_cold on the extracted core (note on the output latch). The present figures
+       are in the README; at the crossings the worst is 476.5 ps (ss with bcs passives,
+       1.08 V, -40 C, `make crossings` on commit b846a65).
    * - R12
      - About 17.8 us of simulated time. Residual and drift now take the held code from
        sources after one search and bisect the offset (no ramp, no second search for
@@ -262,8 +262,8 @@ front end, which is not built yet.
        carries from 7, 15 and 23 on both sides.
      - steps.max_step_mv at every corner (a row of the project's own, no longer
        stretch), trim rows, make sweep.
-     - Not met since the units are 0.18 um wide (R28): the largest step is 2.11, 2.05
-       and 2.33 mV at tt, ss_cold and ff_hot (clean clone of 30b7b1e, README), bound by
+     - Not met since the units are 0.18 um wide (R28): the largest step is 2.14, 2.05
+       and 2.33 mV at tt, ss_cold and ff_hot (clean clone of b846a65, README), bound by
        the range at -40 C, and listed with its figures. The sweep under mismatch of
        commit 031b064 is monotonic, with one or two steps of each sample above 2 mV.
        Every attempt is in the notes on the trim law of the drawn core and on the trim
@@ -339,7 +339,8 @@ the input above the signal band, the half unit, trim compression, the trim of th
 drawn core, vectors lost between transients, bisection on the first clock edge and the
 trim law of the model, the timing of the calibration logic, the planted fault with a
 floating gate, the range of the screening ramp, the output latch, the trim feet above
-the device limit and the trim range at -40 C with typical and fast transistors.
+the device limit, the trim range at -40 C with typical and fast transistors, and the
+gate straps of the input pair closer than the wide-metal space.
 Their figures come from the benches they name, on the circuit as it stood when the
 failure was met. Not every one of those states was committed, so those figures are not
 reproduced by the present circuit.

@@ -88,7 +88,7 @@ cell with three values gives them in that order. The columns come from these run
 | Column | Runs |
 |---|---|
 | Schematic | the leaves' schematics, which carry no wire loads since the core was drawn, joined by `spice/slicer_core.spice`, for the benches without mismatch samples (`signoff sim signoff/slicer.toml trim steps delay power noise kickback --schematic --corner tt,ss_cold,ff_hot` on commit 30b7b1e) |
-| Extracted core | the clean clone's `.ci/run` of commit 30b7b1e, whose `signoff run` simulated the flat Magic extraction of `slicer_core` in every row, `signoff/trim_cold.toml` included |
+| Extracted core | the clean clone's `.ci/run` of commit b846a65, whose `signoff run` simulated the flat Magic extraction of `slicer_core` in every row, `signoff/trim_cold.toml` included |
 | Model and logic | the model bench and `make yield` of the same run, and the logic rows, which simulate no circuit, of the same run |
 
 Margins are those of the extracted column. The noise row and the model's noise take their
@@ -104,27 +104,27 @@ printed by the trim bench, tells the two netlists apart.
 | Bit errors after calibration, tt, 3 samples | 0 |  | 0 |  | met |
 | Bit errors after calibration, every corner, 3 samples | 0 |  | 0 |  | met |
 | Bits compared | at least 127 |  | 127 |  | met |
-| Residual offset, 12 samples a corner | ±3 mV |  | -1.44 to 1.94 mV tt, -2.19 to 1.94 mV ss_cold, -1.31 to 2.06 mV ff_hot |  | 0.81 mV |
+| Residual offset, 12 samples a corner | ±3 mV |  | -1.56 to 1.94 mV tt, -2.19 to 1.94 mV ss_cold, -1.31 to 1.56 mV ff_hot |  | 0.81 mV |
 | Trim range, 0 to +31 | at least 40 mV | 47.60, 47.87, 46.78 mV | 45.41, 45.96, 49.24 mV |  | 5.41 mV |
 | Trim range, 0 to -31 | at least 40 mV | 47.60, 47.87, 47.05 mV | 46.50, 46.78, 50.33 mV |  | 6.50 mV |
 | Mean trim step | at most 2 mV | 1.54, 1.54, 1.51 mV | 1.48, 1.50, 1.61 mV |  | 0.39 mV |
 | Trim range at -40 C, tt and ff (bcs), 1.08 V and 1.32 V, to +31 and to -31 (own rows, `signoff/trim_cold.toml`) | at least 40 mV |  | 42.13 to 44.32 mV, 42.95 to 45.14 mV |  | 2.13 mV |
 | Mean trim step at those four crossings (own row) | at most 2 mV |  | 1.37 to 1.44 mV |  | 0.56 mV |
-| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | 1.89, 1.82, **2.36** mV | **2.11, 2.05, 2.33 mV** |  | not met |
-| Clock-to-Q, slicer configuration, q loaded by one sg13g2_buf_1 input, clk edges of 50 ps | at most 500 ps | 277.5, 428.0, 273.8 ps | 315.6, 478.7, 252.2 ps |  | 21.3 ps |
+| Largest step from -3 to +3 and at the carries from 7, 15 and 23 (own row) | at most 2 mV | 1.89, 1.82, **2.36** mV | **2.14, 2.05, 2.33 mV** |  | not met |
+| Clock-to-Q, slicer configuration, q loaded by one sg13g2_buf_1 input, clk edges of 50 ps | at most 500 ps | 277.5, 428.0, 273.8 ps | 315.6, 478.6, 252.2 ps |  | 21.4 ps |
 | Clock-to-Q, slicer_core configuration, same load and edges | at most 500 ps |  | 315.1, 478.1, 251.7 ps |  | 21.9 ps |
-| Delay penalty at code ±31 | at most 30 ps | 12.4, -3.2, **37.9** ps | 7.5, 4.7, 7.5 ps |  | 22.5 ps |
+| Delay penalty at code ±31 | at most 30 ps | 12.4, -3.2, **37.9** ps | 7.5, 4.5, 7.4 ps |  | 22.5 ps |
 | Power at tt | at most 500 uW | 322.1 uW | 473.2 uW |  | 26.8 uW |
 | Offset shift at -40 C and 105 C, 10 samples at tt | ±5 mV |  | -1.38 to 2.38 mV |  | 2.62 mV |
 | Model held code less transistor held code, 4 samples a corner | ±1 code |  |  | 0 to 1 tt, -1 to 1 ss_cold, 0 ff_hot (model against extracted core) | met |
 | Held code less screened code (own row), 4 samples a corner | ±1 code |  | -1 to 0 tt, 0 ss_cold, 0 ff_hot |  | met |
-| Model residual less transistor residual (own row), 4 samples a corner | ±0.5 mV |  |  | **-0.27 to 1.37 mV tt**, **-1.60 to 1.87 mV ss_cold**, -0.28 to 0.15 mV ff_hot | not met |
+| Model residual less transistor residual (own row), 4 samples a corner | ±0.5 mV |  |  | **-0.31 to 1.37 mV tt**, **-1.60 to 1.87 mV ss_cold**, -0.24 to 0.15 mV ff_hot | not met |
 | Logic bench failures | 0 |  |  | 0 (model and RTL) | met |
 | Outputs unknown after reset, Icarus | 0 |  |  | 0 (RTL) | met |
 | Flow: routing violations, setup and hold slack, slow and fast, 5 % derate | 0, at least 0 ns |  |  | 0, +0.0515 ns, +0.093 ns (routed logic) | 0.0515 ns |
-| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | **1.00, 1.01, 1.01** | **1.02, 1.01, 1.02** |  | not met |
+| Half-unit step over the local step at -25, 0 and +25 (own row) | 0.4 to 0.6 | **1.00, 1.01, 1.01** | **1.01, 1.02, 1.02** |  | not met |
 | Largest voltage across any sg13_lv device of the core, search and forced codes (own row) | at most 1.6 V |  | 1.427, 1.321, 1.523 V |  | 0.077 V |
-| Kickback at xp, xn during the search (stretch) | at most 3 mV | **56.3, 37.6, 73.0 mV** | **36.9, 23.3, 49.1 mV** |  | not met |
+| Kickback at xp, xn during the search (stretch) | at most 3 mV | **56.3, 37.6, 73.0 mV** | **37.2, 23.5, 49.4 mV** |  | not met |
 | Kickback at the pins during data (printed beside it) |  |  | 2.1, 2.1, 2.1 mV |  |  |
 | Input-referred noise (stretch) | at most 1 mV rms | 0.50, 0.41, 0.57 mV | 0.43, 0.34, 0.49 mV |  | 0.51 mV |
 | C_di, di_p and di_n at code 0 (printed by the trim bench) |  | 15.7, 15.8, 15.8 fF | 27.8, 27.9, 27.7 fF |  |  |
@@ -155,16 +155,16 @@ model's residual).
 ### Crossings
 
 Run once on the extracted core with `make crossings` (configuration
-`signoff/crossings.toml`), outside CI, on commit 30b7b1e:
+`signoff/crossings.toml`), outside CI, on commit b846a65:
 
 | Corner | Range +31 / -31 | Mean step | Largest step | Smallest step | Half ratio | Clock-to-Q | Penalty | Device voltage |
 |---|---|---|---|---|---|---|---|---|
-| sf, 1.2 V, 27 C | 50.6 / 51.7 mV | 1.65 mV | **2.23 mV** | 1.45 mV | 1.01 | 310.9 ps | 9.3 ps | 1.426 V |
-| fs, 1.2 V, 27 C | 42.7 / 43.2 mV | 1.39 mV | **2.05 mV** | 1.16 mV | 1.02 | 320.6 ps | 7.7 ps | 1.425 V |
-| ff, 1.08 V, 105 C | 48.7 / 49.5 mV | 1.58 mV | **2.27 mV** | 1.30 mV | 1.02 | 321.0 ps | 7.0 ps | 1.258 V |
+| sf, 1.2 V, 27 C | 50.6 / 51.7 mV | 1.65 mV | **2.20 mV** | 1.40 mV | 1.02 | 311.0 ps | 9.2 ps | 1.424 V |
+| fs, 1.2 V, 27 C | 42.7 / 43.2 mV | 1.39 mV | **2.02 mV** | 1.16 mV | 1.02 | 320.6 ps | 7.7 ps | 1.425 V |
+| ff, 1.08 V, 105 C | 48.7 / 49.5 mV | 1.58 mV | **2.27 mV** | 1.35 mV | 1.01 | 321.2 ps | 6.9 ps | 1.258 V |
 | ss, 1.32 V, -40 C | 44.6 / 45.7 mV | 1.46 mV | **2.05 mV** | 1.21 mV | 1.01 | 305.3 ps | 9.5 ps | 1.578 V |
-| ss with bcs passives, 1.08 V, -40 C | 45.4 / 46.0 mV | 1.47 mV | **2.02 mV** | 1.26 mV | 1.02 | 476.5 ps | 3.7 ps | 1.325 V |
-| ff with wcs passives, 1.32 V, 105 C | 50.3 / 51.4 mV | 1.64 mV | **2.42 mV** | 1.30 mV | 1.02 | 252.8 ps | 7.6 ps | 1.519 V |
+| ss with bcs passives, 1.08 V, -40 C | 45.4 / 46.0 mV | 1.47 mV | 1.98 mV | 1.30 mV | 1.02 | 476.5 ps | 3.5 ps | 1.325 V |
+| ff with wcs passives, 1.32 V, 105 C | 50.3 / 51.4 mV | 1.64 mV | **2.42 mV** | 1.30 mV | 1.02 | 252.9 ps | 7.6 ps | 1.519 V |
 
 The trim bench alone at the other crossings of the supply and temperature ends, the
 four cold ones from `signoff/trim_cold.toml` in the clean clone's CI and the four hot
@@ -172,14 +172,15 @@ ones from `make crossings` on the same commit:
 
 | Transistors and passives | 1.08 V, -40 C | 1.32 V, -40 C | 1.08 V, 105 C | 1.32 V, 105 C |
 |---|---|---|---|---|
-| tt | 44.3 / 45.1 mV, 1.44 mV | 42.9 / 43.8 mV, 1.40 mV | 50.6 / 51.4 mV, 1.65 mV | 49.5 / 50.6 mV, 1.61 mV |
+| tt | 44.3 / 45.1 mV, 1.44 mV | 42.9 / 44.0 mV, 1.40 mV | 50.3 / 51.4 mV, 1.64 mV | 49.5 / 50.6 mV, 1.61 mV |
 | ss, wcs | ss_cold (results) | ss, 1.32 V, -40 C (above) | 53.1 / 53.9 mV, 1.73 mV | 51.4 / 52.5 mV, 1.68 mV |
 | ff, bcs | 42.1 / 42.9 mV, 1.37 mV | 42.9 / 44.0 mV, 1.40 mV | ff, 1.08 V, 105 C (above) | ff_hot (results) |
 
 Each cell gives the ranges to +31 and to -31 and the mean step. Every crossing meets
 both ranges, the mean step, the delay, the penalty and the device voltage. The largest
-step, next to code 0, passes 2 mV at every crossing of the first table, by up to 0.42 mV
-at ff with wcs passives, and stands in `signoff/pending` (crossing_largest_step); the
+step, next to code 0, passes 2 mV at every crossing of the first table but ss with bcs
+passives (1.98 mV), by up to 0.42 mV at ff with wcs passives, and stands in
+`signoff/pending` (crossing_largest_step); the
 half ratio misses its own row at every crossing, as at the three corners.
 
 The slice bench gave no bit error in three samples at ss with 1.32 V and -40 C (held codes
@@ -191,8 +192,9 @@ run).
 
 The sweep bisects the threshold at every code of four mismatch samples at tt on the
 extracted core, to 0.03 mV (`make sweep` on commit 031b064, an earlier drawing of the
-core with units 0.15 um wide; the sweep of the present core, run at nice 19 beside the clean clone of 30b7b1e,
-did not finish within its 60 minutes a sample and was not run again). It is monotonic in
+core with units 0.15 um wide; no sweep of a core with units 0.18 um wide has finished:
+run at nice 19 beside the clean clone of 30b7b1e, it did not finish within its 60 minutes
+a sample, and it was not run again). It is monotonic in
 every sample. Its smallest steps lie near code -30 and its largest near code 0, where the
 compression of the law is least:
 
@@ -249,22 +251,22 @@ fewest decisions, and gives the code that the search must hold under the sample'
 law. The held code less that code is screen_code_difference, a row of the project's own
 at plus or minus one code.
 
-In the clean clone's sign-off of commit 30b7b1e the model held the transistors' code in
+In the clean clone's sign-off of commit b846a65 the model held the transistors' code in
 nine of twelve samples and was one code off in the other three, and the screened code was
 within one code of the held code in all twelve:
 
 | Corner | Sample | Offset at code 0, bisection | Offset, screening | Held code | Model | Screened | Residual, transistors | Residual, model |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1 | 16.99 mV | 16.2 mV | -9 | -8 | -8 | 0.02 mV | 1.39 mV |
-| tt | 2 | -9.18 mV | -9.0 mV | 4 | 4 | 4 | -1.47 mV | -1.53 mV |
-| tt | 3 | 11.52 mV | 11.4 mV | -5 | -5 | -5 | 1.31 mV | 1.04 mV |
-| tt | 4 | -3.32 mV | -3.0 mV | 1 | 1 | 1 | -1.43 mV | -1.42 mV |
+| tt | 2 | -9.18 mV | -9.0 mV | 4 | 4 | 4 | -1.50 mV | -1.53 mV |
+| tt | 3 | 11.52 mV | 11.4 mV | -5 | -5 | -5 | 1.35 mV | 1.04 mV |
+| tt | 4 | -3.32 mV | -3.0 mV | 1 | 1 | 1 | -1.47 mV | -1.42 mV |
 | ss_cold | 1 | 20.12 mV | 19.8 mV | -10 | -11 | -10 | 1.90 mV | 0.29 mV |
 | ss_cold | 2 | -10.74 mV | -10.2 mV | 5 | 5 | 5 | -1.78 mV | -1.94 mV |
 | ss_cold | 3 | 8.01 mV | 7.8 mV | -3 | -3 | -3 | 1.70 mV | 1.77 mV |
 | ss_cold | 4 | -2.15 mV | -1.8 mV | 0 | 1 | 0 | -2.21 mV | -0.34 mV |
-| ff_hot | 1 | 13.87 mV | 13.8 mV | -6 | -6 | -6 | 1.31 mV | 1.03 mV |
-| ff_hot | 2 | -12.30 mV | -12.6 mV | 6 | 6 | 6 | -0.29 mV | -0.24 mV |
+| ff_hot | 1 | 13.87 mV | 13.8 mV | -6 | -6 | -6 | 1.27 mV | 1.03 mV |
+| ff_hot | 2 | -12.30 mV | -12.6 mV | 6 | 6 | 6 | -0.33 mV | -0.24 mV |
 | ff_hot | 3 | 22.85 mV | 23.4 mV | -11 | -11 | -11 | 0.29 mV | 0.44 mV |
 | ff_hot | 4 | -7.23 mV | -7.8 mV | 3 | 3 | 3 | -1.07 mV | -0.99 mV |
 
@@ -280,7 +282,7 @@ The model's parameters (means of the four samples, from the same run):
 | Corner | unit, p and n | knee, p and n | half fraction, p and n | noise | clock-to-Q at 5 mV | regeneration |
 |---|---|---|---|---|---|---|
 | tt | 1.96, 2.14 mV | 89, 74 units | 1.03, 1.05 | 0.43 mV | 289.1 ps | 21.4 ps |
-| ss_cold | 1.91, 2.01 mV | 109, 97 units | 1.09, 1.04 | 0.35 mV | 448.8 ps | 57.5 ps |
+| ss_cold | 1.91, 2.01 mV | 109, 97 units | 1.09, 1.06 | 0.35 mV | 448.8 ps | 57.5 ps |
 | ff_hot | 2.22, 2.32 mV | 75, 72 units | 1.02, 1.04 | 0.50 mV | 229.8 ps | 12.2 ps |
 
 ## Yield
@@ -300,10 +302,10 @@ CI runs it after the sign-off.
 | Corner | Draws | Yield within ±3 mV | Held codes | Code sigma | Flag rate | Residual | Residual sigma |
 |---|---|---|---|---|---|---|---|
 | tt | 10,000 | 100.00 % | -28 to 25 | 5.87 | 0 | -2.53 to 2.58 mV | 1.12 mV |
-| ss_cold | 10,000 | 100.00 % | -30 to 27 | 6.45 | 0 | -2.41 to 2.28 mV | 1.13 mV |
+| ss_cold | 10,000 | 100.00 % | -30 to 27 | 6.45 | 0 | -2.41 to 2.28 mV | 1.14 mV |
 | ff_hot | 10,000 | 99.97 % | -31 to 31 | 7.50 | 0.12 % | -3.65 to 8.42 mV | 1.20 mV |
 
-These come from `make yield` in the clean clone's `.ci/run` of commit 30b7b1e, with
+These come from `make yield` in the clean clone's `.ci/run` of commit b846a65, with
 offset sigmas of 11.37, 12.13 and 15.15 mV (the spread of the four samples, above the
 pair's 3.56 mV at every corner). At ff_hot twelve draws lay beyond the trim range and set
 the flag, and three of them, with an end code held, left -3.65, -3.33 and 8.42 mV. Within
@@ -367,9 +369,9 @@ each with its reason in the constraints: the force pins, which the tester holds 
 many cycles, and the paths from the search state and the held code into the array, code
 and flag registers, which take their result only at deciding edges ten clk edges apart.
 
-In the clean clone's `.ci/run` of commit 30b7b1e the routed logic has no routing
+In the clean clone's `.ci/run` of commit b846a65 the routed logic has no routing
 violation, a worst setup slack of +0.0515 ns and a worst hold slack of +0.093 ns over the
-slow and fast corners; the flow took 123 s of wall time beside the sign-off's other runs.
+slow and fast corners; the flow took 169 s of wall time beside the sign-off's other runs.
 
 ## Running
 
@@ -434,10 +436,11 @@ Simulated time of one `.ci/run`, by bench, over every row, sample, corner and fa
 | soa | 3 | 86 ns search and 7 forced codes of 3.75 ns | 0.34 us |
 | all | | | 13.51 us |
 
-The clean clone's `.ci/run` of commit 30b7b1e on the machine's 8 cores took 3962 s of
-wall time and 25,852 s of CPU, with four sweep runs beside it at nice 19; this machine
-runs each ngspice job about twice as long as the one on which the clean clone of 23671a8
-took 2289 s and 14,781 s. The clean clone of commit 031b064 pinned to two cores
+The clean clone's `.ci/run` of commit b846a65 on the machine's 8 cores took 5981 s of
+wall time and 39,647 s of CPU with nothing else running, on a machine on which the trim
+bench alone at tt took 185 s of one core. The clone of 30b7b1e took 3962 s and 25,852 s on
+a machine that ran each ngspice job about twice as long as the one on which the clean
+clone of 23671a8 took 2289 s and 14,781 s. The clean clone of commit 031b064 pinned to two cores
 (`taskset -c 0,1 .ci/run`) took 8249 s, 137.5 minutes, and 15,983 s of CPU. CI misses its
 120 minutes on two cores and its 35 minutes on eight, which stand in `signoff/pending` as
 ci_two_cores (note on clean-clone CI runs); no clone since 031b064 was pinned to two
