@@ -32,4 +32,9 @@ After the fix `make layout-rules` gives a least space of 0.220 um beside a wide 
 line, the kit's `run_drc.py` (all tables but density, deep mode) reports nothing, and
 `signoff run signoff/slicer_core.toml --only drc,lvs` passes both. The trim bench at tt on
 the extracted core gives 45.41 mV and 46.50 mV and a mean step of 1.48 mV, the figures of
-the core before the change to the last digit printed.
+the core before the change to the last digit printed. In the clean clone's `.ci/run` of
+commit b846a65 the straps moved other rows by a step or two of their bisection: the
+kickback at xp and xn is 37.2, 23.5 and 49.4 mV at tt, ss_cold and ff_hot against 36.9,
+23.3 and 49.1 mV, the largest step at tt 2.14 mV against 2.11 mV, and the residual
+spans -1.56 to 1.94 mV at tt and -1.31 to 1.56 mV at ff_hot against -1.44 to 1.94 mV and
+-1.31 to 2.06 mV; every row of the specification that was met is met.
