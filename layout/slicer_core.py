@@ -219,15 +219,15 @@ def draw_first_stage(layout):
     for k, (a, b) in enumerate(gates):
         if pattern[k // 2] == "A":
             box(cell, GATPOLY, a, y_row + 0.85, b, y_row + 2.3)
-            poly_contact(cell, (a + b) / 2, y_row + 2.335, pad=(0.29, 0.29))
+            poly_contact(cell, (a + b) / 2, y_row + 2.335, pad=(WIRE, WIRE))
         else:
             box(cell, GATPOLY, a, y_row + 0.85, b, y_row + 2.8)
-            poly_contact(cell, (a + b) / 2, y_row + 2.825, pad=(0.29, 0.29))
+            poly_contact(cell, (a + b) / 2, y_row + 2.825, pad=(WIRE, WIRE))
     xp_gates = [(a + b) / 2 for k, (a, b) in enumerate(gates) if pattern[k // 2] == "A"]
     xn_gates = [(a + b) / 2 for k, (a, b) in enumerate(gates) if pattern[k // 2] == "B"]
-    # gate straps 0.29 um tall, so that neither is a wide line and 0.2 um between them holds
-    box(cell, METAL1, min(xp_gates) - 0.15, y_row + 2.19, max(xp_gates) + 0.15, y_row + 2.48)
-    box(cell, METAL1, min(xn_gates) - 0.15, y_row + 2.68, max(xn_gates) + 0.15, y_row + 2.97)
+    # gate straps one wire (0.29 um) tall, so that neither is a wide line and 0.2 um between them holds
+    for y, gates_x in ((y_row + 2.335, xp_gates), (y_row + 2.825, xn_gates)):
+        box(cell, METAL1, min(gates_x) - 0.15, y - WIRE / 2, max(gates_x) + 0.15, y + WIRE / 2)
 
     # di buses over the row on three levels; only the short middle one has no mirror image,
     # because the two nets must cross once at the centre

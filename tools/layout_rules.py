@@ -136,18 +136,16 @@ def wide_space(layout, cell, layer, width, run, space, excluded):
     # too. A two-layer separation check of the metal against its own wide part reports no pair
     # between two wide lines, so the check runs on edges.
     wide_edges = wide.edges() & metal.edges()
+    limit = round(space / dbu)
     # search to twice the limit so that a pass also shows its margin
-    search = 2 * round(space / dbu)
+    search = 2 * limit
     pairs = wide_edges.separation_check(metal.edges(), search, False, db.Edges.Euclidian, None,
                                         round(run / dbu) + 1, None)
     distances = [pair.distance() for pair in pairs.each()]
     if not distances:
         return f"no neighbour within {search * dbu:.3f} um", 0
     # two wide lines give a pair from each side; the markers of one place merge into one
-    close = db.EdgePairs()
-    for pair in pairs.each():
-        if pair.distance() < round(space / dbu):
-            close.insert(pair)
+    close = db.EdgePairs([pair for pair in pairs.each() if pair.distance() < limit])
     violations = close.polygons(1).merged().count()
     return f"smallest space {min(distances) * dbu:.3f} um", violations
 
