@@ -79,3 +79,9 @@ residual bench ran on 12 samples of seed 43 at ss_cold (``signoff sim
 signoff/slicer.toml residual --corner ss_cold --samples 12 --seed 43``), on the extracted
 core. The residual lay within -0.94 mV to 2.06 mV, with held codes from -5 to 3, and no
 sample beyond 2.5 mV. No run at tt or ff_hot was made with that seed.
+
+With the gate straps 0.29 um tall (commit 4d931c7, geometry of b846a65), the residual
+bench ran on 8 samples of seed 43 at ss_cold (``signoff sim signoff/slicer.toml residual
+--corner ss_cold --samples 8 --seed 43 -j 8``), on the extracted core. The residual lay
+within -0.94 mV to 2.06 mV, with held codes from -5 to 3, and no sample beyond 2.5 mV.
+Samples 9 to 12 of that seed were not run on this core.
